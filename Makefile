@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, test and sign-off of titanratesense
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+BUILD    := build
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+HD       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+CONFIG   := signoff/titanratesense.toml
+
+LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists logic test signoff loop-tt front-tt clean
+
+all: netlists logic
+
+# ------------------------------------------------------------------------------
+# schematics
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem needs a settings folder under HOME, which CI starts empty
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/xschem $<
+	@test -s $@
+
+# ------------------------------------------------------------------------------
+# sequencer
+# ------------------------------------------------------------------------------
+logic: $(BUILD)/synth/phase_seq.v $(BUILD)/phase_seq.vvp
+
+$(BUILD)/synth/phase_seq.v: rtl/phase_seq.sv scripts/synth_phase_seq.tcl
+	@mkdir -p $(BUILD)/synth
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth_phase_seq.tcl
+	@test -s $@
+
+$(BUILD)/phase_seq.vvp: rtl/phase_seq_cosim.sv $(BUILD)/synth/phase_seq.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s phase_seq_cosim -o $@ \
+	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v \
+	    $(BUILD)/synth/phase_seq.v rtl/phase_seq_cosim.sv
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+test: $(BUILD)/synth/phase_seq.v
+	tclsh tests/run_tests.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+loop-tt: all
+	signoff sim $(CONFIG) loop --corner tt
+
+front-tt: all
+	signoff sim $(CONFIG) front --corner tt
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,67 @@
+front: charge amplifier, lead and comparator with the mass clamped
+* ------------------------------------------------------------------------------
+* front.sp  lead coefficients and offset under sequencer timing
+* ------------------------------------------------------------------------------
+* The sequencer leaves reset at 1 us and starts its first full period (period
+* 0) at 2.033 us. The clamp holds x at 0 0 0 X 0 0 X 0 nm in periods 0 to 7, so X
+* is stored once in each ping-pong bank. x moves in clock 24 of the period
+* before, while every electrode sits at vcm.
+
+.include $ROOT/benches/channel.spice
+.include $ROOT/benches/sense_element.spice
+
+.param clock  = 66.6667n
+.param period = {32 * clock}
+.param first  = 2033.33n
+.param step   = 4
+
+* ------------------------------------------------------------------------------
+* supply, reference and reset
+* ------------------------------------------------------------------------------
+vsupply supply 0 pwl (0 0 0.5u {vdd})
+rsupply supply vdd 1
+vvss    vss 0 0
+iref    vdd iref pwl (0 0 0.5u 10u)
+
+vreset  reset_source vss pwl (0 0 1u 0 1.001u {vdd})
+rreset  reset_source rst_n 1k
+creset  rst_n vss 10f
+
+* ------------------------------------------------------------------------------
+* clamped element
+* ------------------------------------------------------------------------------
+vclamp x vss pwl (0 0
++ {first + 3*period - 8*clock} 0      {first + 3*period - 8*clock + 10n} {step}
++ {first + 4*period - 8*clock} {step} {first + 4*period - 8*clock + 10n} 0
++ {first + 6*period - 8*clock} 0      {first + 6*period - 8*clock + 10n} {step}
++ {first + 7*period - 8*clock} {step} {first + 7*period - 8*clock + 10n} 0)
+xplates rotor stator_p stator_n x force vss sense_plates
+
+* ------------------------------------------------------------------------------
+* sequencer and channel
+* ------------------------------------------------------------------------------
+xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
+
+* ------------------------------------------------------------------------------
+* run and record
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xchannel.sense) v(x) v(xchannel.xtop.ca_outp) v(xchannel.xtop.ca_outm) v(xchannel.xtop.lead_outp) v(xchannel.xtop.lead_outm)
++ v(xchannel.xtop.xcmp.sa_p) v(xchannel.xtop.xcmp.sa_n)
+tran 1n 19.25u 0 2n
+
+let ca   = v(xchannel.xtop.ca_outp) - v(xchannel.xtop.ca_outm)
+let lead = v(xchannel.xtop.lead_outp) - v(xchannel.xtop.lead_outm)
+let sa   = v(xchannel.xtop.xcmp.sa_p) - v(xchannel.xtop.xcmp.sa_n)
+let sense = v(xchannel.sense)
+let x = v(x)
+wrdata front.dat sense x ca lead sa
+
+rusage time > front_rusage.txt
+shell sed -n 's/^Total.analysis[^=]*[^=[:space:]]/cpu_s/p' front_rusage.txt
+.endc
+
+.end

@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------------------
+# measure.tcl  waveform measurements for the channel benches
+# ------------------------------------------------------------------------------
+# Every procedure raises an error when its input is missing, short or garbled,
+# so a bench never prints a figure that was not measured.
+
+namespace eval measure {}
+
+# ------------------------------------------------------------------------------
+# table input
+# ------------------------------------------------------------------------------
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames: one header
+# line of names, then rows of numbers with the time first and increasing.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} {
+        error "measure: $path holds fewer than two rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2} {
+        error "measure: $path has no header of names"
+    }
+    foreach name $names {
+        set table($name) {}
+    }
+
+    set previous -Inf
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path row $row has [llength $fields] fields, not $width"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value]} {
+                error "measure: $path row $row holds '$value', not a number"
+            }
+            lappend table($name) $value
+        }
+        set time [lindex $fields 0]
+        if {$time < $previous} {
+            error "measure: $path row $row goes back in time"
+        }
+        set previous $time
+    }
+    return [array get table]
+}
+
+# Returns one column of a table, by name.
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column '$name' (have [lsort [dict keys $table]])"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------------------
+# waveform primitives
+# ------------------------------------------------------------------------------
+
+# Times at which values cross threshold in the given direction (rise or fall),
+# interpolated linearly between samples.
+proc measure::crossings {times values threshold direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not '$direction'"
+    }
+    set result {}
+    set time0 [lindex $times 0]
+    set value0 [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$value0 < $threshold && $value >= $threshold}]
+        } else {
+            set crossed [expr {$value0 > $threshold && $value <= $threshold}]
+        }
+        if {$crossed} {
+            set fraction [expr {($threshold - $value0) / double($value - $value0)}]
+            lappend result [expr {$time0 + $fraction * ($time - $time0)}]
+        }
+        set time0 $time
+        set value0 $value
+    }
+    return $result
+}
+
+# Value at time t, interpolated linearly; t must lie inside the record.
+proc measure::sample {times values t} {
+    set count [llength $times]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "measure: time $t lies outside the record"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set time0 [lindex $times $low]
+    set time1 [lindex $times $high]
+    set value0 [lindex $values $low]
+    set value1 [lindex $values $high]
+    if {$time1 == $time0} {
+        return $value1
+    }
+    return [expr {$value0 + ($value1 - $value0) * ($t - $time0) / ($time1 - $time0)}]
+}
+
+# Time average of values between t1 and t2, by the trapezoid rule.
+proc measure::average {times values t1 t2} {
+    if {!($t2 > $t1)} {
+        error "measure: empty window $t1 to $t2"
+    }
+    set area 0.0
+    set time0 $t1
+    set value0 [measure::sample $times $values $t1]
+    foreach time $times value $values {
+        if {$time <= $t1} continue
+        if {$time >= $t2} break
+        set area [expr {$area + 0.5 * ($value + $value0) * ($time - $time0)}]
+        set time0 $time
+        set value0 $value
+    }
+    set value [measure::sample $times $values $t2]
+    set area [expr {$area + 0.5 * ($value + $value0) * ($t2 - $time0)}]
+    return [expr {$area / ($t2 - $t1)}]
+}
+
+# ------------------------------------------------------------------------------
+# loop figures
+# ------------------------------------------------------------------------------
+
+# Decisions of the registered bitstream: dout read half way through each
+# dout_valid pulse. Levels are judged against half the supply.
+proc measure::decisions {times dout valid supply} {
+    set threshold [expr {$supply / 2.0}]
+    set rises [measure::crossings $times $valid $threshold rise]
+    set falls [measure::crossings $times $valid $threshold fall]
+    set bits {}
+    set ends {}
+    foreach rise $rises {
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq {}} break
+        set level [measure::sample $times $dout [expr {0.5 * ($rise + $fall)}]]
+        lappend bits [expr {$level > $threshold ? 1 : 0}]
+        lappend ends $fall
+    }
+    return [list $bits $ends]
+}
+
+# Density of ones over the last `window` of the first `total` decisions.
+proc measure::density {bits total window} {
+    if {[llength $bits] < $total} {
+        error "measure: [llength $bits] decisions, $total needed"
+    }
+    if {$window < 1 || $window > $total} {
+        error "measure: window $window does not fit in $total decisions"
+    }
+    set ones 0
+    foreach bit [lrange $bits [expr {$total - $window}] [expr {$total - 1}]] {
+        incr ones $bit
+    }
+    return [expr {double($ones) / $window}]
+}
+
+# ------------------------------------------------------------------------------
+# lead coefficients
+# ------------------------------------------------------------------------------
+
+# Of a list of values, the one farthest from target; the first on a tie.
+proc measure::worst {values target} {
+    if {[llength $values] == 0} {
+        error "measure: no values to judge"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $target) > abs($result - $target)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Lead coefficients from per-period samples of the clamped-mass sequence
+# 0 0 X 0 0 X 0 (periods 1 to 7): s is the charge amplifier's CDS difference
+# and y the lead output at evaluation, both differential. The null periods 1,
+# 2 and 5 give the lead offset. Each X period and the one after it give one
+# pair of taps, y[n] = b0 s[n] + b1 s[n-1] + offset, solved exactly.
+proc measure::lead_taps {s y} {
+    if {[llength $s] != 7 || [llength $y] != 7} {
+        error "measure: seven periods needed, got [llength $s] and [llength $y]"
+    }
+    set offset [expr {([lindex $y 0] + [lindex $y 1] + [lindex $y 4]) / 3.0}]
+    set b0 {}
+    set b1 {}
+    foreach step {2 5} {
+        set before [lindex $s [expr {$step - 1}]]
+        set current [lindex $s $step]
+        set next [lindex $s [expr {$step + 1}]]
+        set determinant [expr {$current * $current - $before * $next}]
+        if {abs($current) < 1e-6 || abs($determinant) < 1e-12} {
+            error "measure: the clamped step gave no charge amplifier signal"
+        }
+        set response [expr {[lindex $y $step] - $offset}]
+        set echo [expr {[lindex $y [expr {$step + 1}]] - $offset}]
+        lappend b0 [expr {($response * $current - $before * $echo) / $determinant}]
+        lappend b1 [expr {($current * $echo - $next * $response) / $determinant}]
+    }
+    return [list b0 $b0 b1 $b1 offset $offset]
+}

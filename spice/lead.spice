@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* lead.spice  lead stage amplifier with input offset storage
+* ------------------------------------------------------------------------------
+
+.subckt lead sump sumn outp outm cmfb vcm lead_rst lead_rst_b cmfb_rfsh cmfb_rfsh_b
++ nbias pbias ncas pcas vdd vss
+
+* ------------------------------------------------------------------------------
+* amplifier and offset storage
+* ------------------------------------------------------------------------------
+Xota    inp inm outp outm cmfb vcm cmfb_rfsh cmfb_rfsh_b nbias pbias ncas pcas vdd vss ota_fc
+
+* Cos 0.74 pF, about 15 times the OTA input capacitance
+XCosp   sump  inp   sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCosm   sumn  inm   sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+
+* CL, one 250 fF bank unit
+XCLp    sump  outm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+XCLm    sumn  outp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* reset and offset storage switches
+* ------------------------------------------------------------------------------
+Xrsp    vcm   sump  lead_rst lead_rst_b vdd vss tgate
+Xrsm    vcm   sumn  lead_rst lead_rst_b vdd vss tgate
+Xrip    outm  inp   lead_rst lead_rst_b vdd vss tgate
+Xrim    outp  inm   lead_rst lead_rst_b vdd vss tgate
+
+* ------------------------------------------------------------------------------
+* output load
+* ------------------------------------------------------------------------------
+* 0.49 pF per side holds the reset-phase margin near 45 deg, where the feedback
+* factor is close to 1. The signal loop then keeps more than 80 deg.
+XCop    outp  vss   sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+XCom    outm  vss   sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* estimated wire loads
+* ------------------------------------------------------------------------------
+Cwsump  sump  vss  5f
+Cwsumn  sumn  vss  5f
+Cwoutp  outp  vss  10f
+Cwoutm  outm  vss  10f
+
+.ends lead

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# test_measure.tcl  known answers and bad input for measure.tcl
+# ------------------------------------------------------------------------------
+
+# crossings
+set times  {0 1 2 3 4 5 6}
+set values {0 0 2 2 0 0 2}
+check crossings_rise {measure::crossings $::times $::values 1.0 rise} {1.5 5.5}
+check crossings_fall {measure::crossings $::times $::values 1.0 fall} {3.5}
+check_error crossings_direction {measure::crossings $::times $::values 1.0 up} "*rise or fall*"
+
+# interpolation
+check sample_middle {measure::sample {0 1e-9 2e-9} {0 1 4} 1.5e-9} 2.5
+check sample_edge   {measure::sample {0 1e-9 2e-9} {0 1 4} 2e-9} 4.0
+check_error sample_outside {measure::sample {0 1e-9} {0 1} 3e-9} "*outside*"
+
+# averages
+check average_constant {measure::average {0 1 2 3 4} {2 2 2 2 2} 0.5 3.5} 2.0
+check average_ramp     {measure::average {0 1 2 3 4} {0 1 2 3 4} 1 3} 2.0
+check average_partial  {measure::average {0 1 2 3 4} {0 1 2 3 4} 0 1.5} 0.75
+check_error average_empty {measure::average {0 1 2} {0 1 2} 1 1} "*empty window*"
+
+# worst of several, in both orders
+check worst_b0_first  {measure::worst {2.01 1.97} 2.0} 1.97
+check worst_b0_second {measure::worst {1.97 2.01} 2.0} 1.97
+check worst_b1_first  {measure::worst {-0.99 -1.015} -1.0} -1.015
+check worst_b1_second {measure::worst {-1.015 -0.99} -1.0} -1.015
+check_error worst_none {measure::worst {} 2.0} "*no values*"
+
+# density window
+set pattern {}
+for {set index 0} {$index < 96} {incr index} {
+    lappend pattern [expr {$index < 32 ? 0 : ($index % 4 != 0)}]
+}
+check density_last_64 {measure::density $::pattern 96 64} 0.75
+check density_all_96  {measure::density $::pattern 96 96} 0.5
+check_error density_short {measure::density [lrange $::pattern 0 94] 96 64} "*95 decisions*"
+
+# lead taps: two banks with unequal coefficients, in both orders
+proc lead_record {b0_first b1_first b0_second b1_second offset} {
+    set s {0.0 0.0 0.05 0.0 0.0 0.05 0.0}
+    set y [list $offset $offset \
+        [expr {$b0_first * 0.05 + $offset}] [expr {$b1_first * 0.05 + $offset}] \
+        $offset \
+        [expr {$b0_second * 0.05 + $offset}] [expr {$b1_second * 0.05 + $offset}]]
+    return [list $s $y]
+}
+lassign [lead_record 2.01 -0.99 1.97 -1.015 0.003] s y
+set taps [measure::lead_taps $s $y]
+check taps_b0_first   {lindex [dict get $::taps b0] 0} 2.01 1e-9
+check taps_b0_second  {lindex [dict get $::taps b0] 1} 1.97 1e-9
+check taps_b1_first   {lindex [dict get $::taps b1] 0} -0.99 1e-9
+check taps_b1_second  {lindex [dict get $::taps b1] 1} -1.015 1e-9
+check taps_offset     {dict get $::taps offset} 0.003 1e-12
+
+check_error taps_no_step {measure::lead_taps {0 0 0 0 0 0 0} {0 0 0 0 0 0 0}} "*no charge amplifier signal*"
+check_error taps_count {measure::lead_taps {0 0 1} {0 0 1}} "*seven periods*"
+
+# table input
+check_error table_missing   {measure::read_table [file join $::cases no_such.dat]} "*no data file*"
+check_error table_empty     {measure::read_table [file join $::cases empty.dat]} "*fewer than two rows*"
+check_error table_garbled   {measure::read_table [file join $::cases garbled.dat]} "*not a number*"
+check_error table_short_row {measure::read_table [file join $::cases short_row.dat]} "*3 fields, not 4*"
+check_error table_backwards {measure::read_table [file join $::cases backwards.dat]} "*back in time*"
+check_error table_column    {measure::column [measure::read_table [file join $::cases missing_column.dat]] dout_valid} "*no column*"

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# test_post.tcl  front and loop figures from synthetic records
+# ------------------------------------------------------------------------------
+
+set clock [expr {2133.3333e-9 / 32}]
+set period [expr {32 * $clock}]
+
+# ------------------------------------------------------------------------------
+# front record
+# ------------------------------------------------------------------------------
+# Nine periods with sense high in clocks 0 to 8. The clamped CDS step is 50 mV
+# in periods 3 and 6; the lead gives b0 2.02 / 1.97 and b1 -0.99 / -1.016 by
+# bank, an offset of 2 mV, and the preamplifier a gain of 12 with the
+# StrongARM input at 12 times (lead - 0.5 mV).
+
+proc front_record {path supply {swap 0} {late 0}} {
+    global clock period
+    set b0 {2.02 1.97}
+    set b1 {-0.99 -1.016}
+    if {$swap} {
+        set b0 [lreverse $b0]
+        set b1 [lreverse $b1]
+    }
+    set steps {0 0 0 0.05 0 0 0.05 0 0}
+    set rows {}
+    for {set index 0} {$index < 9} {incr index} {
+        set start [expr {$index * $period + 10e-9}]
+        set step [lindex $steps $index]
+        set previous [expr {$index > 0 ? [lindex $steps [expr {$index - 1}]] : 0}]
+        set bank [expr {$index == 3 || $index == 4 ? 0 : 1}]
+        set lead [expr {0.002 + [lindex $b0 $bank] * $step + [lindex $b1 $bank] * $previous}]
+        if {$index == 4 || $index == 7} {
+            set lead [expr {0.002 + [lindex $b1 [expr {$index == 4 ? 0 : 1}]] * $previous}]
+        }
+        set sa [expr {12.0 * ($lead - 0.0005)}]
+        set x [expr {$step != 0 ? 4.0 : 0.0}]
+        if {$late && $index == 7} {
+            set x 4.0
+        }
+        foreach {offset sense ca} [list \
+                0 0 0.9 \
+                [expr {0.5e-9}] $supply 0.9 \
+                [expr {2.5 * $clock}] $supply 0.9 \
+                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $step}] \
+                [expr {9.5 * $clock}] 0 [expr {0.9 + $step}] \
+                [expr {31 * $clock}] 0 0.9] {
+            lappend rows [list [expr {$start + $offset}] $sense $x $ca $lead $sa]
+        }
+    }
+    write_table $path {time sense x ca lead sa} $rows
+}
+
+set supply 1.8
+front_record [scratch front.dat] $supply
+set figures [front_figures [scratch front.dat] $supply]
+check front_b0      {dict get $::figures b0} 1.97 1e-6
+check front_b1      {dict get $::figures b1} -1.016 1e-6
+check front_gain    {dict get $::figures preamp_gain} 12.0 1e-6
+check front_offset  {dict get $::figures offset_mv} 1.5 1e-6
+
+front_record [scratch front_swapped.dat] $supply 1
+set figures [front_figures [scratch front_swapped.dat] $supply]
+check front_b0_swapped {dict get $::figures b0} 1.97 1e-6
+check front_b1_swapped {dict get $::figures b1} -1.016 1e-6
+
+front_record [scratch front_late.dat] $supply 0 1
+check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*not 0 0 X 0 0 X 0*"
+
+check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
+check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
+
+# ------------------------------------------------------------------------------
+# loop record
+# ------------------------------------------------------------------------------
+# 100 periods: decisions 0 for the first 32, then three ones in four. Power is
+# 0.5 mW up to the 32nd decision and 0.6 mW after it.
+
+proc loop_record {path supply count} {
+    global clock period
+    set rows {}
+    set dout 0
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$index * $period}]
+        set bit [expr {$index < 32 ? 0 : ($index % 4 != 0)}]
+        set early [expr {$index < 32 ? 0.5e-3 : 0.6e-3}]
+        set power [expr {$index < 31 ? 0.5e-3 : 0.6e-3}]
+        set level [expr {$bit ? $supply : 0}]
+        lappend rows [list [expr {$start + 1e-9}] $dout 0 $early]
+        lappend rows [list [expr {$start + 10 * $clock}] $level 0 $early]
+        lappend rows [list [expr {$start + 10 * $clock + 1e-9}] $level $supply $early]
+        lappend rows [list [expr {$start + 11 * $clock}] $level $supply $early]
+        lappend rows [list [expr {$start + 11 * $clock + 1e-9}] $level 0 $power]
+        lappend rows [list [expr {$start + $period - 1e-9}] $level 0 $power]
+        set dout $level
+    }
+    write_table $path {time dout dout_valid power} $rows
+}
+
+loop_record [scratch loop.dat] 1.8 100
+set figures [loop_figures [scratch loop.dat] 1.8]
+check loop_density {dict get $::figures density} 0.75
+check loop_power   {dict get $::figures power_mw} 0.6 1e-5
+
+loop_record [scratch loop_low.dat] 1.62 100
+set figures [loop_figures [scratch loop_low.dat] 1.62]
+check loop_density_low_supply {dict get $::figures density} 0.75
+
+loop_record [scratch loop_short.dat] 1.8 90
+check_error loop_too_short {loop_figures [scratch loop_short.dat] 1.8} "*90 decisions, 96 needed*"
+check_error loop_garbled {loop_figures [file join $::cases garbled.dat] 1.8} "*not a number*"

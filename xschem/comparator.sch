@@ -1,0 +1,296 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------------------
+comparator.sch  preamplifier, offset storage, StrongARM and SR latch
+------------------------------------------------------------------------------} -40 -260 0 0 0.6 0.6 {}
+C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=inm}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=zero}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=zero_b}
+C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=clk}
+C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=clk_b}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=q}
+C {devices/opin.sym} -300 280 0 0 {name=p8 lab=qb}
+C {devices/ipin.sym} -300 320 0 0 {name=p9 lab=nbias}
+C {devices/iopin.sym} -300 360 0 0 {name=p10 lab=vcm}
+C {devices/iopin.sym} -300 400 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -300 440 0 0 {name=p12 lab=vss}
+T {clk_b is not used inside the cell. It is kept
+so that the pin list matches the other phases.} -300 500 0 0 0.2 0.2 {layer=8}
+T {preamplifier} 0 -110 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 -85 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {wide for gm/Id near 20
+at 12.5 uA} 45 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.5 W=20 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inm}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {matches M1} 345 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=1 W=2 mult=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {5 x the 5 uA bias unit, 25 uA} 645 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=vss}
+T {about 70 kOhm, gain 12 to 17
+over the corners, 0.8 V drop} 945 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l17 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {matches R1, its offset is stored} 1245 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 0 {name=l19 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {about 100 fF, tau 8 ns} 1545 35 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=l21 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {matches C3} 1845 35 0 0 0.2 0.2 {layer=8}
+T {C3 and C4 swamp the bias-dependent drain junctions of M1 and M2. Without them the
+StrongARM kickback settles differently on the two sides whenever a lead offset is
+stored, which left up to 6% of the stored offset at the input.} 0 140 0 0 0.2 0.2 {layer=8}
+T {offset storage} 0 290 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 315 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l23 sig_type=std_logic lab=sa_p}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l24 sig_type=std_logic lab=pre_p}
+T {about 300 fF, 0.98 of the signal
+reaches sa_p, bottom plate on pre_p} 45 435 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 370 0 0 {name=l25 sig_type=std_logic lab=sa_n}
+C {devices/lab_pin.sym} 300 430 0 0 {name=l26 sig_type=std_logic lab=pre_n}
+T {matches C1} 345 435 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M4 L=0.15 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l27 sig_type=std_logic lab=sa_p}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l28 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l29 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {minimum size, least injection} 645 435 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M5 L=0.35 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l31 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l32 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l33 sig_type=std_logic lab=sa_p}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {minimum LVT PMOS, conducts at vcm} 945 435 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M6 L=0.15 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l35 sig_type=std_logic lab=sa_n}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l36 sig_type=std_logic lab=zero}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l37 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {matches M4} 1245 435 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=M7 L=0.35 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l39 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l40 sig_type=std_logic lab=zero_b}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l41 sig_type=std_logic lab=sa_n}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l42 sig_type=std_logic lab=vdd}
+T {matches M5} 1545 435 0 0 0.2 0.2 {layer=8}
+T {StrongARM} 0 690 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 715 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M8 L=0.15 W=8 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l43 sig_type=std_logic lab=sa_tail}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l44 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {tail switch, full current
+for the wide pair} 45 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M9 L=0.5 W=8 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l47 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=sa_p}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l49 sig_type=std_logic lab=sa_tail}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {area for offset, 33 ns
+allows the slow pair} 345 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M10 L=0.5 W=8 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l51 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l52 sig_type=std_logic lab=sa_n}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l53 sig_type=std_logic lab=sa_tail}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {matches M9} 645 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M11 L=0.5 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l55 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l56 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l57 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {long for offset,
+resolves in a few ns} 945 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M12 L=0.5 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l59 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l60 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l61 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {matches M11} 1245 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=M13 L=0.5 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l64 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l65 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {long for offset,
+resolves in a few ns} 1545 835 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 800 0 0 {name=M14 L=0.5 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l68 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 1820 830 0 0 {name=l69 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {matches M13} 1845 835 0 0 0.2 0.2 {layer=8}
+T {StrongARM precharge} 0 1090 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 1115 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M15 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l72 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l73 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {minimum, 33 ns to precharge} 45 1235 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M16 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l76 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l77 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {matches M15} 345 1235 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M17 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l80 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l81 sig_type=std_logic lab=dp}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l82 sig_type=std_logic lab=vdd}
+T {clears dp, no memory} 645 1235 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M18 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l84 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l85 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l86 sig_type=std_logic lab=vdd}
+T {matches M17} 945 1235 0 0 0.2 0.2 {layer=8}
+T {output buffers} 0 1490 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 1515 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M19 L=0.5 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l87 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l88 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {low trip point: a matched pair that
+the common-mode fall cannot trip} 45 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M20 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1570 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l92 sig_type=std_logic lab=lat_p}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l93 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {weak pull-up sets the trip point} 345 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M21 L=0.15 W=0.84 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l95 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l96 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {drives the latch input} 645 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=M22 L=0.15 W=1.68 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l100 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l101 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M23 L=0.5 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l103 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l104 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {mirror of M19} 1245 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=M24 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1570 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 1600 0 0 {name=l108 sig_type=std_logic lab=lat_n}
+C {devices/lab_pin.sym} 1520 1630 0 0 {name=l109 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1520 1600 0 0 {name=l110 sig_type=std_logic lab=vdd}
+T {mirror of M20} 1545 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M25 L=0.15 W=0.84 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=l111 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l112 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1820 1630 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {mirror of M21} 1845 1635 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1600 0 0 {name=M26 L=0.15 W=1.68 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1570 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 1600 0 0 {name=l116 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 2120 1630 0 0 {name=l117 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 2120 1600 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {NAND SR latch} 0 1890 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 1915 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M27 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l120 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l121 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {drives q wiring and four gates} 45 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2000 0 0 {name=M28 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l124 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=l125 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {as M27} 345 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=M29 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=l127 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l128 sig_type=std_logic lab=set_b}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=l129 sig_type=std_logic lab=nq}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {stacked pair, minimum length} 645 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=M30 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=l131 sig_type=std_logic lab=nq}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l132 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {as M29} 945 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M31 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l136 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=l137 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=l138 sig_type=std_logic lab=vdd}
+T {mirror of M27} 1245 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M32 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l140 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=l141 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {mirror of M28} 1545 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2000 0 0 {name=M33 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=l143 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l144 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=l145 sig_type=std_logic lab=nqb}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {mirror of M29} 1845 2035 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=M34 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1970 0 0 {name=l147 sig_type=std_logic lab=nqb}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l148 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 2120 2030 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 2000 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {mirror of M30} 2145 2035 0 0 0.2 0.2 {layer=8}
+T {estimated wire loads} 0 2290 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 2315 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 2400 0 0 {name=Cw1 value=10f m=1}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l151 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {q to the drivers and sequencer} 45 2435 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 300 2400 0 0 {name=Cw2 value=10f m=1}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l153 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {qb to the drivers} 345 2435 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 600 2400 0 0 {name=Cw3 value=5f m=1}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l155 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {nbias from the bias tree} 645 2435 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 900 2400 0 0 {name=Cw4 value=3f m=1}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l157 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {inp from the lead} 945 2435 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 1200 2400 0 0 {name=Cw5 value=3f m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l159 sig_type=std_logic lab=inm}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {inm from the lead} 1245 2435 0 0 0.2 0.2 {layer=8}
