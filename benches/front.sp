@@ -45,6 +45,7 @@ xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
 * ------------------------------------------------------------------------------
 * run and record
 * ------------------------------------------------------------------------------
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -41,6 +41,7 @@ xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
 * run and record
 * ------------------------------------------------------------------------------
 * 96 periods follow the first full one at 2.03 us; the run stops in period 97.
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -95,7 +95,7 @@ module phase_seq (
   // Rising-edge phase registers
   // ---------------------------------------------------------------------------
 
-  logic rise_lead_rst;
+  logic rise_lead_rst,  rise_st_short;
   logic rise_smp_bef_a, rise_smp_bef_b;
   logic rise_smp_aft_a, rise_smp_aft_b;
   logic rise_dump_a,    rise_dump_b;
@@ -105,6 +105,7 @@ module phase_seq (
     if (!run_n) begin
       ca_rst         <= 1'b1;
       rise_lead_rst  <= 1'b1;
+      rise_st_short  <= 1'b1;
       fb             <= 1'b0;
       rotor_lo       <= 1'b0;
       cmfb_rfsh      <= 1'b0;
@@ -120,6 +121,7 @@ module phase_seq (
     end else begin
       ca_rst         <= in_window(rise_edge, 36,  2);
       rise_lead_rst  <= in_window(rise_edge, 36,  4);
+      rise_st_short  <= in_window(rise_edge, 36,  0);
       fb             <= in_window(rise_edge, 20, 36);
       rotor_lo       <= in_window(rise_edge,  0,  4) | in_window(rise_edge, 20, 36);
       cmfb_rfsh      <= in_window(rise_edge, 40, 60);
@@ -138,14 +140,14 @@ module phase_seq (
   // Falling-edge phase registers
   // ---------------------------------------------------------------------------
 
-  logic fall_lead_rst, fall_smp_bef, fall_smp_aft, fall_dump;
+  logic fall_lead_rst, fall_st_short, fall_smp_bef, fall_smp_aft, fall_dump;
   logic fall_cmp_clk,  fall_sense,   fall_st_vcm;
 
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) begin
       zero          <= 1'b1;
       rotor_hi      <= 1'b0;
-      st_short      <= 1'b0;
+      fall_st_short <= 1'b0;
       smp_bef_a_bot <= 1'b1;
       smp_bef_b_bot <= 1'b1;
       smp_aft_a     <= 1'b1;
@@ -160,7 +162,7 @@ module phase_seq (
     end else begin
       zero          <= in_window(fall_edge, 37, 63);
       rotor_hi      <= in_window(fall_edge,  5, 19);
-      st_short      <= in_window(fall_edge, 37, 63);
+      fall_st_short <= in_window(fall_edge, 35, 63);
       smp_bef_a_bot <= in_window(fall_edge,  1,  3) & ~bank_b;
       smp_bef_b_bot <= in_window(fall_edge,  1,  3) &  bank_b;
       smp_aft_a     <= in_window(fall_edge,  1, 19) & ~bank_b;
@@ -183,6 +185,11 @@ module phase_seq (
   // gate output cannot glitch.
 
   assign lead_rst      = rise_lead_rst  & fall_lead_rst;
+
+  // The stators are shorted on the edge that ends feedback, so the driven
+  // stator never floats at vdd into hold and the force lasts exactly 8
+  // clocks. The AND gate's delay keeps the short after the drivers turn off.
+  assign st_short      = rise_st_short  & fall_st_short;
   assign smp_bef_a     = rise_smp_bef_a & fall_smp_bef;
   assign smp_bef_b     = rise_smp_bef_b & fall_smp_bef;
   assign smp_aft_a_bot = rise_smp_aft_a & fall_smp_aft;

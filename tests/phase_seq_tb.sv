@@ -122,7 +122,7 @@ module phase_seq_tb;
       FB:         return inside_window(half, 20, 36);
       ROTOR_LO:   return inside_window(half,  0,  4) || inside_window(half, 20, 36);
       ROTOR_HI:   return inside_window(half,  5, 19);
-      ST_SHORT:   return inside_window(half, 37, 63);
+      ST_SHORT:   return inside_window(half, 36, 63);
       ST_VCM:     return inside_window(half, 38, 63);
       CMFB_RFSH:  return inside_window(half, 40, 60);
       DOUT_VALID: return inside_window(half, 20, 22);

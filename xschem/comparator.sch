@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1800 -30 0 0 {name=l21 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {matches C3} 1845 35 0 0 0.2 0.2 {layer=8}
 T {C3 and C4 swamp the bias-dependent drain junctions of M1 and M2. Without them the
-StrongARM kickback settles differently on the two sides whenever a lead offset is
+StrongARM kickback settles differently on the two sides whenever an input offset is
 stored, which left up to 6% of the stored offset at the input.} 0 140 0 0 0.2 0.2 {layer=8}
 T {offset storage} 0 290 0 0 0.4 0.4 {}
 T {------------------------------------------------------------} 0 315 0 0 0.3 0.3 {}
@@ -289,8 +289,8 @@ T {nbias from the bias tree} 645 2435 0 0 0.2 0.2 {layer=8}
 C {devices/capa.sym} 900 2400 0 0 {name=Cw4 value=3f m=1}
 C {devices/lab_pin.sym} 900 2370 0 0 {name=l157 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 900 2430 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {inp from the lead} 945 2435 0 0 0.2 0.2 {layer=8}
+T {inp route from the compensator} 945 2435 0 0 0.2 0.2 {layer=8}
 C {devices/capa.sym} 1200 2400 0 0 {name=Cw5 value=3f m=1}
 C {devices/lab_pin.sym} 1200 2370 0 0 {name=l159 sig_type=std_logic lab=inm}
 C {devices/lab_pin.sym} 1200 2430 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {inm from the lead} 1245 2435 0 0 0.2 0.2 {layer=8}
+T {inm route from the compensator} 1245 2435 0 0 0.2 0.2 {layer=8}

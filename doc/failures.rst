@@ -1,0 +1,149 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+==================================
+titanratesense design failures
+==================================
+
+1. Analog blocks
+================
+
+Each failure below was seen in a simulation of the schematic. The cause and
+the fix follow the symptom.
+
+1.1 Standard PMOS without headroom
+   The ``pfet_01v8`` needs about 1.3 V of source-gate voltage at 50 uA
+   (threshold about 1.0 V), which leaves no room for a mirror at 1.62 V.
+   Every PMOS of the OTA and the bias tree is now ``pfet_01v8_lvt``.
+
+1.2 Mirror ratios off by model bins
+   Mirrors built from devices of different widths fell into different model
+   bins, so the fold sources ran 23% low and the tail 12% high. Every diode
+   and OTA current source is now made of identical unit fingers (nfet W 1 L 1,
+   pfet_lvt W 10 L 4, 2.5 uA each) with multipliers.
+
+1.3 NMOS sinks in triode
+   An ``ncas`` diode of W 1 L 3 gave 0.88 V, which left the sinks with 0.17 V
+   and the OTA gain at 57 dB. The ``ncas`` diode is now W 0.5 L 8.
+
+1.4 PMOS cascode in triode at ss_hot
+   The ``pcas`` diode left the PMOS cascode in triode at ss_hot, for 48 dB of
+   gain. It was resized so that both PMOS share the headroom, and with longer
+   fold sources and an NMOS cascode of L 1 the ss_hot gain is 63.5 dB.
+
+1.5 Bias tree over its current budget
+   The tree drew 57 uA against 40 uA. The unit current was halved to 2.5 uA,
+   for 39 uA.
+
+1.6 CMFB refresh injection
+   Charge from the NMOS refresh switches at the CMFB node raised the output
+   common mode by about 19 mV at the end of each refresh, so it settled 20 to
+   25 mV above vcm. Half-size dummies on the CMFB and hold sides bring it to
+   within -10 to 0 mV.
+
+1.7 Previous-period tap 3% high
+   The ``front`` bench at tt gave b1 = -1.030 against -1.02. The bank
+   transmission gate has five times more PMOS than NMOS channel area, so the
+   charge it leaves on the bank depends on the sampled level (about 19 fF of
+   charge per volt), and the top-plate and bottom-plate switches opened on the
+   same edge. The banks are now sampled on the bottom plate: the vcm-side
+   switches open half a clock before the output-side switches (phases
+   ``smp_*_bot``), and b1 is -0.993. The bank switches lost their dummies
+   (cell ``tgate_sample``), which no longer do anything there.
+
+1.8 StrongARM threshold set by the latch
+   The StrongARM outputs drove the NAND latch directly, whose input
+   capacitance depends on its state. That gave an 8 mV StrongARM threshold
+   (0.55 mV at the comparator input). Each output is now buffered by two
+   inverters.
+
+1.9 Output inverters dominating mismatch
+   Minimum-size inverters with a mid-rail trip point switched during the
+   common-mode fall and kicked the latch, for about 6 mV rms of StrongARM
+   mismatch. Inverters with a low trip point and L 0.5 roughly halved it on the
+   same seed.
+
+1.10 Kickback left part of the stored offset
+   After the input pair was enlarged, StrongARM kickback settled unequally on
+   the two sides, because the preamplifier drain junctions depend on bias. It
+   left 2 to 6% of a stored offset (0.32 mV at ss_hot for 5 mV). 100 fF MIM
+   capacitors on ``pre_p`` and ``pre_n`` bring it to 0.008 mV at every corner.
+   A larger storage capacitor did not help.
+
+1.11 Stator short switch leaking
+   An LVT ``st_short`` switch with 1.98 V across it at ff_hot held the driven
+   stator 2.3 mV short of vdd. It is a standard-threshold switch now.
+
+1.12 Noise estimate over the stretch limit
+   The ``noise`` estimate is 2.79 mV rms at tt, 1.8 V and 105 C against
+   1.2 mV. The charge amplifier sees about 450 fF at each input against Cf of
+   80 fF, so its noise gain is about 7, and the CMFB-driven sinks of the OTA
+   (44% of the variance) and the input pair (26%) dominate. The lead's reset
+   noise, frozen on Cos and CL of 250 fF, adds 0.9 mV. Not fixed yet: the
+   sinks need less transconductance (longer L), and CL or the lead's release
+   order must change. The row is a stretch row and stays printed as unmet.
+
+1.13 Stator pull-up leakage at 105 C
+   The off PMOS pull-ups of the electrode driver (W 5, L 0.15) leak 17 nA
+   each into the charge-amplifier inputs at 105 C. That drifts the common mode
+   on Cf by about 90 mV over the sense window and adds 12% of the amplifier's
+   noise variance. Not fixed yet: a longer or stacked pull-up is needed.
+
+2. Benches and simulation
+=========================
+
+2.1 Operating point of the SC CMFB
+   A 1 GH fixture on the CMFB node stalled the first time step at the hot
+   corners, and replica load nodes with no DC path made the operating point of
+   ``stability`` singular. The fixture is now 1 MH driven by a source that
+   follows the node after time zero, and the replica nodes have 1 TOhm to vcm.
+
+2.2 Bench steps that moved with the corner
+   The step amplitudes in ``settle`` and ``cmfb`` moved by 15% over the
+   corners, because ideal bench capacitors do not follow the MIM corners. The
+   sense unbalance and the injection capacitor are now MIM capacitors.
+
+2.3 Comparator gain read too early
+   The preamplifier gain was read 37 ns after an input step and came out 2%
+   low once the ``pre`` nodes were loaded. It is read 104 ns after the step.
+
+2.4 Front bench far over its CPU budget
+   The first ``front`` run at tt took 341 s against 30 s. The maximum time
+   step defaulted to the 1 ns print step, and 76 dummy devices sat in the bank
+   switches. The maximum step is now 2 ns and the bank switches have no
+   dummies.
+
+2.5 Time reversal in the co-simulation
+   With a maximum step of 5 ns or more, Icarus reported "time reversal" tens
+   of times a run, which voids the run. d_cosim advances Icarus when a step
+   has converged but before its truncation error is checked, so a rejected
+   step asks for a time that Icarus has passed. The maximum step is 2 ns, the
+   sequencer outputs reach the analog side 1.5 ns after the Icarus event and
+   the inputs 20 ns after the crossing, so that Icarus events fall where the
+   analog side is quiet.
+
+3. Sequencer
+============
+
+3.1 Reserved word
+   A function named ``within`` gave syntax errors, because ``within`` is a
+   SystemVerilog keyword. It is named ``in_window``.
+
+3.2 Undriven outputs after synthesis
+   ``check -assert`` reported 19 undriven outputs, because Yosys did not know
+   the port directions of the kit cells. The synthesis script reads the
+   Liberty with ``read_liberty -lib`` first.
+
+3.3 Icarus and string arrays
+   Comparing strings held in an array inside a ``case`` gave thousands of VVP
+   errors. The testbench uses index constants.
+
+3.4 Gate-level reset check
+   The asynchronous reset check failed when sampled 1 ns after the edge,
+   because unit delays add up to about 3 ns. It samples 10 ns after the edge.
+
+3.5 Co-simulation cost
+   The first ``seqcheck`` cost 14 s. The drivers were ``inv_2`` cells (twice
+   the transistors) and the time step was 1 ns. With ``inv_1`` and a 10 ns
+   step it costs about 2.7 s.
