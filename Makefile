@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
+SHELL    := /bin/bash
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 HD       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
@@ -40,9 +41,15 @@ $(BUILD)/synth/phase_seq.v: rtl/phase_seq.sv scripts/synth_phase_seq.tcl
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth_phase_seq.tcl
 	@test -s $@
 
+# The kit models are read with a 1 ns time precision in place of 1 ps, which
+# their unit delays never use, so that the co-simulation tolerates the
+# analog solver stepping back by up to 1 ns.
+NS_GRID  := sed 's@^`timescale .*@`timescale 1ns / 1ns@'
+
 $(BUILD)/phase_seq.vvp: rtl/phase_seq_cosim.sv $(BUILD)/synth/phase_seq.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s phase_seq_cosim -o $@ \
-	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v \
+	    <($(NS_GRID) $(HD)/verilog/primitives.v) \
+	    <($(NS_GRID) $(HD)/verilog/sky130_fd_sc_hd.v) \
 	    $(BUILD)/synth/phase_seq.v rtl/phase_seq_cosim.sv
 
 # ------------------------------------------------------------------------------

@@ -101,6 +101,10 @@ module phase_seq (
   logic rise_dump_a,    rise_dump_b;
   logic rise_cmp_clk,   rise_sense,   rise_st_vcm;
 
+  // The charge amplifier returns to reset when feedback starts, because the
+  // off sense switches leak the driven stator into its inputs at 105 C and an
+  // amplifier left open would rail and pull the held bank charge with it.
+
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       ca_rst         <= 1'b1;
@@ -119,7 +123,7 @@ module phase_seq (
       rise_sense     <= 1'b0;
       rise_st_vcm    <= 1'b1;
     end else begin
-      ca_rst         <= in_window(rise_edge, 36,  2);
+      ca_rst         <= in_window(rise_edge, 20,  2);
       rise_lead_rst  <= in_window(rise_edge, 36,  4);
       rise_st_short  <= in_window(rise_edge, 36,  0);
       fb             <= in_window(rise_edge, 20, 36);

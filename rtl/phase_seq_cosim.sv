@@ -2,7 +2,7 @@
 // phase_seq_cosim.sv  phase_seq netlist wrapped for ngspice d_cosim
 // -----------------------------------------------------------------------------
 
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 module phase_seq_cosim (
   input  logic [1:0]  controls,
@@ -10,12 +10,18 @@ module phase_seq_cosim (
 );
 
   // The master clock stays on the digital side, so the analog solver never
-  // takes a breakpoint on a clock that no analog node sees.
-  localparam real HALF_NS = 33.333;
+  // takes a breakpoint on a clock that no analog node sees. The whole image
+  // runs on a 1 ns grid, because d_cosim reports a time reversal once the
+  // analog solver steps back by more than one Icarus time unit. Half periods
+  // of 33, 33 and 34 ns average 15 MHz on that grid.
 
   logic clk = 1'b0;
 
-  always #(HALF_NS) clk = ~clk;
+  initial forever begin
+    #33 clk = ~clk;
+    #33 clk = ~clk;
+    #34 clk = ~clk;
+  end
 
   phase_seq sequencer (
     .clk        (clk),

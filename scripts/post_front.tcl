@@ -36,12 +36,12 @@ proc front_figures {path supply} {
         }
     }
 
-    # samples: before at the end of clock 1, after and evaluation at the end of clock 8
+    # samples: the bottom plates open at mid 1 (before) and start 9 (after, evaluation)
     set s {}
     set y {}
     set z {}
     foreach start [lrange $starts 1 7] {
-        set before [expr {$start + 2 * $clock - $margin}]
+        set before [expr {$start + 1.5 * $clock - $margin}]
         set after  [expr {$start + 9 * $clock - $margin}]
         lappend s [expr {[measure::sample $times $ca $after] - [measure::sample $times $ca $before]}]
         lappend y [measure::sample $times $lead $after]

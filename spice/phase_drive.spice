@@ -111,12 +111,9 @@ xinv_cmfb_rfsh       cmfb_rfsh_b     vss vss vdd vdd cmfb_rfsh       sky130_fd_s
 + dout dout_valid vdd vss
 
 * input bridge
-* d_cosim advances Icarus before the analog step is accepted, and a rejected
-* step then reverses time. Inputs are delayed 20 ns and outputs 1.5 ns so that
-* every Icarus event falls where the analog side is quiet.
 aadc [rst_n q] [rst_n_logic q_logic] sequencer_adc
 .model sequencer_adc adc_bridge (in_low={vdd/2} in_high={vdd/2}
-+ rise_delay=20n fall_delay=20n)
++ rise_delay=10p fall_delay=10p)
 
 * logic
 acosim [rst_n_logic q_logic] [
@@ -126,7 +123,7 @@ acosim [rst_n_logic q_logic] [
 + fb_logic rotor_lo_logic rotor_hi_logic st_short_logic st_vcm_logic cmfb_rfsh_logic
 + dout_logic dout_valid_logic]
 + sequencer_logic
-.model sequencer_logic d_cosim (simulation="ivlng" delay=1.5n
+.model sequencer_logic d_cosim (simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/phase_seq.vvp"])
 
 * output bridge

@@ -104,7 +104,7 @@ module phase_seq_tb;
     bit bank_a;
     bank_a = (period % 2 == 0);
     case (index)
-      CA_RST:     return inside_window(half, 36,  2);
+      CA_RST:     return inside_window(half, 20,  2);
       LEAD_RST:   return inside_window(half, 36,  3);
       SMP_BEF_A:  return inside_window(half,  1,  4) &&  bank_a;
       SMP_BEF_B:  return inside_window(half,  1,  4) && !bank_a;
