@@ -22,8 +22,18 @@ Csp     sp_i     vss      {cpar}
 Csn     sn_i     vss      {cpar}
 
 * gap charges
-Bgap_p  sp_i rotor_i I = ddt({c0}*{g0}/({g0}-v(x)*1e-9) * (v(sp_i)-v(rotor_i)))
-Bgap_n  sn_i rotor_i I = ddt({c0}*{g0}/({g0}+v(x)*1e-9) * (v(sn_i)-v(rotor_i)))
+* Each gap charge C(x) V is a voltage (1 V per pC) across a 1 pF capacitor,
+* whose current, dQ/dt, is copied between the plates. A B-source ddt() keeps
+* history that a rejected time step corrupts, which was seen to throw a
+* stator to 2 V at a rotor step.
+Eqp     qp       vss      vol = '1e12*{c0}*{g0}/({g0}-v(x)*1e-9) * (v(sp_i)-v(rotor_i))'
+Vqp     qp       qp_c     0
+Cqp     qp_c     vss      1p
+Fgap_p  sp_i     rotor_i  Vqp  1
+Eqn     qn       vss      vol = '1e12*{c0}*{g0}/({g0}+v(x)*1e-9) * (v(sn_i)-v(rotor_i))'
+Vqn     qn       qn_c     0
+Cqn     qn_c     vss      1p
+Fgap_n  sn_i     rotor_i  Vqn  1
 
 * electrostatic force in nN, toward stator_p positive
 Bforce  force vss V = 1e9*0.5*{c0}*{g0} * ( (v(sp_i)-v(rotor_i))^2/({g0}-v(x)*1e-9)^2

@@ -90,6 +90,14 @@ the fix follow the symptom.
    on Cf by about 90 mV over the sense window and adds 12% of the amplifier's
    noise variance. Not fixed yet: a longer or stacked pull-up is needed.
 
+1.14 Bank charge lost at the hot corners
+   The ``front`` bench gave b0 = 4.0 and b1 = +1.4 at ff_hot. During feedback the off LVT sense switches leak the driven stator
+   into the charge-amplifier inputs (about 8 uA at ff_hot), the open amplifier
+   railed, and the off bank switches then leaked the held samples toward the
+   rails. The amplifier now returns to reset at the start of feedback
+   (``ca_rst`` from start 10), and b0 and b1 lie within 0.7% of 2 and -1 at
+   all five corners.
+
 2. Benches and simulation
 =========================
 
@@ -115,13 +123,25 @@ the fix follow the symptom.
    dummies.
 
 2.5 Time reversal in the co-simulation
-   With a maximum step of 5 ns or more, Icarus reported "time reversal" tens
-   of times a run, which voids the run. d_cosim advances Icarus when a step
-   has converged but before its truncation error is checked, so a rejected
-   step asks for a time that Icarus has passed. The maximum step is 2 ns, the
-   sequencer outputs reach the analog side 1.5 ns after the Icarus event and
-   the inputs 20 ns after the crossing, so that Icarus events fall where the
-   analog side is quiet.
+   Icarus reported "time reversal" a few times a run, and tens of times with
+   a maximum step of 5 ns or more, which voids the run. d_cosim advances
+   Icarus when a step has converged but before its truncation error is
+   checked, so a rejected step can ask for a time that Icarus has passed. The
+   shim accepts a step back of up to one Icarus time unit, which was 1 ps
+   because the kit cell models carry a 1 ps precision. The Icarus image is now
+   built on a 1 ns grid (the kit models are read with a 1 ns precision, which
+   their unit delays never go below), and the maximum step is 2 ns. No
+   reversal was seen in the ``front`` bench at the five corners since.
+   Delaying the bridges instead (1.5 ns out, 20 ns in) did not remove the
+   reversals and cost 70% more time points.
+
+2.6 Before-sample read at the wrong instant
+   ``post_front`` read the charge amplifier at the end of clock 1, after the
+   bottom plate had opened at mid 1, so the amplifier's settling between the
+   two instants was counted as step. At ss_hot it gave b0 = 2.11, where the
+   amplifier was still 1 mV from its final value at mid 1. It now reads at
+   mid 1. This fix and the reset change of 1.14 were made together, and the
+   run after both gave b0 = 1.990 at ss_hot.
 
 3. Sequencer
 ============

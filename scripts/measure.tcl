@@ -227,3 +227,27 @@ proc measure::lead_taps {s y} {
     }
     return [list b0 $b0 b1 $b1 offset $offset]
 }
+
+# ------------------------------------------------------------------------------
+# bench post-processing entry
+# ------------------------------------------------------------------------------
+
+# Runs figures_proc on a record and prints "name = value" lines. The record is
+# the one named on the command line with its supply, or the bench's own file
+# in SIGNOFF_DIR at SIGNOFF_VDD. Any error ends the script with status 1.
+proc measure::post {figures_proc record} {
+    global argv env
+    if {[llength $argv] == 2} {
+        lassign $argv path supply
+    } else {
+        set path [file join $env(SIGNOFF_DIR) $record]
+        set supply $env(SIGNOFF_VDD)
+    }
+    if {[catch {$figures_proc $path $supply} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

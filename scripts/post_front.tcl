@@ -66,25 +66,18 @@ proc front_figures {path supply} {
         error "front: preamplifier gain $gain is not positive"
     }
 
+    # period 0 samples bank a, so the step of period 3 sits in bank b and
+    # the step of period 6 in bank a
+    lassign [dict get $taps b1] b1_bank_b b1_bank_a
     return [list \
         b0 [measure::worst [dict get $taps b0] 2.0] \
         b1 [measure::worst [dict get $taps b1] -1.0] \
+        b1_bank_a $b1_bank_a \
+        b1_bank_b $b1_bank_b \
         offset_mv [expr {1000.0 * $z_null / $gain}] \
         preamp_gain $gain]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 2} {
-        lassign $argv path supply
-    } else {
-        set path [file join $env(SIGNOFF_DIR) front.dat]
-        set supply $env(SIGNOFF_VDD)
-    }
-    if {[catch {front_figures $path $supply} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::post front_figures front.dat
 }

@@ -24,17 +24,5 @@ proc loop_figures {path supply} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 2} {
-        lassign $argv path supply
-    } else {
-        set path [file join $env(SIGNOFF_DIR) loop.dat]
-        set supply $env(SIGNOFF_VDD)
-    }
-    if {[catch {loop_figures $path $supply} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    measure::post loop_figures loop.dat
 }

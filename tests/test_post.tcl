@@ -55,6 +55,8 @@ front_record [scratch front.dat] $supply
 set figures [front_figures [scratch front.dat] $supply]
 check front_b0      {dict get $::figures b0} 1.97 1e-6
 check front_b1      {dict get $::figures b1} -1.016 1e-6
+check front_bank_a  {dict get $::figures b1_bank_a} -1.016 1e-6
+check front_bank_b  {dict get $::figures b1_bank_b} -0.99 1e-6
 check front_gain    {dict get $::figures preamp_gain} 12.0 1e-6
 check front_offset  {dict get $::figures offset_mv} 1.5 1e-6
 
@@ -62,6 +64,8 @@ front_record [scratch front_swapped.dat] $supply 1
 set figures [front_figures [scratch front_swapped.dat] $supply]
 check front_b0_swapped {dict get $::figures b0} 1.97 1e-6
 check front_b1_swapped {dict get $::figures b1} -1.016 1e-6
+check front_bank_a_swapped {dict get $::figures b1_bank_a} -0.99 1e-6
+check front_bank_b_swapped {dict get $::figures b1_bank_b} -1.016 1e-6
 
 front_record [scratch front_late.dat] $supply 0 1
 check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*not 0 0 X 0 0 X 0*"
