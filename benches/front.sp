@@ -3,9 +3,10 @@ front: charge amplifier, lead and comparator with the mass clamped
 * front.sp  lead coefficients and offset under sequencer timing
 * ------------------------------------------------------------------------------
 * The sequencer leaves reset at 1 us and starts its first full period (period
-* 0) at 2.033 us. The clamp holds x at 0 0 0 X 0 0 X 0 nm in periods 0 to 7, so X
-* is stored once in each ping-pong bank. x moves in clock 24 of the period
-* before, while every electrode sits at vcm.
+* 0) at 2.033 us. Periods 0 to 3 let the common mode settle after reset, then
+* the clamp holds x at 0 0 X 0 0 X 0 nm in periods 4 to 10, so X is stored
+* once in each ping-pong bank. x moves in clock 24 of the period before, while
+* every electrode sits at vcm.
 
 .include $ROOT/benches/channel.spice
 .include $ROOT/benches/sense_element.spice
@@ -31,10 +32,10 @@ creset  rst_n vss 10f
 * clamped element
 * ------------------------------------------------------------------------------
 vclamp x vss pwl (0 0
-+ {first + 3*period - 8*clock} 0      {first + 3*period - 8*clock + 10n} {step}
-+ {first + 4*period - 8*clock} {step} {first + 4*period - 8*clock + 10n} 0
-+ {first + 6*period - 8*clock} 0      {first + 6*period - 8*clock + 10n} {step}
-+ {first + 7*period - 8*clock} {step} {first + 7*period - 8*clock + 10n} 0)
++ {first + 6*period  - 8*clock} 0      {first + 6*period  - 8*clock + 10n} {step}
++ {first + 7*period  - 8*clock} {step} {first + 7*period  - 8*clock + 10n} 0
++ {first + 9*period  - 8*clock} 0      {first + 9*period  - 8*clock + 10n} {step}
++ {first + 10*period - 8*clock} {step} {first + 10*period - 8*clock + 10n} 0)
 xplates rotor stator_p stator_n x force vss sense_plates
 
 * ------------------------------------------------------------------------------
@@ -52,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xchannel.sense) v(x) v(xchannel.xtop.ca_outp) v(xchannel.xtop.ca_outm) v(xchannel.xtop.lead_outp) v(xchannel.xtop.lead_outm)
 + v(xchannel.xtop.xcmp.sa_p) v(xchannel.xtop.xcmp.sa_n)
-tran 1n 19.25u 0 2n
+tran 1n 25.65u 0 2n
 
 let ca   = v(xchannel.xtop.ca_outp) - v(xchannel.xtop.ca_outm)
 let lead = v(xchannel.xtop.lead_outp) - v(xchannel.xtop.lead_outm)

@@ -98,6 +98,29 @@ the fix follow the symptom.
    (``ca_rst`` from start 10), and b0 and b1 lie within 0.7% of 2 and -1 at
    all five corners.
 
+1.15 Gap charge thrown by a derivative in the element model
+   The ``front`` bench showed the charge-amplifier inputs jumping to 2 V at
+   some rotor steps, with the stator node of the element swinging 1.4 V below
+   ground for one time step. The gap charge of the bench element was a
+   B-source ``ddt()`` of C(x) V, whose history a rejected time step corrupts.
+   Each gap is now a charge voltage across a 1 pF capacitor whose current is
+   copied between the plates, which conserves charge exactly (97.4 fC for a
+   1.62 V rotor step at x = 2 nm, against 97.4 fC from C(x) V). The ``loop``
+   density at tt moved from 0.703 to 0.734, the value that a sampled model of
+   the ideal loop gives for the same window.
+
+1.16 Mismatch runs of the front bench unreadable
+   Under mismatch the ``front`` bench at 1.62 V gives b0 and b1 far from 2
+   and -1 in most samples, although every nominal corner is within 0.7%. The
+   lead output in the null periods 1, 2 and 5 is not one constant offset
+   there: period 1 dumps the charge-amplifier output of period 0, which still
+   carries the common-mode settling after reset converted to a differential
+   error by the mismatch (5 mV in one ss_cold sample). The measurement then
+   takes a wrong offset and solves wrong taps. Not fixed yet: the bench must
+   let the common mode settle over more discarded periods before the clamp
+   sequence, and the sequencer's reset could refresh the CMFB. The
+   coefficient and offset mismatch rows stand in ``signoff/pending``.
+
 2. Benches and simulation
 =========================
 

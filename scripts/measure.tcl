@@ -200,16 +200,48 @@ proc measure::worst {values target} {
     return $result
 }
 
+# Index of the first period of the clamp sequence 0 0 X 0 0 X 0 in a list of
+# per-period displacements, after at least one settling period at 0. The
+# sequence must appear exactly once, with nothing but 0 before and after it.
+proc measure::clamp_start {clamp} {
+    set found {}
+    for {set index 1} {$index + 7 <= [llength $clamp]} {incr index} {
+        set step [lindex $clamp [expr {$index + 2}]]
+        if {abs($step) < 1e-3} continue
+        set match 1
+        foreach value [lrange $clamp $index [expr {$index + 6}]] expected [list 0 0 $step 0 0 $step 0] {
+            if {abs($value - $expected) > 1e-6 * abs($step)} {
+                set match 0
+            }
+        }
+        if {$match} {
+            lappend found $index
+        }
+    }
+    if {[llength $found] != 1} {
+        error "front: clamp [join $clamp { }] holds no single 0 0 X 0 0 X 0 sequence"
+    }
+    set first [lindex $found 0]
+    foreach value [concat [lrange $clamp 0 [expr {$first - 1}]] [lrange $clamp [expr {$first + 7}] end]] {
+        if {abs($value) > 1e-6} {
+            error "front: clamp [join $clamp { }] moves outside its sequence"
+        }
+    }
+    return $first
+}
+
 # Lead coefficients from per-period samples of the clamped-mass sequence
-# 0 0 X 0 0 X 0 (periods 1 to 7): s is the charge amplifier's CDS difference
-# and y the lead output at evaluation, both differential. The null periods 1,
-# 2 and 5 give the lead offset. Each X period and the one after it give one
-# pair of taps, y[n] = b0 s[n] + b1 s[n-1] + offset, solved exactly.
+# 0 0 X 0 0 X 0: s is the charge amplifier's CDS difference and y the lead
+# output at evaluation, both differential. Period j dumps the bank that period
+# j-1 sampled, so periods of one parity share a bank and its offset: periods
+# 0 and 4 give the even offset and period 1 the odd one. Each X period and the
+# one after it give one pair of taps, y[n] = b0 s[n] + b1 s[n-1] + offset,
+# solved exactly.
 proc measure::lead_taps {s y} {
     if {[llength $s] != 7 || [llength $y] != 7} {
         error "measure: seven periods needed, got [llength $s] and [llength $y]"
     }
-    set offset [expr {([lindex $y 0] + [lindex $y 1] + [lindex $y 4]) / 3.0}]
+    set offsets [list [expr {([lindex $y 0] + [lindex $y 4]) / 2.0}] [lindex $y 1]]
     set b0 {}
     set b1 {}
     foreach step {2 5} {
@@ -220,12 +252,12 @@ proc measure::lead_taps {s y} {
         if {abs($current) < 1e-6 || abs($determinant) < 1e-12} {
             error "measure: the clamped step gave no charge amplifier signal"
         }
-        set response [expr {[lindex $y $step] - $offset}]
-        set echo [expr {[lindex $y [expr {$step + 1}]] - $offset}]
+        set response [expr {[lindex $y $step] - [lindex $offsets [expr {$step % 2}]]}]
+        set echo [expr {[lindex $y [expr {$step + 1}]] - [lindex $offsets [expr {($step + 1) % 2}]]}]
         lappend b0 [expr {($response * $current - $before * $echo) / $determinant}]
         lappend b1 [expr {($current * $echo - $next * $response) / $determinant}]
     }
-    return [list b0 $b0 b1 $b1 offset $offset]
+    return [list b0 $b0 b1 $b1 offsets $offsets]
 }
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 # post_front.tcl  lead coefficients and offset from the front bench
 # ------------------------------------------------------------------------------
 # Reads front.dat (columns time sense x ca lead sa) and prints b0, b1 and
-# offset_mv. Period starts are the rising edges of sense (start of clock 0).
+# offset_mv. Period starts are the rising edges of sense (start of clock 0),
+# and the first null period of the clamp sequence follows the settling ones.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -20,27 +21,23 @@ proc front_figures {path supply} {
     if {[llength $starts] < 9} {
         error "front: [llength $starts] period starts, 9 needed"
     }
-    set period [expr {([lindex $starts 8] - [lindex $starts 0]) / 8.0}]
+    set period [expr {([lindex $starts end] - [lindex $starts 0]) / ([llength $starts] - 1.0)}]
     set clock [expr {$period / 32.0}]
     set margin [expr {0.03 * $clock}]
 
-    # the clamp must hold 0 0 X 0 0 X 0 through periods 1 to 7
+    # the clamp sequence 0 0 X 0 0 X 0 follows the settling periods
     set clamp {}
-    foreach start [lrange $starts 1 7] {
+    foreach start [lrange $starts 0 end-1] {
         lappend clamp [measure::sample $times $x [expr {$start + 5 * $clock}]]
     }
-    set step [lindex $clamp 2]
-    foreach value $clamp expected [list 0 0 $step 0 0 $step 0] {
-        if {abs($step) < 1e-3 || abs($value - $expected) > 1e-6 * abs($step)} {
-            error "front: clamp [join $clamp { }] is not 0 0 X 0 0 X 0 in periods 1 to 7"
-        }
-    }
+    set first [measure::clamp_start $clamp]
+    set sequence [lrange $starts $first [expr {$first + 6}]]
 
     # samples: the bottom plates open at mid 1 (before) and start 9 (after, evaluation)
     set s {}
     set y {}
     set z {}
-    foreach start [lrange $starts 1 7] {
+    foreach start $sequence {
         set before [expr {$start + 1.5 * $clock - $margin}]
         set after  [expr {$start + 9 * $clock - $margin}]
         lappend s [expr {[measure::sample $times $ca $after] - [measure::sample $times $ca $before]}]
@@ -50,31 +47,44 @@ proc front_figures {path supply} {
 
     set taps [measure::lead_taps $s $y]
 
-    # offset at the comparator input: StrongARM input read through the preamplifier gain
-    set z_null [expr {([lindex $z 0] + [lindex $z 1] + [lindex $z 4]) / 3.0}]
-    set y_null [dict get $taps offset]
+    # offset at the comparator input: StrongARM input read through the
+    # preamplifier gain, for each dumped bank, the larger one reported
+    set z_null [list [expr {([lindex $z 0] + [lindex $z 4]) / 2.0}] [lindex $z 1]]
+    set y_null [dict get $taps offsets]
     set gains {}
     foreach step {2 5} {
-        set swing [expr {[lindex $y $step] - $y_null}]
+        set parity [expr {$step % 2}]
+        set swing [expr {[lindex $y $step] - [lindex $y_null $parity]}]
         if {abs($swing) < 1e-4} {
             error "front: no lead swing to find the preamplifier gain"
         }
-        lappend gains [expr {([lindex $z $step] - $z_null) / $swing}]
+        lappend gains [expr {([lindex $z $step] - [lindex $z_null $parity]) / $swing}]
     }
     set gain [expr {([lindex $gains 0] + [lindex $gains 1]) / 2.0}]
     if {$gain <= 0} {
         error "front: preamplifier gain $gain is not positive"
     }
+    set offsets {}
+    foreach level $z_null {
+        lappend offsets [expr {1000.0 * $level / $gain}]
+    }
 
-    # period 0 samples bank a, so the step of period 3 sits in bank b and
-    # the step of period 6 in bank a
-    lassign [dict get $taps b1] b1_bank_b b1_bank_a
+    # the sequence starts in a period of either bank, so each tap is named by
+    # the parity of the period that sampled its step (period 0 samples bank a)
+    lassign [dict get $taps b1] b1_first b1_second
+    if {($first + 2) % 2 == 0} {
+        set b1_bank_a $b1_first
+        set b1_bank_b $b1_second
+    } else {
+        set b1_bank_a $b1_second
+        set b1_bank_b $b1_first
+    }
     return [list \
         b0 [measure::worst [dict get $taps b0] 2.0] \
         b1 [measure::worst [dict get $taps b1] -1.0] \
         b1_bank_a $b1_bank_a \
         b1_bank_b $b1_bank_b \
-        offset_mv [expr {1000.0 * $z_null / $gain}] \
+        offset_mv [measure::worst $offsets 0.0] \
         preamp_gain $gain]
 }
 

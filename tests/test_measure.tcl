@@ -51,7 +51,26 @@ check taps_b0_first   {lindex [dict get $::taps b0] 0} 2.01 1e-9
 check taps_b0_second  {lindex [dict get $::taps b0] 1} 1.97 1e-9
 check taps_b1_first   {lindex [dict get $::taps b1] 0} -0.99 1e-9
 check taps_b1_second  {lindex [dict get $::taps b1] 1} -1.015 1e-9
-check taps_offset     {dict get $::taps offset} 0.003 1e-12
+check taps_offset_even {lindex [dict get $::taps offsets] 0} 0.003 1e-12
+check taps_offset_odd  {lindex [dict get $::taps offsets] 1} 0.003 1e-12
+
+# each bank dumps its own offset: 3 mV in even periods, -1 mV in odd ones
+set s {0.0 0.0 0.05 0.0 0.0 0.05 0.0}
+set y [list 0.003 -0.001 [expr {2.01 * 0.05 + 0.003}] [expr {-0.99 * 0.05 - 0.001}] \
+    0.003 [expr {1.97 * 0.05 - 0.001}] [expr {-1.015 * 0.05 + 0.003}]]
+set taps [measure::lead_taps $s $y]
+check bank_offset_b0_first  {lindex [dict get $::taps b0] 0} 2.01 1e-9
+check bank_offset_b1_first  {lindex [dict get $::taps b1] 0} -0.99 1e-9
+check bank_offset_b0_second {lindex [dict get $::taps b0] 1} 1.97 1e-9
+check bank_offset_b1_second {lindex [dict get $::taps b1] 1} -1.015 1e-9
+check bank_offset_odd       {lindex [dict get $::taps offsets] 1} -0.001 1e-12
+
+# clamp sequence after settling periods
+check clamp_after_four   {measure::clamp_start {0 0 0 0 0 0 4 0 0 4 0 0}} 4
+check clamp_after_one    {measure::clamp_start {0 0 0 -3 0 0 -3 0 0}} 1
+check_error clamp_none   {measure::clamp_start {0 0 0 4 0 4 0 0 0}} "*no single*"
+check_error clamp_stray  {measure::clamp_start {0 4 0 0 4 0 0 4 0 0}} "*"
+check_error clamp_first  {measure::clamp_start {0 0 4 0 0 4 0}} "*no single*"
 
 check_error taps_no_step {measure::lead_taps {0 0 0 0 0 0 0} {0 0 0 0 0 0 0}} "*no charge amplifier signal*"
 check_error taps_count {measure::lead_taps {0 0 1} {0 0 1}} "*seven periods*"

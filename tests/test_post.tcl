@@ -68,7 +68,7 @@ check front_bank_a_swapped {dict get $::figures b1_bank_a} -0.99 1e-6
 check front_bank_b_swapped {dict get $::figures b1_bank_b} -1.016 1e-6
 
 front_record [scratch front_late.dat] $supply 0 1
-check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*not 0 0 X 0 0 X 0*"
+check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*no single 0 0 X 0 0 X 0 sequence*"
 
 check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
 check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
