@@ -38,8 +38,9 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        is 0.08 ug, so a millivolt of offset moves the density by 0.0087 at
        1.62 V.
      - ``density_mismatch``, ``offset``
-     - ``front`` offset below 0.02 mV at the five corners without mismatch
-       (schematic); mismatch runs in the sign-off run
+     - ``offset`` met in all 80 mismatch runs at 1.62 V, from -6.5 to 7.6 mV
+       (schematic); ``density_mismatch`` in ``signoff/pending`` or met as the
+       sign-off run shows
    * - 2
      - The rotor step lifts the charge-amplifier input common mode by about
        0.2 V, which costs 12% of front-end gain and, through Cf mismatch and
@@ -114,7 +115,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - medium
      - Unit capacitor of 250 fF.
      - ``lead_current_tap_mismatch``, ``lead_previous_tap_mismatch``
-     - mismatch runs in the sign-off run
+     - misses under mismatch (b0 from -32 to 3.97 at ss_cold), listed in
+       ``signoff/pending``; the bench does not yet read the taps alone there
    * - 11
      - At ss, -40 C and 1.62 V a standard-threshold transmission gate near vcm
        may not conduct.
@@ -140,8 +142,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        and the OTA inputs are charged in lead reset with the summing nodes at
        vcm, so the banks dump into nodes free of offset.
      - ``offset``, ``density_mismatch``
-     - ``front`` offset below 0.02 mV without mismatch; mismatch runs in the
-       sign-off run
+     - ``front`` offset below 0.02 mV without mismatch and within 7.6 mV in
+       all 80 mismatch runs (schematic)
    * - 14
      - A clamp sequence 0, 0, X, 0, X, 0 stores X in the same bank twice, so the
        other bank's coefficient is never measured.

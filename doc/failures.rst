@@ -109,17 +109,20 @@ the fix follow the symptom.
    density at tt moved from 0.703 to 0.734, the value that a sampled model of
    the ideal loop gives for the same window.
 
-1.16 Mismatch runs of the front bench unreadable
+1.16 Lead coefficients unreadable under mismatch
    Under mismatch the ``front`` bench at 1.62 V gives b0 and b1 far from 2
-   and -1 in most samples, although every nominal corner is within 0.7%. The
-   lead output in the null periods 1, 2 and 5 is not one constant offset
-   there: period 1 dumps the charge-amplifier output of period 0, which still
-   carries the common-mode settling after reset converted to a differential
-   error by the mismatch (5 mV in one ss_cold sample). The measurement then
-   takes a wrong offset and solves wrong taps. Not fixed yet: the bench must
-   let the common mode settle over more discarded periods before the clamp
-   sequence, and the sequencer's reset could refresh the CMFB. The
-   coefficient and offset mismatch rows stand in ``signoff/pending``.
+   and -1 in most samples (b0 from -32 to 3.97 at ss_cold), although every
+   nominal corner is within 0.7%. The lead output in the null periods was not
+   one constant offset: the first periods after reset carry the common-mode
+   settling, which the mismatch turns into a differential error, and each
+   bank dumps its own offset (about 1 mV apart in one ss_cold sample). The
+   bench now lets four periods settle before the clamp sequence and solves
+   each bank with its own offset, and the offset row is met in all 80
+   samples (within 7.6 mV). The coefficients still miss. Under mismatch the
+   charge-amplifier output keeps drifting for more than 100 ns after its reset
+   release (1.2 mV in one ss_cold sample), across the before-sample, and the
+   cause is not found yet. The two coefficient mismatch rows stand in
+   ``signoff/pending``.
 
 2. Benches and simulation
 =========================

@@ -30,12 +30,48 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells netlisted from xschem,
+junction areas on every MOSFET, estimated wire loads), simulated by the
+sign-off run of this revision (`signoff run signoff/titanratesense.toml`, in
+`.ci/run`) at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and 105 C).
+No layout is drawn yet, so nothing here is extracted, and the real-number
+model is not built. The worst corner is given where a row spans corners.
+Rows that miss, and their figures, stand in `signoff/pending`.
+
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| OTA DC gain (`ota_gain`) | 60 dB min | 63.5 dB | ss_hot |
+| OTA gain, input 0.3 V above vcm (own row) | 60 dB min | 63.6 dB | ss_hot |
+| Charge-amplifier phase margin | 55 deg min | 96.5 deg | ff_hot |
+| Lead phase margin | 55 deg min | 84.8 deg | ff_hot |
+| CM error five periods after a 200 mV step | 5 mV max | 0.21 mV | ss_hot |
+| CM overshoot | 5 mV max | 0 mV | all |
+| Charge-amplifier settling, 0.5 V step, 0.1% | 250 ns max | 161 ns | ss_hot |
+| Lead current tap b0 | 1.96 to 2.04 | 1.993 to 1.996 | all |
+| Lead previous tap b1, worse bank | -1.02 to -0.98 | -0.995 to -1.004 | all |
+| Residual offset at the comparator, 40 mismatch runs | -20 to 20 mV | -6.5 to 7.6 mV | ss_hot |
+| Lead taps, 40 mismatch runs | as b0 and b1 | missed, see `signoff/pending` | ss_cold |
+| Loop density at tt, last 64 of 96 periods | 0.70 to 0.80 | 0.734 | tt |
+| Loop density, every corner | 0.70 to 0.80 | LOOP_CORNERS | |
+| Supply power at tt, 1.8 V | 0.75 mW max | 0.490 mW | tt |
+| Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.79 mV | tt, 105 C |
+
+A short discrete-time model of the ideal loop (the element, the `2 - z^-1`
+taps and the feedback timing, with no electronics), run outside the project,
+gave 0.72 to 0.73 for the same window. The shortfall from the ideal 0.75 is
+therefore the element's spring, which limits the loop gain at DC, and not the
+electronics.
+
+One `loop` run at tt costs about 18 to 21 CPU minutes and one `front` run
+about 70 to 100 CPU seconds on one thread (ngspice's own time, from the runs
+above and from `signoff sim` at tt). Both are over the budgets of 5 minutes
+and 30 seconds. A sign-off run takes about 70 minutes on 8 cores.
 
 ## Set-up
 
 Run the closed loop at the typical corner and print its density and power
-(about 25 CPU minutes):
+(about 20 CPU minutes):
 
     make loop-tt
 
