@@ -39,8 +39,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        1.62 V.
      - ``density_mismatch``, ``offset``
      - ``offset`` met in all 80 mismatch runs at 1.62 V, from -6.5 to 7.6 mV
-       (schematic); ``density_mismatch`` in ``signoff/pending`` or met as the
-       sign-off run shows
+       (schematic); ``density_mismatch`` spans 0.672 to 0.781 over 10 runs and
+       misses in 2, listed in ``signoff/pending``
    * - 2
      - The rotor step lifts the charge-amplifier input common mode by about
        0.2 V, which costs 12% of front-end gain and, through Cf mismatch and

@@ -54,7 +54,7 @@ Rows that miss, and their figures, stand in `signoff/pending`.
 | Lead taps, 40 mismatch runs | as b0 and b1 | missed, see `signoff/pending` | ss_cold |
 | Loop density at tt, last 64 of 96 periods | 0.70 to 0.80 | 0.734 | tt |
 | Loop density, every corner | 0.70 to 0.80 | 0.719 to 0.734 | ff_hot |
-| Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | see `signoff/pending` | ss_hot |
+| Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | 0.672 to 0.781, 2 miss (see `signoff/pending`) | ss_hot |
 | Supply power at tt, 1.8 V | 0.75 mW max | 0.490 mW | tt |
 | Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.79 mV | tt, 105 C |
 
