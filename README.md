@@ -67,7 +67,7 @@ electronics.
 One `loop` run at tt costs about 18 to 21 CPU minutes and one `front` run
 about 70 to 100 CPU seconds on one thread (ngspice's own time, from the runs
 above and from `signoff sim` at tt). Both are over the budgets of 5 minutes
-and 30 seconds. A whole sign-off run took about 85 minutes on 8 cores.
+and 30 seconds. A whole sign-off run took about 90 minutes on 8 cores.
 
 ## Set-up
 
