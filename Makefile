@@ -2,7 +2,9 @@
 # Makefile  build, test and sign-off of titanratesense
 # ------------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the sky130A kit)
+endif
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
