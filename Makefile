@@ -36,28 +36,31 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 # sequencer
 # ------------------------------------------------------------------------------
-logic: $(BUILD)/synth/phase_seq.v $(BUILD)/phase_seq.vvp
+logic: $(BUILD)/synth/phase_seq.v $(BUILD)/cosim/phase_seq.so
 
 $(BUILD)/synth/phase_seq.v: rtl/phase_seq.sv scripts/synth_phase_seq.tcl
 	@mkdir -p $(BUILD)/synth
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth_phase_seq.tcl
 	@test -s $@
 
-# The kit models are read with a 1 ns time precision in place of 1 ps, which
-# their unit delays never use, so that the co-simulation tolerates the
-# analog solver stepping back by up to 1 ns.
-NS_GRID  := sed 's@^`timescale .*@`timescale 1ns / 1ns@'
+$(BUILD)/cosim/phase_seq_flat.v: $(BUILD)/synth/phase_seq.v scripts/cosim_phase_seq.tcl
+	@mkdir -p $(BUILD)/cosim
+	TMPDIR=/tmp yosys -q -l $(BUILD)/cosim/yosys.log -c scripts/cosim_phase_seq.tcl
+	@test -s $@
 
-$(BUILD)/phase_seq.vvp: rtl/phase_seq_cosim.sv $(BUILD)/synth/phase_seq.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s phase_seq_cosim -o $@ \
-	    <($(NS_GRID) $(HD)/verilog/primitives.v) \
-	    <($(NS_GRID) $(HD)/verilog/sky130_fd_sc_hd.v) \
-	    $(BUILD)/synth/phase_seq.v rtl/phase_seq_cosim.sv
+# The shared library that d_cosim loads. vlnggen names it after the first
+# Verilog file and leaves its work in the current folder.
+$(BUILD)/cosim/phase_seq.so: $(BUILD)/cosim/phase_seq_flat.v rtl/phase_seq_cosim.sv
+	rm -rf $(BUILD)/cosim/phase_seq.so $(BUILD)/cosim/phase_seq_flat_obj_dir
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style \
+	    --top-module phase_seq_cosim phase_seq_flat.v ../../rtl/phase_seq_cosim.sv \
+	    > vlnggen.log 2>&1
+	mv $(BUILD)/cosim/phase_seq_flat.so $@
 
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: $(BUILD)/synth/phase_seq.v
+test: $(BUILD)/synth/phase_seq.v $(BUILD)/cosim/phase_seq_flat.v
 	tclsh tests/run_tests.tcl
 
 signoff: all

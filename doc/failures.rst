@@ -88,7 +88,9 @@ the fix follow the symptom.
    The off PMOS pull-ups of the electrode driver (W 5, L 0.15) leak 17 nA
    each into the charge-amplifier inputs at 105 C. That drifts the common mode
    on Cf by about 90 mV over the sense window and adds 12% of the amplifier's
-   noise variance. Not fixed yet: a longer or stacked pull-up is needed.
+   noise variance. The pull-ups are now W 2, L 0.5, which leak 5 pA at
+   ff_hot (a standalone operating point of each device, off, at 1.09 V) and
+   still charge the stator within a few nanoseconds.
 
 1.14 Bank charge lost at the hot corners
    The ``front`` bench gave b0 = 4.0 and b1 = +1.4 at ff_hot. During feedback the off LVT sense switches leak the driven stator
@@ -169,6 +171,21 @@ the fix follow the symptom.
    mid 1. This fix and the reset change of 1.14 were made together, and the
    run after both gave b0 = 1.990 at ss_hot.
 
+2.7 Co-simulation out of step at a 20 ns maximum step
+   With the netlist in Verilator and a 20 ns maximum step, ngspice printed
+   "XSPICE time is behind vtime" 30 to 70 times a ``front`` run. The analog
+   step that crossed a clock edge was cut back to the edge after the logic had
+   already run past it, so some phases moved a few nanoseconds early. The
+   co-simulation's output delay is now 25 ns, longer than any step, so no
+   output falls inside a step already taken and no step is cut back. Every
+   phase now lags its clock edge by 25 ns, and the post-processing fails a
+   run whose log holds any such message.
+
+2.8 Device bypass changed the figures
+   ngspice's device bypass cut the ``front`` run time by 16%, but moved the
+   offset at tt from -0.004 to -1.85 mV and b0 from 1.994 to 2.295. It is not
+   used.
+
 3. Sequencer
 ============
 
@@ -193,3 +210,13 @@ the fix follow the symptom.
    The first ``seqcheck`` cost 14 s. The drivers were ``inv_2`` cells (twice
    the transistors) and the time step was 1 ns. With ``inv_1`` and a 10 ns
    step it costs about 2.7 s.
+
+3.6 Reset release early in Verilator
+   In Verilator the synthesised netlist left reset one clock early (two in
+   the co-simulation), because Verilator misreads the sequential UDPs of the
+   kit's Verilog models and a reset release passed through both
+   synchroniser flops at once. Icarus on the same netlist gave the right
+   timing. The co-simulation now loads the netlist with each kit cell
+   replaced by its Liberty function (``scripts/cosim_phase_seq.tcl``), which
+   starts the first period at 2.033 us in both simulators, and ``make test``
+   runs the sequencer testbench on that model too.

@@ -2,31 +2,21 @@
 // phase_seq_cosim.sv  phase_seq netlist wrapped for ngspice d_cosim
 // -----------------------------------------------------------------------------
 
-`timescale 1ns/1ns
+`timescale 1ns/1ps
 
 module phase_seq_cosim (
-  input  logic [1:0]  controls,
+  input  logic [2:0]  controls,
   output logic [22:0] phases
 );
 
-  // The master clock stays on the digital side, so the analog solver never
-  // takes a breakpoint on a clock that no analog node sees. The whole image
-  // runs on a 1 ns grid, because d_cosim reports a time reversal once the
-  // analog solver steps back by more than one Icarus time unit. Half periods
-  // of 33, 33 and 34 ns average 15 MHz on that grid.
-
-  logic clk = 1'b0;
-
-  initial forever begin
-    #33 clk = ~clk;
-    #33 clk = ~clk;
-    #34 clk = ~clk;
-  end
+  // The netlist runs in Verilator, which keeps no time of its own, so the
+  // master clock arrives as an input from an XSPICE oscillator. Verilator's
+  // generated interface reorders ports, hence one vector each way.
 
   phase_seq sequencer (
-    .clk        (clk),
-    .rst_n      (controls[1]),
-    .q          (controls[0]),
+    .clk           (controls[2]),
+    .rst_n         (controls[1]),
+    .q             (controls[0]),
     .ca_rst        (phases[22]),
     .lead_rst      (phases[21]),
     .smp_bef_a     (phases[20]),

@@ -264,9 +264,34 @@ proc measure::lead_taps {s y} {
 # bench post-processing entry
 # ------------------------------------------------------------------------------
 
+# Raises an error when a simulator log shows the analog solver and the
+# co-simulated logic out of step. Such a run has phases at the wrong time.
+proc measure::cosim_in_step {path} {
+    if {![file readable $path]} {
+        error "measure: no simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach message {
+        "time reversal"
+        "XSPICE time is behind vtime"
+        "output scheduled with impossible delay"
+        "simulated event is in the past"
+        "requested output in the past"
+    } {
+        set count [regexp -all -nocase -- [string map {. \\.} $message] $text]
+        if {$count > 0} {
+            error "measure: $path holds '$message' $count times"
+        }
+    }
+    return 1
+}
+
 # Runs figures_proc on a record and prints "name = value" lines. The record is
 # the one named on the command line with its supply, or the bench's own file
-# in SIGNOFF_DIR at SIGNOFF_VDD. Any error ends the script with status 1.
+# in SIGNOFF_DIR at SIGNOFF_VDD, whose simulator log (run.log) must show the
+# co-simulation in step. Any error ends the script with status 1.
 proc measure::post {figures_proc record} {
     global argv env
     if {[llength $argv] == 2} {
@@ -274,6 +299,10 @@ proc measure::post {figures_proc record} {
     } else {
         set path [file join $env(SIGNOFF_DIR) $record]
         set supply $env(SIGNOFF_VDD)
+        if {[catch {measure::cosim_in_step [file join $env(SIGNOFF_DIR) run.log]} problem]} {
+            puts stderr $problem
+            exit 1
+        }
     }
     if {[catch {$figures_proc $path $supply} figures]} {
         puts stderr $figures

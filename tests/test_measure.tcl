@@ -82,3 +82,12 @@ check_error table_garbled   {measure::read_table [file join $::cases garbled.dat
 check_error table_short_row {measure::read_table [file join $::cases short_row.dat]} "*3 fields, not 4*"
 check_error table_backwards {measure::read_table [file join $::cases backwards.dat]} "*back in time*"
 check_error table_column    {measure::column [measure::read_table [file join $::cases missing_column.dat]] dout_valid} "*no column*"
+
+# ------------------------------------------------------------------------------
+# co-simulation in step
+# ------------------------------------------------------------------------------
+
+check cosim_clean {measure::cosim_in_step [file join $::cases cosim_clean.log]} 1
+check_error cosim_behind {measure::cosim_in_step [file join $::cases cosim_behind.log]} "*behind vtime' 1 times*"
+check_error cosim_reversal {measure::cosim_in_step [file join $::cases cosim_reversal.log]} "*time reversal' 2 times*"
+check_error cosim_no_log {measure::cosim_in_step [file join $::cases no_such.log]} "*no simulator log*"

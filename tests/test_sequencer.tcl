@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sequencer.tcl  sequencer testbench on the RTL and the netlist
+# test_sequencer.tcl  sequencer testbench on the RTL and netlists
 # ------------------------------------------------------------------------------
 # Each run's own tally is added to the total. A run that does not compile, or
 # whose last line is not its tally, counts as one failure.
@@ -40,3 +40,7 @@ run_sequencer_bench sequencer_netlist \
     [list [file join $hd primitives.v] [file join $hd sky130_fd_sc_hd.v] \
         [file join $root build synth phase_seq.v] [file join $root tests phase_seq_tb.sv]] \
     {-DFUNCTIONAL -DUNIT_DELAY=#1}
+
+# The flattened netlist that the co-simulation loads in Verilator
+run_sequencer_bench sequencer_cosim_model \
+    [list [file join $root build cosim phase_seq_flat.v] [file join $root tests phase_seq_tb.sv]] {}

@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 2120 430 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 400 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {electrode drivers} 0 690 0 0 0.4 0.4 {}
 T {------------------------------------------------------------} 0 715 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M17 L=0.15 W=5 mult=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M17 L=0.5 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 sig_type=std_logic lab=up_p_b}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l67 sig_type=std_logic lab=stator_p}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {3 x 5 um, about 300 Ohm at ss_cold} 45 835 0 0 0.2 0.2 {layer=8}
+T {L 0.5, so the off device leaks 5 pA at ff_hot, not 120 nA} 45 835 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M18 L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l69 sig_type=std_logic lab=stator_p}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l70 sig_type=std_logic lab=dn_p}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 320 830 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {about 300 Ohm at ss_cold,
 settles 360 fF through 2.7 kOhm} 345 835 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M19 L=0.15 W=5 mult=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M19 L=0.5 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l74 sig_type=std_logic lab=up_n_b}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l75 sig_type=std_logic lab=stator_n}
