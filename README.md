@@ -90,7 +90,8 @@ configuration in `signoff/` and prints `signoff/pending`.
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE `d_cosim` and the Icarus shim (`ivlng`) | every bench |
-| Icarus Verilog 13 | co-simulated sequencer and its testbench |
+| Icarus Verilog 13 | sequencer testbench |
+| Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`) |
 | Yosys with `read_slang` | synthesis of `phase_seq` to sky130_fd_sc_hd |
 | xschem | netlists of the leaf cells |
 | Tcl 8.6 (`tclsh`) | measurement scripts and tests |
