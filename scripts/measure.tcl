@@ -183,7 +183,7 @@ proc measure::density {bits total window} {
 }
 
 # ------------------------------------------------------------------------------
-# lead coefficients
+# clamp sequence
 # ------------------------------------------------------------------------------
 
 # Of a list of values, the one farthest from target; the first on a tie.
@@ -230,34 +230,72 @@ proc measure::clamp_start {clamp} {
     return $first
 }
 
-# Lead coefficients from per-period samples of the clamped-mass sequence
-# 0 0 X 0 0 X 0: s is the charge amplifier's CDS difference and y the lead
-# output at evaluation, both differential. Period j dumps the bank that period
-# j-1 sampled, so periods of one parity share a bank and its offset: periods
-# 0 and 4 give the even offset and period 1 the odd one. Each X period and the
-# one after it give one pair of taps, y[n] = b0 s[n] + b1 s[n-1] + offset,
-# solved exactly.
+# ------------------------------------------------------------------------------
+# ping-pong banks
+# ------------------------------------------------------------------------------
+
+# Bank that a period samples, period 0 being the first full period after
+# reset. A period dumps the bank that the period before it sampled.
+proc measure::sampled_bank {period} {
+    if {![string is integer -strict $period]} {
+        error "measure: period '$period' is not a count"
+    }
+    return [expr {$period % 2 == 0 ? "a" : "b"}]
+}
+
+# Null levels of a per-period reading over the clamp sequence 0 0 X 0 0 X 0,
+# and each reading less the level of its own parity. Periods of one parity
+# sample the same bank and dump the other, so they share a level: periods 0
+# and 4 give the even level and period 1 the odd one.
+proc measure::bank_nulls {values} {
+    if {[llength $values] != 7} {
+        error "measure: seven periods needed, got [llength $values]"
+    }
+    set levels [list [expr {([lindex $values 0] + [lindex $values 4]) / 2.0}] [lindex $values 1]]
+    set changes {}
+    set index 0
+    foreach value $values {
+        lappend changes [expr {$value - [lindex $levels [expr {$index % 2}]]}]
+        incr index
+    }
+    return [list levels $levels changes $changes]
+}
+
+# ------------------------------------------------------------------------------
+# lead coefficients
+# ------------------------------------------------------------------------------
+
+# Lead coefficients from per-period samples of the clamp sequence: s is the
+# charge amplifier's CDS difference and y the lead output at evaluation, both
+# differential. Both carry a null level of their own in each parity (the CDS
+# output is not zero at x = 0 under mismatch), and both are taken off before
+# the solve. Each X period and the one after it then give one pair of taps,
+# y[n] = b0 s[n] + b1 s[n-1], solved exactly.
 proc measure::lead_taps {s y} {
     if {[llength $s] != 7 || [llength $y] != 7} {
         error "measure: seven periods needed, got [llength $s] and [llength $y]"
     }
-    set offsets [list [expr {([lindex $y 0] + [lindex $y 4]) / 2.0}] [lindex $y 1]]
+    set cds [measure::bank_nulls $s]
+    set lead [measure::bank_nulls $y]
+    set signal [dict get $cds changes]
+    set output [dict get $lead changes]
+
     set b0 {}
     set b1 {}
     foreach step {2 5} {
-        set before [lindex $s [expr {$step - 1}]]
-        set current [lindex $s $step]
-        set next [lindex $s [expr {$step + 1}]]
+        set before [lindex $signal [expr {$step - 1}]]
+        set current [lindex $signal $step]
+        set next [lindex $signal [expr {$step + 1}]]
         set determinant [expr {$current * $current - $before * $next}]
         if {abs($current) < 1e-6 || abs($determinant) < 1e-12} {
             error "measure: the clamped step gave no charge amplifier signal"
         }
-        set response [expr {[lindex $y $step] - [lindex $offsets [expr {$step % 2}]]}]
-        set echo [expr {[lindex $y [expr {$step + 1}]] - [lindex $offsets [expr {($step + 1) % 2}]]}]
+        set response [lindex $output $step]
+        set echo [lindex $output [expr {$step + 1}]]
         lappend b0 [expr {($response * $current - $before * $echo) / $determinant}]
         lappend b1 [expr {($current * $echo - $next * $response) / $determinant}]
     }
-    return [list b0 $b0 b1 $b1 offsets $offsets]
+    return [list b0 $b0 b1 $b1 offsets [dict get $lead levels] cds_nulls [dict get $cds levels]]
 }
 
 # ------------------------------------------------------------------------------

@@ -65,6 +65,81 @@ check bank_offset_b0_second {lindex [dict get $::taps b0] 1} 1.97 1e-9
 check bank_offset_b1_second {lindex [dict get $::taps b1] 1} -1.015 1e-9
 check bank_offset_odd       {lindex [dict get $::taps offsets] 1} -0.001 1e-12
 
+# null CDS output counted once: -1.61 mV at null and 6.15 mV at the step in
+# both parities, so the lead moves 2 x 7.76 mV and dumps -7.76 mV
+set s {-0.00161 -0.00161 0.00615 -0.00161 -0.00161 0.00615 -0.00161}
+set y {0.00139 0.00139 0.01691 -0.00637 0.00139 0.01691 -0.00637}
+set taps [measure::lead_taps $s $y]
+check cds_null_b0_first  {lindex [dict get $::taps b0] 0} 2.0 1e-9
+check cds_null_b0_second {lindex [dict get $::taps b0] 1} 2.0 1e-9
+check cds_null_b1_first  {lindex [dict get $::taps b1] 0} -1.0 1e-9
+check cds_null_b1_second {lindex [dict get $::taps b1] 1} -1.0 1e-9
+check cds_null_levels    {lmap level [dict get $::taps cds_nulls] {format %g $level}} {-0.00161 -0.00161}
+
+# Each bank with its own taps, CDS null and lead offset. A period's CDS output
+# sits at the null of the bank that it samples, and its lead output carries
+# the offset of the bank that it dumps. The step is 35 mV.
+proc bank_name {period} {
+    expr {$period % 2 ? "b" : "a"}
+}
+
+proc bank_readings {first banks} {
+    set s {}
+    set y {}
+    set previous [dict get $banks [bank_name [expr {$first - 1}]] cds]
+    for {set index 0} {$index < 7} {incr index} {
+        set sampled [bank_name [expr {$first + $index}]]
+        set dumped [bank_name [expr {$first + $index - 1}]]
+        set signal [dict get $banks $sampled cds]
+        if {$index == 2 || $index == 5} {
+            set signal [expr {$signal + 0.035}]
+        }
+        lappend s $signal
+        lappend y [expr {[dict get $banks $dumped lead] + [dict get $banks $sampled b0] * $signal
+            + [dict get $banks $dumped b1] * $previous}]
+        set previous $signal
+    }
+    return [list $s $y]
+}
+
+set banks {
+    a {b0 2.012 b1 -0.988 cds -0.00161 lead  0.003}
+    b {b0 1.975 b1 -1.014 cds -0.00399 lead -0.001}
+}
+
+# bank a first: the sequence starts in an even period
+lassign [bank_readings 4 $banks] s y
+set taps [measure::lead_taps $s $y]
+check banks_a_first_b0_a   {lindex [dict get $::taps b0] 0} 2.012 1e-9
+check banks_a_first_b0_b   {lindex [dict get $::taps b0] 1} 1.975 1e-9
+check banks_a_first_b1_a   {lindex [dict get $::taps b1] 0} -0.988 1e-9
+check banks_a_first_b1_b   {lindex [dict get $::taps b1] 1} -1.014 1e-9
+check banks_a_first_cds_a  {lindex [dict get $::taps cds_nulls] 0} -0.00161 1e-12
+check banks_a_first_cds_b  {lindex [dict get $::taps cds_nulls] 1} -0.00399 1e-12
+check banks_a_first_lead_even {lindex [dict get $::taps offsets] 0} -0.00019346 1e-12
+check banks_a_first_lead_odd  {lindex [dict get $::taps offsets] 1} -0.00328957 1e-12
+
+# bank b first: the sequence starts in an odd period
+lassign [bank_readings 5 $banks] s y
+set taps [measure::lead_taps $s $y]
+check banks_b_first_b0_b   {lindex [dict get $::taps b0] 0} 1.975 1e-9
+check banks_b_first_b0_a   {lindex [dict get $::taps b0] 1} 2.012 1e-9
+check banks_b_first_b1_b   {lindex [dict get $::taps b1] 0} -1.014 1e-9
+check banks_b_first_b1_a   {lindex [dict get $::taps b1] 1} -0.988 1e-9
+check banks_b_first_cds_b  {lindex [dict get $::taps cds_nulls] 0} -0.00399 1e-12
+check banks_b_first_cds_a  {lindex [dict get $::taps cds_nulls] 1} -0.00161 1e-12
+check banks_b_first_lead_even {lindex [dict get $::taps offsets] 0} -0.00328957 1e-12
+check banks_b_first_lead_odd  {lindex [dict get $::taps offsets] 1} -0.00019346 1e-12
+
+# null levels by parity, and bank names
+check nulls_levels  {lmap level [dict get [measure::bank_nulls {1 2 3 4 5 6 7}] levels] {format %g $level}} {3 2}
+check nulls_changes {lmap change [dict get [measure::bank_nulls {1 2 3 4 5 6 7}] changes] {format %g $change}} {-2 0 0 2 2 4 4}
+check_error nulls_count {measure::bank_nulls {1 2 3 4 5 6}} "*seven periods*"
+check bank_period_0 {measure::sampled_bank 0} a
+check bank_period_5 {measure::sampled_bank 5} b
+check bank_period_8 {measure::sampled_bank 8} a
+check_error bank_period_garbled {measure::sampled_bank 2.5} "*not a count*"
+
 # clamp sequence after settling periods
 check clamp_after_four   {measure::clamp_start {0 0 0 0 0 0 4 0 0 4 0 0}} 4
 check clamp_after_one    {measure::clamp_start {0 0 0 -3 0 0 -3 0 0}} 1
