@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # post_front.tcl  lead coefficients and offset from the front bench
 # ------------------------------------------------------------------------------
-# Reads front.dat (columns time sense x ca lead sa) and prints b0, b1 and
-# offset_mv. Period starts are the rising edges of sense (start of clock 0),
-# and the first null period of the clamp sequence follows the settling ones.
+# Reads front.dat (columns time sense x ca lead sa). Period starts are the
+# rising edges of sense (start of clock 0), and the first null period of the
+# clamp sequence follows the settling ones.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -16,7 +16,7 @@ proc front_figures {path supply} {
     set lead  [measure::column $table lead]
     set sa    [measure::column $table sa]
 
-    # periods
+    # periods, the first rise of sense being period 0
     set starts [measure::crossings $times $sense [expr {$supply / 2.0}] rise]
     if {[llength $starts] < 9} {
         error "front: [llength $starts] period starts, 9 needed"
@@ -47,44 +47,43 @@ proc front_figures {path supply} {
 
     set taps [measure::lead_taps $s $y]
 
-    # offset at the comparator input: StrongARM input read through the
-    # preamplifier gain, for each dumped bank, the larger one reported
-    set z_null [list [expr {([lindex $z 0] + [lindex $z 4]) / 2.0}] [lindex $z 1]]
-    set y_null [dict get $taps offsets]
+    # preamplifier gain from the two lead steps
+    set lead [dict get [measure::bank_nulls $y] changes]
+    set input [measure::bank_nulls $z]
     set gains {}
     foreach step {2 5} {
-        set parity [expr {$step % 2}]
-        set swing [expr {[lindex $y $step] - [lindex $y_null $parity]}]
+        set swing [lindex $lead $step]
         if {abs($swing) < 1e-4} {
             error "front: no lead swing to find the preamplifier gain"
         }
-        lappend gains [expr {([lindex $z $step] - [lindex $z_null $parity]) / $swing}]
+        lappend gains [expr {[lindex [dict get $input changes] $step] / $swing}]
     }
     set gain [expr {([lindex $gains 0] + [lindex $gains 1]) / 2.0}]
     if {$gain <= 0} {
         error "front: preamplifier gain $gain is not positive"
     }
+
+    # offset at the comparator input: the StrongARM input in the null periods
+    # through the preamplifier gain, named by the bank that each period dumps
     set offsets {}
-    foreach level $z_null {
-        lappend offsets [expr {1000.0 * $level / $gain}]
+    foreach index {0 1} level [dict get $input levels] {
+        set dumped [measure::sampled_bank [expr {$first + $index - 1}]]
+        dict set offsets $dumped [expr {1000.0 * $level / $gain}]
     }
 
-    # the sequence starts in a period of either bank, so each tap is named by
-    # the parity of the period that sampled its step (period 0 samples bank a)
-    lassign [dict get $taps b1] b1_first b1_second
-    if {($first + 2) % 2 == 0} {
-        set b1_bank_a $b1_first
-        set b1_bank_b $b1_second
-    } else {
-        set b1_bank_a $b1_second
-        set b1_bank_b $b1_first
+    # each previous tap is named by the bank that sampled its step
+    set b1_of {}
+    foreach step {2 5} b1 [dict get $taps b1] {
+        dict set b1_of [measure::sampled_bank [expr {$first + $step}]] $b1
     }
+
     return [list \
         b0 [measure::worst [dict get $taps b0] 2.0] \
         b1 [measure::worst [dict get $taps b1] -1.0] \
-        b1_bank_a $b1_bank_a \
-        b1_bank_b $b1_bank_b \
-        offset_mv [measure::worst $offsets 0.0] \
+        b1_bank_a [dict get $b1_of a] \
+        b1_bank_b [dict get $b1_of b] \
+        offset_mv [measure::worst [dict values $offsets] 0.0] \
+        bank_half_mv [expr {([dict get $offsets a] - [dict get $offsets b]) / 2.0}] \
         preamp_gain $gain]
 }
 

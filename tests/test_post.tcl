@@ -59,6 +59,7 @@ check front_bank_a  {dict get $::figures b1_bank_a} -1.016 1e-6
 check front_bank_b  {dict get $::figures b1_bank_b} -0.99 1e-6
 check front_gain    {dict get $::figures preamp_gain} 12.0 1e-6
 check front_offset  {dict get $::figures offset_mv} 1.5 1e-6
+check front_bank_half {dict get $::figures bank_half_mv} 0.0 1e-6
 
 front_record [scratch front_swapped.dat] $supply 1
 set figures [front_figures [scratch front_swapped.dat] $supply]
@@ -69,6 +70,62 @@ check front_bank_b_swapped {dict get $::figures b1_bank_b} -1.016 1e-6
 
 front_record [scratch front_late.dat] $supply 0 1
 check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*no single 0 0 X 0 0 X 0 sequence*"
+
+# ------------------------------------------------------------------------------
+# front record with unequal banks
+# ------------------------------------------------------------------------------
+# The clamp sequence starts after settle periods, so it starts in bank a when
+# settle is even. Each bank has its own taps, CDS null and lead offset. A
+# period's CDS output sits at the null of the bank that it samples, and its
+# lead output carries the offset of the bank that it dumps. The 18 nm step
+# gives 35 mV of CDS output. The StrongARM input is 12 times (lead - 0.5 mV),
+# so the bank offsets at the comparator input are the lead null levels less
+# 0.5 mV: -3.78957 mV where bank a is dumped and -0.69346 mV where bank b is.
+
+proc bank_front_record {path supply settle banks} {
+    global clock period
+    set count [expr {$settle + 8}]
+    set previous [dict get $banks b cds]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$index * $period + 10e-9}]
+        set sampled [expr {$index % 2 ? "b" : "a"}]
+        set dumped [expr {$index % 2 ? "a" : "b"}]
+        set x [expr {$index == $settle + 2 || $index == $settle + 5 ? 18.0 : 0.0}]
+        set signal [expr {[dict get $banks $sampled cds] + ($x != 0 ? 0.035 : 0.0)}]
+        set lead [expr {[dict get $banks $dumped lead] + [dict get $banks $sampled b0] * $signal
+            + [dict get $banks $dumped b1] * $previous}]
+        set sa [expr {12.0 * ($lead - 0.0005)}]
+        foreach {offset sense ca} [list \
+                0 0 0.9 \
+                [expr {0.5e-9}] $supply 0.9 \
+                [expr {2.5 * $clock}] $supply 0.9 \
+                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $signal}] \
+                [expr {9.5 * $clock}] 0 [expr {0.9 + $signal}] \
+                [expr {31 * $clock}] 0 0.9] {
+            lappend rows [list [expr {$start + $offset}] $sense $x $ca $lead $sa]
+        }
+        set previous $signal
+    }
+    write_table $path {time sense x ca lead sa} $rows
+}
+
+set banks {
+    a {b0 2.012 b1 -0.988 cds -0.00161 lead  0.003}
+    b {b0 1.975 b1 -1.014 cds -0.00399 lead -0.001}
+}
+
+foreach {order settle} {a_first 4 b_first 5} {
+    bank_front_record [scratch front_$order.dat] 1.62 $settle $banks
+    set figures [front_figures [scratch front_$order.dat] 1.62]
+    check front_${order}_b0        {dict get $::figures b0} 1.975 1e-6
+    check front_${order}_b1        {dict get $::figures b1} -1.014 1e-6
+    check front_${order}_b1_bank_a {dict get $::figures b1_bank_a} -0.988 1e-6
+    check front_${order}_b1_bank_b {dict get $::figures b1_bank_b} -1.014 1e-6
+    check front_${order}_gain      {dict get $::figures preamp_gain} 12.0 1e-6
+    check front_${order}_offset    {dict get $::figures offset_mv} -3.78957 1e-6
+    check front_${order}_bank_half {dict get $::figures bank_half_mv} -1.548055 1e-6
+}
 
 check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
 check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
