@@ -11,10 +11,16 @@ front: charge amplifier, lead and comparator with the mass clamped
 .include $ROOT/benches/channel.spice
 .include $ROOT/benches/sense_element.spice
 
-.param clock  = 66.6667n
-.param period = {32 * clock}
-.param first  = 2033.33n
-.param step   = 4
+* The co-simulated clock rises at (k + 1/2) clocks, and release is the rise
+* of vreset. The two release flops take the first two rising edges after it
+* and the counter, held at clock 18, starts clock 19 on the third, so period 0
+* starts 15 clocks after the first of those edges.
+.param clock   = 66.6667n
+.param period  = {32 * clock}
+.param release = 1u
+.param edge    = {(ceil(release / clock - 0.5) + 0.5) * clock}
+.param first   = {edge + 15 * clock}
+.param step    = 16
 
 * ------------------------------------------------------------------------------
 * supply, reference and reset
