@@ -47,16 +47,26 @@ proc front_figures {path supply} {
 
     set taps [measure::lead_taps $s $y]
 
-    # preamplifier gain from the two lead steps
+    # Preamplifier gain at zero input. The StrongARM input compresses at the
+    # 2X step (by a sixth at 80 mV), so the gain is extrapolated from the step
+    # and its -X echo. For a differential pair z/y falls with y squared, and
+    # two swings of different size give its value at zero.
     set lead [dict get [measure::bank_nulls $y] changes]
     set input [measure::bank_nulls $z]
     set gains {}
     foreach step {2 5} {
         set swing [lindex $lead $step]
-        if {abs($swing) < 1e-4} {
+        set echo [lindex $lead [expr {$step + 1}]]
+        if {abs($swing) < 1e-4 || abs($echo) < 1e-4} {
             error "front: no lead swing to find the preamplifier gain"
         }
-        lappend gains [expr {[lindex [dict get $input changes] $step] / $swing}]
+        set spread [expr {$swing * $swing - $echo * $echo}]
+        if {abs($spread) < 0.25 * $swing * $swing} {
+            error "front: lead step and echo too alike to find the preamplifier gain"
+        }
+        set step_ratio [expr {[lindex [dict get $input changes] $step] / $swing}]
+        set echo_ratio [expr {[lindex [dict get $input changes] [expr {$step + 1}]] / $echo}]
+        lappend gains [expr {($echo_ratio * $swing * $swing - $step_ratio * $echo * $echo) / $spread}]
     }
     set gain [expr {([lindex $gains 0] + [lindex $gains 1]) / 2.0}]
     if {$gain <= 0} {

@@ -82,7 +82,7 @@ check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*
 # so the bank offsets at the comparator input are the lead null levels less
 # 0.5 mV: -3.78957 mV where bank a is dumped and -0.69346 mV where bank b is.
 
-proc bank_front_record {path supply settle banks} {
+proc bank_front_record {path supply settle banks {cubic 0.0}} {
     global clock period
     set count [expr {$settle + 8}]
     set previous [dict get $banks b cds]
@@ -95,7 +95,8 @@ proc bank_front_record {path supply settle banks} {
         set signal [expr {[dict get $banks $sampled cds] + ($x != 0 ? 0.035 : 0.0)}]
         set lead [expr {[dict get $banks $dumped lead] + [dict get $banks $sampled b0] * $signal
             + [dict get $banks $dumped b1] * $previous}]
-        set sa [expr {12.0 * ($lead - 0.0005)}]
+        set input [expr {$lead - 0.0005}]
+        set sa [expr {12.0 * ($input - $cubic * $input * $input * $input)}]
         foreach {offset sense ca} [list \
                 0 0 0.9 \
                 [expr {0.5e-9}] $supply 0.9 \
@@ -126,6 +127,26 @@ foreach {order settle} {a_first 4 b_first 5} {
     check front_${order}_offset    {dict get $::figures offset_mv} -3.78957 1e-6
     check front_${order}_bank_half {dict get $::figures bank_half_mv} -1.548055 1e-6
 }
+
+# A preamplifier that compresses by 19.6% at the 70 mV step and 4.9% at its
+# echo, with no offsets, so that the gain at zero is exactly 12. Equal step
+# and echo leave nothing to extrapolate from.
+set banks {
+    a {b0 2.0 b1 -1.0 cds 0.0 lead 0.0005}
+    b {b0 2.0 b1 -1.0 cds 0.0 lead 0.0005}
+}
+bank_front_record [scratch front_compressed.dat] 1.62 4 $banks 40.0
+set figures [front_figures [scratch front_compressed.dat] 1.62]
+check front_compressed_gain   {dict get $::figures preamp_gain} 12.0 1e-6
+check front_compressed_b0     {dict get $::figures b0} 2.0 1e-6
+check front_compressed_offset {dict get $::figures offset_mv} 0.0 1e-6
+
+set banks {
+    a {b0 2.0 b1 -2.0 cds 0.0 lead 0.0005}
+    b {b0 2.0 b1 -2.0 cds 0.0 lead 0.0005}
+}
+bank_front_record [scratch front_alike.dat] 1.62 4 $banks
+check_error front_gain_alike {front_figures [scratch front_alike.dat] 1.62} "*too alike*"
 
 check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
 check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
