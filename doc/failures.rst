@@ -124,6 +124,68 @@ the fix follow the symptom.
    cause is not found yet. The two coefficient mismatch rows stand in
    ``signoff/pending``.
 
+1.17 Null CDS output counted twice in the lead taps
+   The cause of 1.16 was in the solve of ``post_front``, not in the circuit.
+   Under mismatch at 1.62 V the ``front`` bench printed b0 from 1.78 to 3.97,
+   and once -32.0, while the lead output read period by period gave 1.964 to
+   2.022 in all 80 samples of the ss_cold and ss_hot mismatch runs
+   (schematic). The solve took each bank's null level off the lead output but
+   not off the charge-amplifier CDS output, which under mismatch is not zero
+   at x = 0 (-1.61 mV in ss_cold sample 3, -3.99 mV in another sample). The
+   null output was therefore counted twice. In ss_cold sample 3 the clamp
+   moved the CDS output from -1.61 to 6.15 mV and the lead output by 15.4 mV,
+   1.99 times the difference, and the solve read 2.34. The CDS null of each
+   bank is now taken off as well, and the clamp step is 16 nm in place of
+   4 nm. The larger step compresses the preamplifier at the 2X step (z/y of
+   12.9 against 14.5 at the echo, tt), so its gain is extrapolated to zero
+   from the step and the echo. One ``signoff sim`` run at tt and three
+   ss_cold mismatch samples (schematic) gave the following figures. The
+   nominal ss_cold run was stopped, to keep to three simulations at once,
+   and gave no figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - b0
+        - b1 bank a
+        - b1 bank b
+        - offset_mv
+        - bank_half_mv
+        - Lead peak (mV)
+      * - tt
+        - 1.9942
+        - -1.0000
+        - -1.0000
+        - 0.002
+        - -0.001
+        - 82.5
+      * - ss_cold sample 1
+        - 1.9937
+        - -0.9995
+        - -0.9951
+        - -1.559
+        - -0.543
+        - 62.8
+      * - ss_cold sample 2
+        - 1.9943
+        - -1.0063
+        - -0.9911
+        - -0.648
+        - 0.128
+        - 62.4
+      * - ss_cold sample 3
+        - 1.9932
+        - -0.9942
+        - -0.9975
+        - -1.041
+        - 0.371
+        - 67.0
+
+   The lead peak is the largest differential lead output over the clamp
+   sequence, at the 2X step. The lead gain there equals the one read at
+   4 nm in a tt run (1.9942 against 1.9935), so the lead stays linear.
+
 2. Benches and simulation
 =========================
 
