@@ -3,7 +3,7 @@ front: charge amplifier, lead and comparator with the mass clamped
 * front.sp  lead coefficients and offset under sequencer timing
 * ------------------------------------------------------------------------------
 * The sequencer leaves reset at 1 us and starts its first full period (period
-* 0) at 2.033 us. Periods 0 to 3 let the common mode settle after reset, then
+* 0) at 2.033 us, and its phases follow 25 ns after the clock. Periods 0 to 3 let the common mode settle after reset, then
 * the clamp holds x at 0 0 X 0 0 X 0 nm in periods 4 to 10, so X is stored
 * once in each ping-pong bank. x moves in clock 24 of the period before, while
 * every electrode sits at vcm.
@@ -30,7 +30,7 @@ rsupply supply vdd 1
 vvss    vss 0 0
 iref    vdd iref pwl (0 0 0.5u 10u)
 
-vreset  reset_source vss pwl (0 0 1u 0 1.001u {vdd})
+vreset  reset_source vss pwl (0 0 {release} 0 {release + 1n} {vdd})
 rreset  reset_source rst_n 1k
 creset  rst_n vss 10f
 
