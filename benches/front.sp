@@ -3,10 +3,11 @@ front: charge amplifier, lead and comparator with the mass clamped
 * front.sp  lead coefficients and offset under sequencer timing
 * ------------------------------------------------------------------------------
 * The sequencer leaves reset at 1 us and starts its first full period (period
-* 0) at 2.033 us, and its phases follow 25 ns after the clock. Periods 0 to 3 let the common mode settle after reset, then
-* the clamp holds x at 0 0 X 0 0 X 0 nm in periods 4 to 10, so X is stored
-* once in each ping-pong bank. x moves in clock 24 of the period before, while
-* every electrode sits at vcm.
+* 0) at 2.033 us, with every phase 25 ns after its clock edge. Periods 0 to 3
+* let the common mode settle after reset, then the clamp holds x at
+* 0 0 X 0 0 X 0 nm in periods 4 to 10, so X is stored once in each ping-pong
+* bank. x moves in clock 24 of the period before, while every electrode sits
+* at vcm.
 
 .include $ROOT/benches/channel.spice
 .include $ROOT/benches/sense_element.spice
