@@ -71,7 +71,7 @@ let sense = v(xchannel.sense)
 let x = v(x)
 wrdata front.dat sense x ca lead sa
 
-rusage time > front_rusage.txt
+rusage all > front_rusage.txt
 shell sed -n 's/^Total.analysis[^=]*[^=[:space:]]/cpu_s/p' front_rusage.txt
 .endc
 

@@ -59,7 +59,7 @@ wrdata loop.dat dout dout_valid power
 let x = v(x)
 wrdata loop_x.dat x
 
-rusage time > loop_rusage.txt
+rusage all > loop_rusage.txt
 shell sed -n 's/^Total.analysis[^=]*[^=[:space:]]/cpu_s/p' loop_rusage.txt
 .endc
 
