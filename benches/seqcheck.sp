@@ -31,45 +31,56 @@ cq q        vss 10f
 
 xseq rst_n q
 + ca_rst ca_rst_b lead_rst lead_rst_b smp_bef_a smp_bef_a_b smp_bef_b smp_bef_b_b
-+ smp_aft_a smp_aft_a_b smp_aft_b smp_aft_b_b dump_a dump_a_b dump_b dump_b_b
++ smp_aft_a smp_aft_a_b smp_aft_b smp_aft_b_b
++ smp_bef_a_bot smp_bef_a_bot_b smp_bef_b_bot smp_bef_b_bot_b
++ smp_aft_a_bot smp_aft_a_bot_b smp_aft_b_bot smp_aft_b_bot_b
++ dump_a dump_a_b dump_b dump_b_b
 + zero zero_b cmp_clk cmp_clk_b sense sense_b fb fb_b rotor_lo rotor_lo_b
 + rotor_hi rotor_hi_b st_short st_short_b st_vcm st_vcm_b cmfb_rfsh cmfb_rfsh_b
 + dout dout_valid vdd vss sequencer
 
-cload_ca_rst      ca_rst      vss 5f
-cload_ca_rst_b    ca_rst_b    vss 5f
-cload_lead_rst    lead_rst    vss 5f
-cload_lead_rst_b  lead_rst_b  vss 5f
-cload_smp_bef_a   smp_bef_a   vss 5f
-cload_smp_bef_a_b smp_bef_a_b vss 5f
-cload_smp_bef_b   smp_bef_b   vss 5f
-cload_smp_bef_b_b smp_bef_b_b vss 5f
-cload_smp_aft_a   smp_aft_a   vss 5f
-cload_smp_aft_a_b smp_aft_a_b vss 5f
-cload_smp_aft_b   smp_aft_b   vss 5f
-cload_smp_aft_b_b smp_aft_b_b vss 5f
-cload_dump_a      dump_a      vss 5f
-cload_dump_a_b    dump_a_b    vss 5f
-cload_dump_b      dump_b      vss 5f
-cload_dump_b_b    dump_b_b    vss 5f
-cload_zero        zero        vss 5f
-cload_zero_b      zero_b      vss 5f
-cload_cmp_clk     cmp_clk     vss 5f
-cload_cmp_clk_b   cmp_clk_b   vss 5f
-cload_sense       sense       vss 5f
-cload_sense_b     sense_b     vss 5f
-cload_fb          fb          vss 5f
-cload_fb_b        fb_b        vss 5f
-cload_rotor_lo    rotor_lo    vss 5f
-cload_rotor_lo_b  rotor_lo_b  vss 5f
-cload_rotor_hi    rotor_hi    vss 5f
-cload_rotor_hi_b  rotor_hi_b  vss 5f
-cload_st_short    st_short    vss 5f
-cload_st_short_b  st_short_b  vss 5f
-cload_st_vcm      st_vcm      vss 5f
-cload_st_vcm_b    st_vcm_b    vss 5f
-cload_cmfb_rfsh   cmfb_rfsh   vss 5f
-cload_cmfb_rfsh_b cmfb_rfsh_b vss 5f
+cload_ca_rst          ca_rst          vss 5f
+cload_ca_rst_b        ca_rst_b        vss 5f
+cload_lead_rst        lead_rst        vss 5f
+cload_lead_rst_b      lead_rst_b      vss 5f
+cload_smp_bef_a       smp_bef_a       vss 5f
+cload_smp_bef_a_b     smp_bef_a_b     vss 5f
+cload_smp_bef_b       smp_bef_b       vss 5f
+cload_smp_bef_b_b     smp_bef_b_b     vss 5f
+cload_smp_aft_a       smp_aft_a       vss 5f
+cload_smp_aft_a_b     smp_aft_a_b     vss 5f
+cload_smp_aft_b       smp_aft_b       vss 5f
+cload_smp_aft_b_b     smp_aft_b_b     vss 5f
+cload_smp_bef_a_bot   smp_bef_a_bot   vss 5f
+cload_smp_bef_a_bot_b smp_bef_a_bot_b vss 5f
+cload_smp_bef_b_bot   smp_bef_b_bot   vss 5f
+cload_smp_bef_b_bot_b smp_bef_b_bot_b vss 5f
+cload_smp_aft_a_bot   smp_aft_a_bot   vss 5f
+cload_smp_aft_a_bot_b smp_aft_a_bot_b vss 5f
+cload_smp_aft_b_bot   smp_aft_b_bot   vss 5f
+cload_smp_aft_b_bot_b smp_aft_b_bot_b vss 5f
+cload_dump_a          dump_a          vss 5f
+cload_dump_a_b        dump_a_b        vss 5f
+cload_dump_b          dump_b          vss 5f
+cload_dump_b_b        dump_b_b        vss 5f
+cload_zero            zero            vss 5f
+cload_zero_b          zero_b          vss 5f
+cload_cmp_clk         cmp_clk         vss 5f
+cload_cmp_clk_b       cmp_clk_b       vss 5f
+cload_sense           sense           vss 5f
+cload_sense_b         sense_b         vss 5f
+cload_fb              fb              vss 5f
+cload_fb_b            fb_b            vss 5f
+cload_rotor_lo        rotor_lo        vss 5f
+cload_rotor_lo_b      rotor_lo_b      vss 5f
+cload_rotor_hi        rotor_hi        vss 5f
+cload_rotor_hi_b      rotor_hi_b      vss 5f
+cload_st_short        st_short        vss 5f
+cload_st_short_b      st_short_b      vss 5f
+cload_st_vcm          st_vcm          vss 5f
+cload_st_vcm_b        st_vcm_b        vss 5f
+cload_cmfb_rfsh       cmfb_rfsh       vss 5f
+cload_cmfb_rfsh_b     cmfb_rfsh_b     vss 5f
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -169,6 +169,13 @@ the fix follow the symptom.
    mid 1. This fix and the reset change of 1.14 were made together, and the
    run after both gave b0 = 1.990 at ss_hot.
 
+2.7 Sequencer bench behind the sequencer ports
+   ``seqcheck`` stopped before its first time step at every corner with "Too
+   few parameters for subcircuit type sequencer", because its instance still
+   had the port list from before the four bottom-plate sample phases. The
+   eight ``smp_*_bot`` nets and their 5 fF loads are now in the bench, and it
+   gives 8.00 feedback clocks and a 2133 ns period at tt.
+
 3. Sequencer
 ============
 
