@@ -17,7 +17,7 @@ CONFIG   := signoff/titanratesense.toml
 LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic test signoff loop-tt front-tt clean
+.PHONY: all netlists logic test signoff loop-tt front-tt crossed crossed-table clean
 
 all: netlists logic
 
@@ -68,6 +68,51 @@ loop-tt: all
 
 front-tt: all
 	signoff sim $(CONFIG) front --corner tt
+
+# ------------------------------------------------------------------------------
+# crossed corners, outside CI
+# ------------------------------------------------------------------------------
+CROSSED         := crossed/crossed.toml
+CROSSED_BENCHES := ota stability cmfb settle comparator seqcheck noise
+CROSSED_FIGURES := ota.gain_db ota.gain_hicm_db \
+                   stability.ca_pm_deg stability.lead_pm_deg \
+                   stability.ca_reset_pm_deg stability.lead_reset_pm_deg \
+                   cmfb.error_mv cmfb.overshoot_mv settle.settle_ns \
+                   comparator.preamp_gain comparator.strongarm_offset_mv \
+                   comparator.stored_offset_mv comparator.resolve_ns \
+                   comparator.comparator_current_ua comparator.electrode_settle_ns \
+                   comparator.electrode_droop_mv comparator.sense_ron_ohm \
+                   seqcheck.fb_clocks seqcheck.period_ns seqcheck.gap_sense_fb_ns \
+                   noise.vn_mv
+
+# Each corner carries its temperature, which must equal the one in
+# $(CROSSED). It is given to --at so that noise is taken at the crossing and
+# not at the 105 C of its row.
+CROSSED_CORNERS := ss_cold_1v98:-40 ff_hot_1v62:105 \
+                   ss_cold_rclow:-40 ss_hot_rclow:105 \
+                   ff_cold_rchigh:-40 ff_hot_rchigh:105
+CROSSED_NAMES   := $(foreach corner,$(CROSSED_CORNERS),$(firstword $(subst :, ,$(corner))))
+CROSSED_LOGS    := $(CROSSED_NAMES:%=$(BUILD)/crossed/%.log)
+crossed_temp     = $(lastword $(subst :, ,$(filter $(1):%,$(CROSSED_CORNERS))))
+
+# The CPU time covers every run and the table. Three corners run at once,
+# each on one thread.
+crossed:
+	rm -rf $(BUILD)/crossed
+	mkdir -p $(BUILD)/crossed
+	/usr/bin/time -f 'cpu_s = %U user + %S system, %e s elapsed' -o $(BUILD)/crossed/cpu.txt \
+	    $(MAKE) --no-print-directory -j3 crossed-table; \
+	    status=$$?; cat $(BUILD)/crossed/cpu.txt; exit $$status
+
+crossed-table: $(CROSSED_LOGS)
+	tclsh scripts/crossed_table.tcl $(BUILD)/crossed "$(CROSSED_NAMES)" "$(CROSSED_FIGURES)" \
+	    signoff/titanratesense.limits.toml signoff/titanratesense.toml
+
+# A missed row makes signoff exit 1, so its status is ignored here and the
+# table reports every miss and every figure that is not printed.
+$(CROSSED_LOGS): $(BUILD)/crossed/%.log: | all
+	-signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $* --at temp=$(call crossed_temp,$*) \
+	    --samples 0 -j 1 --out $(BUILD)/crossed/$* > $@ 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,3 @@
+[[spec]]
+name = "ota_gain"
+min  = 60

@@ -84,6 +84,17 @@ on the synthesised netlist):
 `.ci/run` builds everything, runs the tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
+Run the short benches once at the crossed corners (slow process at 1.98 V,
+fast process at 1.62 V, and passives crossed against the transistors), outside
+CI, and write `build/crossed/results.rst` and `results.csv` (about 16 CPU
+minutes, three corners at once):
+
+    make crossed
+
+Its configuration, `crossed/crossed.toml`, sits outside `signoff/` so that CI
+never runs it. The results of the last run are in the datasheet
+*titanratesense crossed corners*.
+
 ## Required tools
 
 | Tool | Use |
@@ -107,4 +118,5 @@ configuration in `signoff/` and prints `signoff/pending`.
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | phase timing, design review findings and design failures |
+| `crossed/` | configuration of the crossed corners, run by `make crossed` only |
+| `doc/` | phase timing, crossed corners, design review findings and design failures |
