@@ -177,8 +177,8 @@ spare, which is less than at any locked corner (63.5 dB at ss_hot). At
 1.62 V the PMOS cascodes of ``ota_fc`` (``XM6`` and ``XM7``) are left with
 vds of 0.31 V against a vdsat of 0.21 V, and their output conductance rises
 from 4.2 uS at ``ff_hot`` (1.98 V) to 11.0 uS. These operating points come
-from an ``op`` added to the ``ota`` deck that ``signoff sim`` wrote for each
-corner, run once by hand and not part of the target. The resistor and
+from an ``op`` added to a copy of the ``ota`` deck that ``signoff sim`` wrote
+for each corner, in a separate run that is not part of the target. The resistor and
 capacitor corner does not move this figure (``ss_cold_rclow`` and
 ``ss_hot_rclow`` give the same gain as ss_cold and ss_hot).
 
