@@ -248,6 +248,13 @@ the fix follow the symptom.
    offset at tt from -0.004 to -1.85 mV and b0 from 1.994 to 2.295. It is not
    used.
 
+2.9 Sequencer bench behind the sequencer ports
+   ``seqcheck`` stopped before its first time step at every corner with "Too
+   few parameters for subcircuit type sequencer", because its instance still
+   had the port list from before the four bottom-plate sample phases. The
+   eight ``smp_*_bot`` nets and their 5 fF loads are now in the bench, and it
+   gives 8.00 feedback clocks and a 2133 ns period at tt.
+
 3. Sequencer
 ============
 
