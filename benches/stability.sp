@@ -88,8 +88,8 @@ Xrsp    vcm   l_sump lo hi vdd 0 tgate
 Xrsm    vcm   l_sumn lo hi vdd 0 tgate
 Xrip    l_outm l_inp lo hi vdd 0 tgate
 Xrim    l_outp l_inm lo hi vdd 0 tgate
-XCop    l_outp 0    sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-XCom    l_outm 0    sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+XCop    l_outp 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCom    l_outm 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 Cwlp    l_outp 0    10f
 Cwlm    l_outm 0    10f
 Clcmpp  l_outp 0    30f
@@ -169,8 +169,8 @@ XT2ga   r_sump vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2gb   r_sump vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2ha   r_sumn vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2hb   r_sumn vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCorp   r_outp 0    sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
-XCorm   r_outm 0    sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5 MF=1 m=1
+XCorp   r_outp 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCorm   r_outm 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 Cwrp    r_outp 0    40f
 Cwrm    r_outm 0    40f
 

@@ -188,6 +188,13 @@ the fix follow the symptom.
    sequence, at the 2X step. The lead gain there equals the one read at
    4 nm in a tt run (1.9942 against 1.9935), so the lead stays linear.
 
+1.18 Lead reset margin at a crossed corner
+   The crossed-corner runs gave a lead reset-phase margin of 42.1 deg at ss,
+   -40 C, 1.62 V with low MIM capacitance (42.3 deg at 105 C), against the
+   plan's 45 deg, because the lower capacitance raised the crossover from
+   46.7 to 58 MHz. The lead's output load is now 0.74 pF per side (0.49 pF
+   before), which gives 47.8 deg there.
+
 2. Benches and simulation
 =========================
 
