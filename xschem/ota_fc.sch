@@ -232,6 +232,44 @@ C {lab_pin.sym} 700 400 0 0 {name=l63 lab=cmfb}
 C {lab_pin.sym} 740 430 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 740 400 0 0 {name=l65 lab=vss}
 T {12 bias units, 30 uA when cmfb = nbias} 680 440 0 0 0.2 0.2 {}
+T {dummies at the ends of the pair row} 200 730 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=MD1
+W=6
+L=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 770 0 0 {name=l300 lab=tail}
+C {lab_pin.sym} 180 800 0 0 {name=l301 lab=tail}
+C {lab_pin.sym} 220 830 0 0 {name=l302 lab=tail}
+C {lab_pin.sym} 220 800 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 800 0 0 {name=MD2
+W=6
+L=0.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 480 770 0 0 {name=l310 lab=tail}
+C {lab_pin.sym} 440 800 0 0 {name=l311 lab=tail}
+C {lab_pin.sym} 480 830 0 0 {name=l312 lab=tail}
+C {lab_pin.sym} 480 800 0 0 {name=l313 lab=vss}
+T {share the tail columns, gates on the tail} 160 840 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 200 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=C1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l69 lab=outp}
@@ -553,53 +591,3 @@ C {lab_pin.sym} 2000 1800 0 0 {name=l176 lab=cmfb_rfsh}
 C {lab_pin.sym} 2040 1830 0 0 {name=l177 lab=holdm}
 C {lab_pin.sym} 2040 1800 0 0 {name=l178 lab=vss}
 T {half-size dummy of MBm} 1980 1840 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 2090 0 0 0.4 0.4 {}
-T {------------------------------------------------------------} 0 2115 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2200 0 0 {name=Cw1 value=6f m=1}
-C {devices/lab_pin.sym} 0 2170 0 0 {name=l200 sig_type=std_logic lab=foldm}
-C {devices/lab_pin.sym} 0 2230 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {fold route, pair to cascode} 45 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 260 2200 0 0 {name=Cw2 value=6f m=1}
-C {devices/lab_pin.sym} 260 2170 0 0 {name=l202 sig_type=std_logic lab=foldp}
-C {devices/lab_pin.sym} 260 2230 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {fold route, pair to cascode} 305 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 520 2200 0 0 {name=Cw3 value=4f m=1}
-C {devices/lab_pin.sym} 520 2170 0 0 {name=l204 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 520 2230 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {common-centroid tail} 565 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 780 2200 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 780 2170 0 0 {name=l206 sig_type=std_logic lab=sinkm}
-C {devices/lab_pin.sym} 780 2230 0 0 {name=l207 sig_type=std_logic lab=vss}
-T {sink to cascode} 825 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1040 2200 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 1040 2170 0 0 {name=l208 sig_type=std_logic lab=sinkp}
-C {devices/lab_pin.sym} 1040 2230 0 0 {name=l209 sig_type=std_logic lab=vss}
-T {sink to cascode} 1085 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1300 2200 0 0 {name=Cw6 value=5f m=1}
-C {devices/lab_pin.sym} 1300 2170 0 0 {name=l210 sig_type=std_logic lab=outm}
-C {devices/lab_pin.sym} 1300 2230 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {output to CMFB} 1345 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1560 2200 0 0 {name=Cw7 value=5f m=1}
-C {devices/lab_pin.sym} 1560 2170 0 0 {name=l212 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1560 2230 0 0 {name=l213 sig_type=std_logic lab=vss}
-T {output to CMFB} 1605 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1820 2200 0 0 {name=Cw8 value=4f m=1}
-C {devices/lab_pin.sym} 1820 2170 0 0 {name=l214 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 1820 2230 0 0 {name=l215 sig_type=std_logic lab=vss}
-T {CMFB node to both sinks} 1865 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 2080 2200 0 0 {name=Cw9 value=2f m=1}
-C {devices/lab_pin.sym} 2080 2170 0 0 {name=l216 sig_type=std_logic lab=storem}
-C {devices/lab_pin.sym} 2080 2230 0 0 {name=l217 sig_type=std_logic lab=vss}
-T {refresh switches} 2125 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 2340 2200 0 0 {name=Cw10 value=2f m=1}
-C {devices/lab_pin.sym} 2340 2170 0 0 {name=l218 sig_type=std_logic lab=storep}
-C {devices/lab_pin.sym} 2340 2230 0 0 {name=l219 sig_type=std_logic lab=vss}
-T {refresh switches} 2385 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 2600 2200 0 0 {name=Cw11 value=2f m=1}
-C {devices/lab_pin.sym} 2600 2170 0 0 {name=l220 sig_type=std_logic lab=holdm}
-C {devices/lab_pin.sym} 2600 2230 0 0 {name=l221 sig_type=std_logic lab=vss}
-T {refresh switches} 2645 2235 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 2860 2200 0 0 {name=Cw12 value=2f m=1}
-C {devices/lab_pin.sym} 2860 2170 0 0 {name=l222 sig_type=std_logic lab=holdp}
-C {devices/lab_pin.sym} 2860 2230 0 0 {name=l223 sig_type=std_logic lab=vss}
-T {refresh switches} 2905 2235 0 0 0.2 0.2 {layer=8}
