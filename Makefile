@@ -13,13 +13,15 @@ BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 HD       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 CONFIG   := signoff/titanratesense.toml
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
 
 LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic test signoff loop-tt front-tt clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ------------------------------------------------------------------------------
 # schematics
@@ -32,6 +34,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/xschem $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+layout: $(BUILD)/layout/ota_fc.gds
+
+# Magic writes NAME.mag and NAME.gds into LAYOUT_DIR and its log beside them.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    > $(BUILD)/layout/$*.log 2>&1 </dev/null
+	@test -s $@ && test -s $(BUILD)/layout/$*.mag
+
+# The committed picture is remade by hand after a layout change.
+layout-png: $(BUILD)/layout/ota_fc.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ota_fc_layout.png 420
 
 # ------------------------------------------------------------------------------
 # sequencer

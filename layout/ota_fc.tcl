@@ -1,0 +1,598 @@
+# ------------------------------------------------------------------------------
+# ota_fc.tcl  layout of the folded-cascode OTA
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------------------
+proc snap_um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    set left   [snap_um [expr {min($x1, $x2)}]]
+    set right  [snap_um [expr {max($x1, $x2)}]]
+    set bottom [snap_um [expr {min($y1, $y2)}]]
+    set top    [snap_um [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# One kit contact of minimum size centred on x y, with the kit's enclosures.
+proc contact {kind x y} {
+    set half [expr {[dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $kind] / 2.0}]
+    set_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+proc stack {x y from to} {
+    set levels {m1 m2 m3 m4}
+    set vias   {via1 via2 via3}
+    for {set level [lsearch $levels $from]} {$level < [lsearch $levels $to]} {incr level} {
+        contact [lindex $vias $level] $x $y
+    }
+}
+
+# A kit device drawn once into its own cell and placed with its origin on x y.
+proc device {name kind x y parameters {orient 0}} {
+    global drawn_cells
+    set parameters [dict merge [sky130::${kind}_defaults] $parameters]
+    set cell ${kind}_[magic::get_gencell_hash $parameters]
+    if {![info exists drawn_cells($cell)]} {
+        set drawn_cells($cell) 1
+        cellname create $cell
+        pushstack $cell
+        sky130::${kind}_draw $parameters
+        property library sky130
+        property gencell $kind
+        property parameters $parameters
+        popstack
+    }
+    getcell $cell $orient child 0 0 parent [snap_um $x]um [snap_um $y]um
+    identify $name
+}
+
+# Geometry of the kit's MOS generator: contact columns 0.29 wide between
+# fingers, gate contacts 0.275 (nfet) or 0.32 (pfet) beyond the diffusion, the
+# guard ring centre line 0.425 beyond the end columns and 0.51 beyond the gate
+# contacts.
+proc diffusion_width {nf l} {
+    return [expr {$nf * $l + ($nf + 1) * 0.29}]
+}
+
+proc column {x nf l i} {
+    return [snap_um [expr {$x - [diffusion_width $nf $l] / 2.0 + 0.145 + $i * ($l + 0.29)}]]
+}
+
+proc finger {x nf l i} {
+    return [snap_um [expr {[column $x $nf $l $i] + ($l + 0.29) / 2.0}]]
+}
+
+proc pad_y {w type} {
+    return [expr {$w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}]
+}
+
+proc ring_x {nf l} {
+    return [expr {[diffusion_width $nf $l] / 2.0 + 0.425}]
+}
+
+proc ring_y {w type} {
+    return [expr {[pad_y $w $type] + 0.51}]
+}
+
+# The n-well of a PMOS ring ends 0.265 beyond the ring's centre line.
+set well_edge 0.265
+
+proc label_port {name layer x y index} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make $index
+}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+load ota_fc_tree -silent
+box values 0 0 0 0
+
+# Rings of the larger devices carry metal 1 on every side, so they can be tied
+# to the rails by short straps. Full-length strips collide at the corners, so
+# each covers 90% of its side.
+set ringed {guard 1 viagl 90 viagr 90 viagt 90 viagb 90}
+
+# ------------------------------------------------------------------------------
+# floorplan
+# ------------------------------------------------------------------------------
+# Mirror axis x = 0: the M1, foldm and outm side on the left, the M2, foldp and
+# outp side on the right. The pair is centred on y = 0.
+set pair_nf  10
+set pair_l   0.75
+set pair_w   6
+
+set tail_y   -13.6
+set tail_w   10
+
+set fold_nf  4
+set fold_l   4
+set fold_w   55
+set fold_y   40.1
+set fold_x   [ring_x $fold_nf $fold_l]
+
+set pcascode_w 64
+set pcascode_l 1.5
+set pcascode_y [expr {$fold_y - [ring_y $fold_w p] + [ring_y $pcascode_w p]}]
+set pcascode_x [expr {2 * $fold_x + 2 * $well_edge + 0.5 + [ring_x 1 $pcascode_l]}]
+set output_x   [expr {$pcascode_x + [column 0 1 $pcascode_l 1]}]
+
+set cascode_x [expr {$output_x - 0.645}]
+set cascode_y 3.6
+set sink_y    -8.57
+
+set strap_x   [expr {$pcascode_x + [ring_x 1 $pcascode_l] + $well_edge + 0.7}]
+set vdd_y     79.0
+set ncas_y    9.5
+set output_y  14.0
+
+# CMFB switch row, its metal 3 tracks, and the capacitor row below them
+set switch_y -24.5
+set rfsh_y   [expr {$switch_y + 1.275}]
+set rfshb_y  [expr {$switch_y - 1.275}]
+
+set vcm_track    -28.0
+set store_track  -28.8
+set out_track    -29.6
+set hold_track   -30.4
+set nbias_track  -31.2
+set cmfb_track   -32.0
+
+set cap_y -37.5
+
+# ------------------------------------------------------------------------------
+# input pair M1 M2
+# ------------------------------------------------------------------------------
+# Ten fingers of W 6 in one row: dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy. Each
+# schematic device (W 24) is four fingers, and every column between two
+# fingers of one device is a drain, so foldm and foldp each own two drain
+# columns. The dummies share the end tail columns, and their gates are on the
+# tail too: the end fingers of M1 face the dummy gates, and a neighbour that
+# follows the input common mode keeps that extra coupling out of the offset.
+device XPAIR sky130_fd_pr__nfet_01v8_lvt 0 0 [dict merge $ringed \
+    [list w $pair_w l $pair_l nf $pair_nf]]
+
+set pair_pad    [pad_y $pair_w n]
+set pair_ring   [ring_y $pair_w n]
+set foldm_cols  {2 8}
+set foldp_cols  {4 6}
+set tail_cols   {1 3 5 7 9}
+set inp_fingers {1 2 7 8}
+set inm_fingers {3 4 5 6}
+
+# dummies: outer columns and gates on the tail
+foreach {from to} {0 1 9 10} {
+    foreach y {-1.5 1.5} {
+        hwire m1 $y [column 0 $pair_nf $pair_l $from] [column 0 $pair_nf $pair_l $to]
+    }
+}
+foreach dummy {0 9} end {0 10} {
+    set x [finger 0 $pair_nf $pair_l $dummy]
+    set column_x [column 0 $pair_nf $pair_l $end]
+    set outer [expr {$column_x + ($column_x > $x ? 0.115 : -0.115)}]
+    foreach side {1 -1} {
+        rect m1 $outer [expr {$side * 2.9}] $x [expr {$side * ($pair_pad + 0.115)}]
+    }
+}
+
+# Inputs: M1 gates from above, M2 gates from below, both buses over the whole
+# row and out by the same length, inp to the left and inm to the right.
+set input_port 8.5
+hwire m2  $pair_pad -8.8 5.3
+hwire m2 -$pair_pad -5.3 8.8
+foreach index $inp_fingers {
+    contact via1 [finger 0 $pair_nf $pair_l $index] $pair_pad
+}
+foreach index $inm_fingers {
+    contact via1 [finger 0 $pair_nf $pair_l $index] -$pair_pad
+}
+
+# Every source and drain column rises to metal 3 and crosses both input
+# buses. Above and below the row the collectors are placed so that a turn of
+# 180 degrees about the row centre maps inp to inm, foldm to foldp and the
+# tail to itself: each collector has its image on the other side, tied to
+# its own net where the image lies over one of its risers.
+set riser 7.45
+for {set index 1} {$index <= 9} {incr index} {
+    set x [column 0 $pair_nf $pair_l $index]
+    stack $x 0 m1 m3
+    vwire m3 $x -$riser $riser
+}
+
+set tail_bus  5.5
+set near_bus  6.3
+set far_bus   7.1
+set fold_exit 11.0
+set foldm_y   $near_bus
+set foldp_y   $far_bus
+set pair_edge [expr {[column 0 $pair_nf $pair_l 1] - 0.2}]
+set near_end  [expr {[column 0 $pair_nf $pair_l 8] + 0.2}]
+set far_end   [expr {[column 0 $pair_nf $pair_l 4] - 0.2}]
+foreach side {1 -1} {
+    hwire m2 [expr {$side * $tail_bus}] $pair_edge [expr {-$pair_edge}]
+    hwire m2 [expr {$side * $near_bus}] [expr {-$side * $fold_exit}] [expr {$side * $near_end}]
+    hwire m2 [expr {$side * $far_bus}] [expr {$side * $far_end}] [expr {$side * $fold_exit}]
+    foreach index $tail_cols {
+        contact via2 [column 0 $pair_nf $pair_l $index] [expr {$side * $tail_bus}]
+    }
+}
+foreach index $foldm_cols {
+    contact via2 [column 0 $pair_nf $pair_l $index] $near_bus
+}
+foreach index $foldp_cols {
+    contact via2 [column 0 $pair_nf $pair_l $index] $far_bus
+    contact via2 [column 0 $pair_nf $pair_l $index] -$near_bus
+}
+contact via2 [column 0 $pair_nf $pair_l 2] -$far_bus
+
+# ------------------------------------------------------------------------------
+# tail M3
+# ------------------------------------------------------------------------------
+# Two fingers of W 10 for the twenty W 1 units of the schematic. The bias
+# tree's nbias diode is still a W 1 unit, and the wider fingers carry more
+# current per micron, so this tail runs about 24% above the schematic's at tt
+# until that diode is drawn in the same finger.
+device XM3 sky130_fd_pr__nfet_01v8 0 $tail_y [dict merge $ringed [list w $tail_w l 1 nf 2]]
+set tail_ring_x [ring_x 2 1]
+set tail_ring_y [ring_y $tail_w n]
+set tail_pad    [expr {$tail_y - [pad_y $tail_w n]}]
+set tail_source [column 0 2 1 2]
+
+# tail from the pair's centre column, whose riser goes as far up for symmetry
+vwire m3 0 [expr {-$tail_y - 3.0}] [expr {$tail_y + 3.0}]
+stack 0 [expr {$tail_y + 3.0}] m1 m3
+
+# sources to the ring
+foreach side {-1 1} {
+    foreach dy {-2.5 2.5} {
+        rect m1 [expr {$side * $tail_source}] [expr {$tail_y + $dy - 0.2}] \
+            [expr {$side * $tail_ring_x}] [expr {$tail_y + $dy + 0.2}]
+    }
+}
+
+# nbias on the lower gate contacts
+hwire m1 $tail_pad -1.125 1.125 0.23
+
+# ------------------------------------------------------------------------------
+# NMOS cascodes M8 M9 and sinks M10 M11
+# ------------------------------------------------------------------------------
+# The drains of M8 and M9 sit under the drains of the PMOS cascodes, so each
+# output runs straight down on metal 3. Each sink is one W 12 finger for the
+# schematic's twelve W 1 units; the CMFB sets its gate, so the unit's
+# narrow-width current does not matter there.
+set cascode_ring [ring_x 1 1]
+foreach side {-1 1} name {M8 M9} sink {M10 M11} {
+    set x [expr {$side * $cascode_x}]
+    device X$name sky130_fd_pr__nfet_01v8 $x $cascode_y [dict merge $ringed {w 8 l 1 nf 1}]
+    device X$sink sky130_fd_pr__nfet_01v8 $x $sink_y [dict merge $ringed {w 12 l 1 nf 1}]
+
+    set outer [expr {$x + $side * 0.645}]
+    set inner [expr {$x - $side * 0.645}]
+
+    # sink node
+    contact via1 $inner [expr {$cascode_y - 3.0}]
+    contact via1 $inner [expr {$sink_y + 5.0}]
+    vwire m2 $inner [expr {$sink_y + 5.0}] [expr {$cascode_y - 3.0}]
+
+    # sink source to the ring
+    rect m1 $outer [expr {$sink_y - 0.2}] [expr {$x + $side * $cascode_ring}] [expr {$sink_y + 0.2}]
+
+    # output
+    stack $outer [expr {$cascode_y + 2.0}] m1 m3
+
+    # ncas up to a line above the pair
+    contact via1 $x [expr {$cascode_y + [pad_y 8 n]}]
+    vwire m2 $x [expr {$cascode_y + [pad_y 8 n]}] $ncas_y
+
+    # cmfb on the lower gate contacts
+    contact via1 $x [expr {$sink_y - [pad_y 12 n]}]
+}
+hwire m2 $ncas_y -$cascode_x $cascode_x
+set cmfb_line [expr {$sink_y - [pad_y 12 n]}]
+hwire m2 $cmfb_line -$cascode_x $cascode_x
+
+# ------------------------------------------------------------------------------
+# fold sources M4 M5
+# ------------------------------------------------------------------------------
+# Each is one row of four fingers of W 55 L 4 (the schematic's 22 units of
+# W 10 L 4), sources outermost, the two rows mirrored and sharing a ring side
+# on the axis. One row of eight would leave its middle more than 15 um from
+# an n-tap.
+foreach side {-1 1} name {M4 M5} {
+    device X$name sky130_fd_pr__pfet_01v8_lvt [expr {$side * $fold_x}] $fold_y \
+        [dict merge $ringed [list w $fold_w l $fold_l nf $fold_nf]]
+}
+set fold_ring   [expr {2 * $fold_x}]
+set fold_bus_y  14.5
+set vdd_bus_y   64.5
+set pbias_y     [expr {$fold_y + [pad_y $fold_w p]}]
+
+proc fold_column {side i} {
+    global fold_x fold_nf fold_l
+    return [expr {$side * [column $fold_x $fold_nf $fold_l $i]}]
+}
+
+# drains
+foreach side {-1 1} {
+    hwire m2 $fold_bus_y [expr {$side * ($pcascode_x - 0.695)}] [expr {[fold_column $side 1] - $side * 0.2}]
+    foreach index {1 3} {
+        contact via1 [fold_column $side $index] $fold_bus_y
+    }
+}
+
+# sources and rings
+hwire m2 $vdd_bus_y -$fold_ring $fold_ring
+foreach side {-1 1} {
+    foreach index {0 2 4} {
+        contact via1 [fold_column $side $index] $vdd_bus_y
+    }
+    contact via1 [expr {$side * $fold_ring}] $vdd_bus_y
+}
+contact via1 0 $vdd_bus_y
+
+# pbias on the upper gate contacts
+set pbias_end [expr {[finger $fold_x $fold_nf $fold_l 3] + $fold_l / 2.0 - 0.02}]
+hwire m1 $pbias_y -$pbias_end $pbias_end 0.23
+contact via1 0 $pbias_y
+vwire m2 0 $pbias_y 70.0
+
+# ------------------------------------------------------------------------------
+# PMOS cascodes M6 M7
+# ------------------------------------------------------------------------------
+set pcas_y    [expr {$pcascode_y + [pad_y $pcascode_w p]}]
+set pring_top [expr {$pcascode_y + [ring_y $pcascode_w p]}]
+set pring_in  [expr {$pcascode_x - [ring_x 1 $pcascode_l]}]
+foreach side {-1 1} name {M6 M7} {
+    set x [expr {$side * $pcascode_x}]
+    device X$name sky130_fd_pr__pfet_01v8_lvt $x $pcascode_y \
+        [dict merge $ringed [list w $pcascode_w l $pcascode_l nf 1]]
+    set outer [expr {$side * $output_x}]
+    set inner [expr {$x - $side * 0.895}]
+
+    # source on the fold bus, drain down to the NMOS cascode
+    contact via1 $inner $fold_bus_y
+    stack $outer $output_y m1 m3
+    vwire m3 $outer $out_track $output_y
+
+    # rings of the fold rows and the cascode tied together
+    foreach y {20.0 40.0 60.0} {
+        rect m1 [expr {$side * $fold_ring}] [expr {$y - 0.2}] [expr {$side * $pring_in}] [expr {$y + 0.2}]
+    }
+
+    contact via1 $x $pcas_y
+    contact via1 [expr {$x + $side * 0.9}] $pring_top
+    vwire m2 [expr {$x + $side * 0.9}] $pring_top $vdd_y
+}
+hwire m2 $pcas_y -$pcascode_x $pcascode_x
+set well_x [expr {$pcascode_x + [ring_x 1 $pcascode_l] + $well_edge}]
+rect nwell -$well_x [expr {$fold_y - [ring_y $fold_w p] - $well_edge}] $well_x [expr {$pring_top + $well_edge}]
+
+# fold drains to the pair
+foreach side {-1 1} y [list $foldm_y $foldp_y] {
+    set x [expr {$side * $fold_exit}]
+    contact via2 $x $y
+    contact via2 $x $fold_bus_y
+    vwire m3 $x $y $fold_bus_y
+}
+
+# ------------------------------------------------------------------------------
+# supplies
+# ------------------------------------------------------------------------------
+hwire m2 $vdd_y [expr {-$strap_x - 0.25}] [expr {$strap_x + 0.25}] 0.6
+foreach side {-1 1} {
+    set x [expr {$side * $strap_x}]
+    contact via2 $x $vdd_y
+    vwire m3 $x $switch_y $vdd_y 0.5
+}
+
+# NMOS rings: pair to tail (and the image of that strap above the pair),
+# tail to sinks
+foreach side {-1 1} {
+    vwire m1 [expr {$side * 1.2}] [expr {$tail_y + $tail_ring_y}] -$pair_ring
+    vwire m1 [expr {$side * 1.2}] $pair_ring [expr {-$tail_y - $tail_ring_y}]
+    hwire m1 -12.0 [expr {$side * $tail_ring_x}] [expr {$side * ($cascode_x - $cascode_ring)}] 0.4
+}
+
+# ------------------------------------------------------------------------------
+# CMFB switches
+# ------------------------------------------------------------------------------
+# One row per side, mirrored: MDB, MB|MC, MDC, MI|MR in one p-tap ring, and
+# the PMOS halves of the two transmission gates in their own wells outside it.
+# The interleaved gate contacts of the L 0.15 pairs put every cmfb_rfsh gate
+# on the upper line and every cmfb_rfsh_b gate on the lower one.
+# A switch column down to its track. Adjacent columns 0.44 apart take their
+# vias at alternate heights.
+proc switch_column {side x net dy} {
+    global switch_y
+    upvar track_of track_of
+    set x [expr {$side * $x}]
+    set y [expr {$switch_y + $dy}]
+    set track [dict get $track_of $net]
+    contact via1 $x $y
+    vwire m2 $x $track $y 0.2
+    contact via2 $x $track
+}
+
+set track_of [dict create vcm $vcm_track store $store_track out $out_track \
+    hold $hold_track nbias $nbias_track cmfb $cmfb_track]
+
+foreach side {-1 1} tag {m p} orient {h 0} {
+    device XMDB$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 1.5}] $switch_y {w 1 l 0.15 nf 1 guard 0} $orient
+    device XMBC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 3.1}] $switch_y {w 2 l 0.15 nf 2 guard 0} $orient
+    device XMDC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 4.7}] $switch_y {w 1 l 0.15 nf 1 guard 0} $orient
+    device XMIR$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 6.5}] $switch_y {w 2 l 0.15 nf 2 guard 0} $orient
+    device XMPP$tag sky130_fd_pr__pfet_01v8_lvt [expr {$side * 10.8}] $switch_y [dict merge $ringed {w 4 l 0.35 nf 2}] $orient
+
+    # dummies: both sides of each shorted, gate to its line, the unused gate
+    # contact widened for the metal 1 area rule
+    foreach x {1.5 4.7} line [list $rfsh_y $rfshb_y] pad {0.775 -0.775} {
+        rect m1 [expr {$side * ($x - 0.22)}] [expr {$switch_y + 0.15}] [expr {$side * ($x + 0.22)}] [expr {$switch_y + 0.35}]
+        vwire m1 [expr {$side * $x}] [expr {$switch_y + $pad}] $line 0.23
+        hwire m1 [expr {$switch_y - $pad}] [expr {$side * ($x - 0.225)}] [expr {$side * ($x + 0.225)}] 0.23
+    }
+
+    # sources and drains to their tracks
+    switch_column $side 1.28  hold  -0.2
+    switch_column $side 2.66  nbias -0.55
+    switch_column $side 3.1   hold   0.25
+    switch_column $side 3.54  cmfb  -0.55
+    switch_column $side 4.48  cmfb  -0.2
+    switch_column $side 6.06  vcm   -0.55
+    switch_column $side 6.5   store  0.25
+    switch_column $side 6.94  out   -0.55
+
+    # PMOS halves
+    foreach x {10.16 10.8 11.44} net {vcm store out} {
+        set x [expr {$side * $x}]
+        set y [expr {$switch_y - 0.8}]
+        contact via1 $x $y
+        vwire m2 $x [dict get $track_of $net] $y 0.2
+        contact via2 $x [dict get $track_of $net]
+    }
+
+    # PMOS gates: MI on cmfb_rfsh, MR on cmfb_rfsh_b, both from above. The
+    # unused lower contacts are too small alone for the metal 1 area rule.
+    foreach x {10.48 11.12} {
+        set x [expr {$side * $x}]
+        rect m1 [expr {$x - 0.155}] [expr {$switch_y - 2.565}] [expr {$x + 0.155}] [expr {$switch_y - 2.205}]
+    }
+    set gate_y [expr {$switch_y + 2.32}]
+    contact via1 [expr {$side * 10.48}] $gate_y
+    hwire m2 $gate_y [expr {$side * 8.8}] [expr {$side * 10.48}]
+    vwire m2 [expr {$side * 8.8}] $rfsh_y $gate_y
+    contact via1 [expr {$side * 8.8}] $rfsh_y
+    contact via1 [expr {$side * 11.12}] $gate_y
+    vwire m2 [expr {$side * 11.12}] $gate_y [expr {$switch_y + 3.4}]
+    hwire m2 [expr {$switch_y + 3.4}] [expr {$side * 8.2}] [expr {$side * 11.12}]
+    vwire m2 [expr {$side * 8.2}] $rfshb_y [expr {$switch_y + 3.4}]
+    contact via1 [expr {$side * 8.2}] $rfshb_y
+
+    # PMOS ring to the vdd strap
+    contact via1 [expr {$side * 12.01}] $switch_y
+    hwire m2 $switch_y [expr {$side * 12.01}] [expr {$side * $strap_x}]
+    contact via2 [expr {$side * $strap_x}] $switch_y
+
+    # side tracks
+    hwire m3 $store_track [expr {$side * 6.4}] [expr {$side * 12.2}]
+    hwire m3 $out_track   [expr {$side * 6.84}] [expr {$side * ($output_x + 0.15)}]
+    hwire m3 $hold_track  [expr {$side * 1.18}] [expr {$side * 3.25}]
+}
+
+# shared tracks
+hwire m3 $vcm_track   -10.26 10.26
+hwire m3 $nbias_track -2.76 2.76
+hwire m3 $cmfb_track  -5.02 5.02
+
+# gate lines
+hwire m1 $rfsh_y  -8.8 8.8 0.23
+hwire m1 $rfshb_y -8.2 8.2 0.23
+
+# cmfb and nbias down from the core
+vwire m2 0 $cmfb_track $cmfb_line
+contact via2 0 $cmfb_track
+contact via1 -0.45 $tail_pad
+vwire m2 -0.45 $nbias_track $tail_pad 0.2
+contact via2 -0.45 $nbias_track
+
+# p-tap ring of the switch row, tied up to the tail ring
+set switch_ring [expr {$switch_y + 2.2}]
+set_box -8.3 [expr {$switch_y - 2.2}] 8.3 $switch_ring
+sky130::subconn_guard_draw
+hwire m1 $switch_ring -7.0 7.0 0.23
+for {set x -6.5} {$x <= 6.5} {set x [expr {$x + 1.0}]} {
+    rect mcon [expr {$x - 0.2}] [expr {$switch_ring - 0.085}] [expr {$x + 0.2}] [expr {$switch_ring + 0.085}]
+}
+foreach side {-1 1} {
+    vwire m1 [expr {$side * 1.2}] $switch_ring [expr {$tail_y - $tail_ring_y}]
+}
+
+# ------------------------------------------------------------------------------
+# CMFB capacitors
+# ------------------------------------------------------------------------------
+# Cc (C1, C2) 4.8 um square and Cs (C3, C4) 8.5 um square, mirrored with the
+# switches. The generator's bottom plate is the whole metal 3 block, and its
+# top plate the metal 4 over the MIM layer.
+device XC1 sky130_fd_pr__cap_mim_m3_1  4.0 $cap_y {w 4.8 l 4.8} h
+device XC3 sky130_fd_pr__cap_mim_m3_1 14.5 $cap_y {w 8.5 l 8.5} h
+device XC2 sky130_fd_pr__cap_mim_m3_1 -4.0 $cap_y {w 4.8 l 4.8}
+device XC4 sky130_fd_pr__cap_mim_m3_1 -14.5 $cap_y {w 8.5 l 8.5}
+
+foreach side {-1 1} {
+    # Cc bottom plate to cmfb
+    vwire m3 [expr {$side * 1.4}] [expr {$cap_y + 2.6}] $cmfb_track
+
+    # Cc top plate to the output track, clear of the MIM layer by 1.34 um
+    hwire m4 $cap_y [expr {$side * 6.7}] [expr {$side * 8.86}] 0.5
+    contact via3 [expr {$side * 8.7}] $cap_y
+    vwire m3 [expr {$side * 8.7}] $cap_y $out_track
+
+    # Cs bottom plate to the hold track, under the cmfb track
+    contact via2 [expr {$side * 3.1}] $hold_track
+    vwire m2 [expr {$side * 3.1}] -33.3 $hold_track 0.2
+    hwire m2 -33.3 [expr {$side * 3.1}] [expr {$side * 10.1}]
+    vwire m2 [expr {$side * 10.1}] -34.0 -33.3
+    contact via2 [expr {$side * 10.1}] -34.0
+
+    # Cs top plate to the store track
+    vwire m4 [expr {$side * 12.0}] -33.6 $store_track 0.5
+    contact via3 [expr {$side * 12.0}] $store_track
+}
+
+# ------------------------------------------------------------------------------
+# ports
+# ------------------------------------------------------------------------------
+set ports [list \
+    inp         m2 -$input_port $pair_pad \
+    inm         m2  $input_port -$pair_pad \
+    outp        m3  $output_x -20.0 \
+    outm        m3 -$output_x -20.0 \
+    cmfb        m2  0 -20.5 \
+    vcm         m3  0 $vcm_track \
+    cmfb_rfsh   m1 -8.5 $rfsh_y \
+    cmfb_rfsh_b m1 -7.9 $rfshb_y \
+    nbias       m2 -0.45 -21.0 \
+    pbias       m2  0 69.8 \
+    ncas        m2  0 $ncas_y \
+    pcas        m2  0 $pcas_y \
+    vdd         m2  0 $vdd_y \
+    vss         m1 -5.0 $switch_ring]
+set index 1
+foreach {name layer x y} $ports {
+    label_port $name $layer $x $y $index
+    incr index
+}
+
+# ------------------------------------------------------------------------------
+# flat cell and output
+# ------------------------------------------------------------------------------
+select top cell
+flatten ota_fc
+load ota_fc
+property FIXED_BBOX ""
+select top cell
+set bbox [box values]
+puts "ota_fc size: [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}] x [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}] um"
+cd $out_dir
+save ota_fc
+gds write ota_fc
+quit -noprompt
