@@ -282,3 +282,45 @@ the fix follow the symptom.
    replaced by its Liberty function (``scripts/cosim_phase_seq.tcl``), which
    starts the first period at 2.033 us in both simulators, and ``make test``
    runs the sequencer testbench on that model too.
+
+4. Layout
+=========
+
+Each failure below was met while drawing ``ota_fc`` (``layout/ota_fc.tcl``)
+and checked with ``signoff run signoff/chargeamp.toml --only drc,lvs,pex``.
+Capacitances are wiring capacitances of the extracted netlist
+(``signoff extract``).
+
+4.1 Fold sources too wide for the latch-up rule
+   M4 and M5 were first one row of eight fingers of W 55. DRC failed LU.3
+   (P-diffusion more than 15 um from an n-tap) in the middle of the row,
+   17.7 um from the sides of its ring. They are now two rows of four
+   fingers, mirrored, sharing one ring side on the axis.
+
+4.2 Pair dummies kept by LVS
+   LVS found one ``nfet_01v8_lvt`` more in the layout than in the
+   schematic. The dummies at the ends of the pair share their outer columns
+   with the tail, so not all their terminals are shorted together and they
+   are not dropped. The two dummies (W 6 L 0.75) are now in the schematic.
+
+4.3 Input nets unequal
+   With the fold collectors above the pair and the tail collector below it,
+   inp coupled 0.22 fF more to foldm than inm to foldp, and 0.16 fF less to
+   the tail. The collectors now have images on the other side of the row,
+   so that a turn of 180 degrees maps inp to inm, and those couplings agree
+   to 2 aF. inp then still had 0.22 fF more to vss (2.71 against
+   2.49 fF), because the end fingers of M1 face the dummy gates, which were
+   on vss. The dummy gates are now on the tail, which follows the input
+   common mode. The two nets now have 2.349 and 2.346 fF to vss, and the
+   0.22 fF excess of inp is to the tail.
+
+4.4 Tail current raised by the finger split
+   On the extracted OTA at tt the tail carries 62.5 uA against 50.3 uA in
+   the schematic, and each output branch 25.5 uA against 31.1 uA (operating
+   point of the ``ota`` bench from ``signoff sim`` at tt, extracted and
+   ``--schematic``). The tail is two fingers of W 10, while the nbias diode
+   of the bias tree is one W 1 unit, so the narrow-width difference of 1.2
+   returns. The gain is 72.1 dB at tt and 65.5 dB at ss_hot, against
+   69.8 and 63.5 dB for the schematic. The fix belongs to the bias tree:
+   its nbias diode must be drawn in the same W 10 finger. The sinks are
+   single W 12 fingers too, but the CMFB sets their gate.

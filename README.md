@@ -32,12 +32,14 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 Every figure below is from the schematic (leaf cells netlisted from xschem,
 junction areas on every MOSFET, estimated wire loads), simulated by the
-sign-off run of this revision (`signoff run signoff/titanratesense.toml`, in
-`.ci/run`) at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
-(1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and 105 C).
-No layout is drawn yet, so nothing here is extracted, and the real-number
-model is not built. The worst corner is given where a row spans corners.
-Rows that miss, and their figures, stand in `signoff/pending`.
+sign-off run (`signoff run signoff/titanratesense.toml`, in `.ci/run`) of
+the revision before `ota_fc` was drawn, at the five locked corners: tt
+(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and
+ff_hot (1.98 V, -40 C and 105 C). The drawn `ota_fc` has since lost its
+estimated wire loads and gained the two dummies of its input pair, and that
+run has not been repeated. Nothing in this table is extracted, and the
+real-number model is not built. The worst corner is given where a row spans
+corners. Rows that miss, and their figures, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -69,6 +71,46 @@ about 70 to 100 CPU seconds on one thread (ngspice's own time, from the runs
 above and from `signoff sim` at tt). Both are over the budgets of 5 minutes
 and 30 seconds. A whole sign-off run took about 90 minutes on 8 cores.
 
+## Drawn OTA
+
+`ota_fc` is drawn by a Magic Tcl script on the kit's device generators
+(`make layout` writes `build/layout/ota_fc.mag` and `.gds`) and is signed
+off in its own configuration of kind analog, `signoff/chargeamp.toml`, which
+includes the locked limits of the drawn core. The cell is mirrored about a
+vertical axis, with the M1, foldm and outm side on the left. The input pair
+is one common-centroid row (dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy), and
+its buses and collectors are placed so that a turn of 180 degrees about the
+row centre maps inp to inm. Multiplied devices are drawn as a few wide
+fingers.
+
+![ota_fc layout](doc/ota_fc_layout.png)
+
+The picture is made by `make layout-png` (`scripts/layout_png.py`). The
+figures in the following table come from `signoff run
+signoff/chargeamp.toml` of this revision, on the extracted netlist
+(capacitance only). The per-net capacitances are summed from the netlist of
+`signoff extract signoff/chargeamp.toml ota_fc`.
+
+| Item | Figure |
+|---|---|
+| Cell size | 46.95 x 121.25 um (5,693 um2) |
+| DRC (kit's KLayout deck and Magic) | no violation |
+| LVS | 33 devices (parallel ones merged) and 14 ports match |
+| Extracted devices | 42 MOSFETs, 4 MIM capacitors |
+| Wiring capacitance, whole cell | 699 fF |
+| Wiring capacitance, inp and inm | 7.44 and 7.22 fF, of which 2.349 and 2.346 fF to vss |
+| Wiring capacitance, outp and outm | 32.36 fF each |
+| OTA DC gain (`ota_gain`, 60 dB min) | 65.5 dB at ss_hot, 72.1 dB at tt |
+
+The extra 0.22 fF of inp is to the tail, which follows the input common
+mode. The tail of the drawn OTA carries 62.5 uA at tt against 50.3 uA in
+the schematic, because its two W 10 fingers face the W 1 nbias diode of the
+bias tree (`bias_tree_nbias_finger` in `signoff/pending`). The settling row
+of the locked limits waits for the drawn core, and runs meanwhile on the
+schematic of `chargeamp` around the extracted `ota_fc`. One `ota` run on the
+extracted netlist costs 1.0 to 1.4 CPU seconds (ngspice's own time).
+`front` and `loop` have not been run on the extracted OTA.
+
 ## Set-up
 
 Run the closed loop at the typical corner and print its density and power
@@ -94,6 +136,8 @@ configuration in `signoff/` and prints `signoff/pending`.
 | Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`) |
 | Yosys with `read_slang` | synthesis of `phase_seq` to sky130_fd_sc_hd |
 | xschem | netlists of the leaf cells |
+| Magic 8.3 | drawn cells, from the kit's device generators |
+| KLayout Python module | layout picture (`make layout-png`, through `PYTHON_EXE`) |
 | Tcl 8.6 (`tclsh`) | measurement scripts and tests |
 | sky130A under `PDK_ROOT` | models, symbols, standard cells |
 
@@ -103,9 +147,10 @@ configuration in `signoff/` and prints `signoff/pending`.
 |---|---|
 | `xschem/` | leaf cells: `ota_fc`, `tgate`, `tgate_sample`, `bias_tree`, `comparator`, `electrode_driver` |
 | `spice/` | SPICE levels: `chargeamp`, `lead`, `titanratesense` (analog top), `phase_drive` (kit inverters and the co-simulation bridges) |
+| `layout/` | Magic Tcl scripts of the drawn cells: `ota_fc` |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, the sense element and the channel wrapper |
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
 | `tests/` | unit tests, test cases and planted faults |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (channel models and drawn core), locked limits and the pending list |
 | `doc/` | phase timing, design review findings and design failures |
