@@ -329,12 +329,14 @@ Capacitances are wiring capacitances of the extracted netlist
    0.22 fF excess of inp is to the tail.
 
 4.4 Tail current raised by the finger split
-   On the extracted OTA at tt the tail carries 62.5 uA against 50.3 uA in
+   On the extracted OTA at tt the tail carried 62.5 uA against 50.3 uA in
    the schematic, and each output branch 25.5 uA against 31.1 uA (operating
    point of the ``ota`` bench from ``signoff sim`` at tt, extracted and
-   ``--schematic``). The tail is two fingers of W 10, while the nbias diode
+   ``--schematic``). The tail was two fingers of W 10, while the nbias diode
    of the bias tree is one W 1 unit, so the narrow-width difference of 1.2
-   returns. The gain is 72.1 dB at tt and 65.5 dB at ss_hot, against
-   69.8 and 63.5 dB for the schematic. The fix belongs to the bias tree:
-   its nbias diode must be drawn in the same W 10 finger. The sinks are
-   single W 12 fingers too, but the CMFB sets their gate.
+   returned. The tail is now twenty fingers of W 1 L 1, the diode's own
+   unit, and carries 50.4 uA at tt and 48.9 uA at ss_hot against 50.3 and
+   48.8 uA in the schematic. The fold sources stay four fingers of W 55 for
+   their 22 units of W 10, because they carry 0.8% (tt) and 1.4% (ss_hot)
+   more than in the schematic. The sinks are single W 12 fingers, but the
+   CMFB sets their gate.

@@ -122,8 +122,8 @@ set pair_nf  10
 set pair_l   0.75
 set pair_w   6
 
-set tail_y   -13.6
-set tail_w   10
+set tail_y   -16.6
+set tail_nf  20
 
 set fold_nf  4
 set fold_l   4
@@ -248,30 +248,40 @@ contact via2 [column 0 $pair_nf $pair_l 2] -$far_bus
 # ------------------------------------------------------------------------------
 # tail M3
 # ------------------------------------------------------------------------------
-# Two fingers of W 10 for the twenty W 1 units of the schematic. The bias
-# tree's nbias diode is still a W 1 unit, and the wider fingers carry more
-# current per micron, so this tail runs about 24% above the schematic's at tt
-# until that diode is drawn in the same finger.
-device XM3 sky130_fd_pr__nfet_01v8 0 $tail_y [dict merge $ringed [list w $tail_w l 1 nf 2]]
-set tail_ring_x [ring_x 2 1]
-set tail_ring_y [ring_y $tail_w n]
-set tail_pad    [expr {$tail_y - [pad_y $tail_w n]}]
-set tail_source [column 0 2 1 2]
+# Twenty W 1 fingers, the unit of the nbias diode in the bias tree, so that
+# the narrow-width current of the unit cancels in the mirror. The row sits
+# below the sinks' cmfb line, with its gate contacts on the lower side only.
+# The generator then centres the ring on the row and its single contact row,
+# which lifts the diffusion 0.155 above the origin.
+device XM3 sky130_fd_pr__nfet_01v8 0 $tail_y [dict merge $ringed [list w 1 l 1 nf $tail_nf topc 0]]
+set tail_row    [expr {$tail_y + 0.155}]
+set tail_pad    [expr {$tail_row - [pad_y 1 n]}]
+set tail_ring_x [ring_x $tail_nf 1]
+set tail_top    [expr {$tail_y + 1.13}]
+set tail_bottom [expr {$tail_y - 1.13}]
 
-# tail from the pair's centre column, whose riser goes as far up for symmetry
-vwire m3 0 [expr {-$tail_y - 3.0}] [expr {$tail_y + 3.0}]
-stack 0 [expr {$tail_y + 3.0}] m1 m3
-
-# sources to the ring
-foreach side {-1 1} {
-    foreach dy {-2.5 2.5} {
-        rect m1 [expr {$side * $tail_source}] [expr {$tail_y + $dy - 0.2}] \
-            [expr {$side * $tail_ring_x}] [expr {$tail_y + $dy + 0.2}]
-    }
+# Drains on the odd columns, tied on metal 3 because cmfb crosses the row on
+# metal 2. The riser from the pair's centre column keeps its upper end, the
+# image of the lower one near the pair.
+set riser_top 10.6
+vwire m3 0 $riser_top $tail_row
+hwire m3 $tail_row [column 0 $tail_nf 1 1] [column 0 $tail_nf 1 [expr {$tail_nf - 1}]]
+for {set index 1} {$index < $tail_nf} {incr index 2} {
+    stack [column 0 $tail_nf 1 $index] $tail_row m1 m3
 }
 
-# nbias on the lower gate contacts
-hwire m1 $tail_pad -1.125 1.125 0.23
+# sources up to the ring, the end columns sideways
+for {set index 2} {$index < $tail_nf} {incr index 2} {
+    vwire m1 [column 0 $tail_nf 1 $index] $tail_row $tail_top 0.23
+}
+foreach side {-1 1} {
+    set x [expr {-$side * [column 0 $tail_nf 1 0]}]
+    hwire m1 $tail_row $x [expr {$side * $tail_ring_x}] 0.4
+}
+
+# nbias on the gate contacts
+set gate_end [expr {[finger 0 $tail_nf 1 [expr {$tail_nf - 1}]] + 0.48}]
+hwire m1 $tail_pad -$gate_end $gate_end 0.23
 
 # ------------------------------------------------------------------------------
 # NMOS cascodes M8 M9 and sinks M10 M11
@@ -406,11 +416,11 @@ foreach side {-1 1} {
 }
 
 # NMOS rings: pair to tail (and the image of that strap above the pair),
-# tail to sinks
+# that strap to the sinks
 foreach side {-1 1} {
-    vwire m1 [expr {$side * 1.2}] [expr {$tail_y + $tail_ring_y}] -$pair_ring
-    vwire m1 [expr {$side * 1.2}] $pair_ring [expr {-$tail_y - $tail_ring_y}]
-    hwire m1 -12.0 [expr {$side * $tail_ring_x}] [expr {$side * ($cascode_x - $cascode_ring)}] 0.4
+    vwire m1 [expr {$side * 1.2}] $tail_top -$pair_ring
+    vwire m1 [expr {$side * 1.2}] $pair_ring 7.815
+    hwire m1 -14.2 [expr {$side * 1.2}] [expr {$side * ($cascode_x - $cascode_ring)}] 0.4
 }
 
 # ------------------------------------------------------------------------------
@@ -523,7 +533,7 @@ for {set x -6.5} {$x <= 6.5} {set x [expr {$x + 1.0}]} {
     rect mcon [expr {$x - 0.2}] [expr {$switch_ring - 0.085}] [expr {$x + 0.2}] [expr {$switch_ring + 0.085}]
 }
 foreach side {-1 1} {
-    vwire m1 [expr {$side * 1.2}] $switch_ring [expr {$tail_y - $tail_ring_y}]
+    vwire m1 [expr {$side * 1.2}] $switch_ring $tail_bottom
 }
 
 # ------------------------------------------------------------------------------

@@ -80,8 +80,9 @@ includes the locked limits of the drawn core. The cell is mirrored about a
 vertical axis, with the M1, foldm and outm side on the left. The input pair
 is one common-centroid row (dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy), and
 its buses and collectors are placed so that a turn of 180 degrees about the
-row centre maps inp to inm. Multiplied devices are drawn as a few wide
-fingers.
+row centre maps inp to inm. The tail is twenty W 1 fingers, the unit of
+the nbias diode in the bias tree, and the other multiplied devices are a few
+wide fingers.
 
 ![ota_fc layout](doc/ota_fc_layout.png)
 
@@ -96,17 +97,17 @@ signoff/chargeamp.toml` of this revision, on the extracted netlist
 | Cell size | 46.95 x 121.25 um (5,693 um2) |
 | DRC (kit's KLayout deck and Magic) | no violation |
 | LVS | 33 devices (parallel ones merged) and 14 ports match |
-| Extracted devices | 42 MOSFETs, 4 MIM capacitors |
-| Wiring capacitance, whole cell | 699 fF |
-| Wiring capacitance, inp and inm | 7.44 and 7.22 fF, of which 2.349 and 2.346 fF to vss |
+| Extracted devices | 60 MOSFETs, 4 MIM capacitors |
+| Wiring capacitance, whole cell | 714 fF |
+| Wiring capacitance, inp and inm | 7.44 and 7.22 fF, of which 2.349 and 2.351 fF to vss |
 | Wiring capacitance, outp and outm | 32.36 fF each |
-| OTA DC gain (`ota_gain`, 60 dB min) | 65.5 dB at ss_hot, 72.1 dB at tt |
+| OTA DC gain (`ota_gain`, 60 dB min) | 63.8 dB at ss_hot, 70.2 dB at tt |
 
 The extra 0.22 fF of inp is to the tail, which follows the input common
-mode. The tail of the drawn OTA carries 62.5 uA at tt against 50.3 uA in
-the schematic, because its two W 10 fingers face the W 1 nbias diode of the
-bias tree (`bias_tree_nbias_finger` in `signoff/pending`). The settling row
-of the locked limits waits for the drawn core, and runs meanwhile on the
+mode. On the extracted netlist at tt the tail carries 50.4 uA against
+50.3 uA in the schematic (operating point of the `ota` bench from `signoff
+sim`), and the fold sources 0.8% more than in the schematic. The settling
+row of the locked limits waits for the drawn core, and runs meanwhile on the
 schematic of `chargeamp` around the extracted `ota_fc`. One `ota` run on the
 extracted netlist costs 1.0 to 1.4 CPU seconds (ngspice's own time).
 `front` and `loop` have not been run on the extracted OTA.
