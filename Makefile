@@ -38,7 +38,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # ------------------------------------------------------------------------------
 # layout
 # ------------------------------------------------------------------------------
-layout: $(BUILD)/layout/ota_fc.gds
+layout: $(BUILD)/layout/ota_fc.gds $(BUILD)/layout/chargeamp.gds
 
 # Magic writes NAME.mag and NAME.gds into LAYOUT_DIR and its log beside them.
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -47,9 +47,16 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    > $(BUILD)/layout/$*.log 2>&1 </dev/null
 	@test -s $@ && test -s $(BUILD)/layout/$*.mag
 
-# The committed picture is remade by hand after a layout change.
-layout-png: $(BUILD)/layout/ota_fc.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/ota_fc_layout.png 420
+# The chargeamp script also writes the tgate and tgate_sample cells, whose
+# sizes it holds, and places the OTA from its .mag.
+$(BUILD)/layout/ota_fc.gds: layout/helpers.tcl
+$(BUILD)/layout/chargeamp.gds: layout/helpers.tcl layout/transmission_gate.tcl $(BUILD)/layout/ota_fc.gds
+$(BUILD)/layout/tgate.gds $(BUILD)/layout/tgate_sample.gds: $(BUILD)/layout/chargeamp.gds
+
+# The committed pictures are remade by hand after a layout change.
+layout-png: $(BUILD)/layout/ota_fc.gds $(BUILD)/layout/chargeamp.gds
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/ota_fc.gds doc/ota_fc_layout.png 420
+	$(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/chargeamp.gds doc/chargeamp_layout.png 900
 
 # ------------------------------------------------------------------------------
 # sequencer

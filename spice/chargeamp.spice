@@ -85,15 +85,4 @@ Xdbap2  sump  bap_p2  dump_b dump_b_b vdd vss tgate_sample
 Xdbam1  vcm   bam_p1  dump_b dump_b_b vdd vss tgate_sample
 Xdbam2  sumn  bam_p2  dump_b dump_b_b vdd vss tgate_sample
 
-* ------------------------------------------------------------------------------
-* estimated wire loads
-* ------------------------------------------------------------------------------
-Cwcap   cap   vss  4f
-Cwcam   cam   vss  4f
-Cwoutp  outp  vss  15f
-Cwoutm  outm  vss  15f
-Cwsump  sump  vss  10f
-Cwsumn  sumn  vss  10f
-Cwvcm   vcm   vss  20f
-
 .ends chargeamp
