@@ -301,9 +301,12 @@ the fix follow the symptom.
 =========
 
 Each failure below was met while drawing ``ota_fc`` (``layout/ota_fc.tcl``)
-and checked with ``signoff run signoff/chargeamp.toml --only drc,lvs,pex``.
-Capacitances are wiring capacitances of the extracted netlist
-(``signoff extract``).
+or the charge-amplifier core (``layout/chargeamp.tcl``) and checked with
+``signoff run signoff/chargeamp.toml --only drc,lvs,pex``. Capacitances are
+wiring capacitances of the extracted netlist (``signoff extract``). Figures
+of the channel come from the ``front`` bench of ``signoff sim`` in the models
+configuration at tt, with the extracted ``chargeamp`` in place of its
+schematic.
 
 4.1 Fold sources too wide for the latch-up rule
    M4 and M5 were first one row of eight fingers of W 55. DRC failed LU.3
@@ -340,3 +343,38 @@ Capacitances are wiring capacitances of the extracted netlist
    their 22 units of W 10, because they carry 0.8% (tt) and 1.4% (ss_hot)
    more than in the schematic. The sinks are single W 12 fingers, but the
    CMFB sets their gate.
+
+4.5 Input routes shielding themselves
+   In the first extracted core cap had 0.18 fF more to vss than cam. Both
+   inputs leave the pair at the end of their bus and run to y = 0, cap down
+   from above the row and cam up from below it, and then turned down 1.9 um
+   further out. The down leg of cam therefore ran beside its own first leg,
+   which screened part of the fringe field of both from the substrate. The
+   routes now run out to 20 um before they turn down, and their parts to vss
+   agree within 0.04 fF.
+
+4.6 Offset from the switch-region tracks
+   The channel showed an offset of 22.7 mV and a bank half-difference of
+   9.8 mV. The summing nodes ran as tracks across the whole width, next to
+   the outputs and the first clock track (15.1 fF from sumn to ca_rst_b).
+   The units of the before banks now sit on the side of the summing node
+   they dump into, so each summing node stays on its own half between two
+   vss shields, and the outputs, which cross instead, lie either side of
+   vcm. That left 6.4 mV and 3.3 mV. The control tracks still ran to the
+   left edge only, so the plates on the left crossed more of them (0.52 fF
+   from aba_p2 to dump_b, none on its mirror image). Every track that
+   crosses the axis now runs to both edges, the dump lines run down both
+   edges, and with the top contacts of 4.7 the offset is 0.08 mV and the
+   bank half-difference 0.007 mV.
+
+4.7 Metal over the MIM layer counted as plate coupling
+   The channel gave b0 = 2.093 and b1 = -1.050 (limits 1.96 to 2.04 and
+   -0.98 to -1.02). Magic counts metal 4 over the MIM layer as overlap with
+   the bottom plate (84 aF/um2), 11.4 fF on a 250 fF unit whose top plate
+   is fully contacted, in parallel with the device model, which already
+   holds the whole capacitance. The lead's CL is still a schematic device,
+   so every drawn unit read 4.5% large against it. The top plates are now
+   contacted along a central strip about 0.5 um wide (the generator's
+   ccov), and reached by metal 4 stubs from the strip ends to vias in the
+   row gaps, so that no metal 5 runs over an active unit. The coupling
+   left is 2.4 fF a unit, and b0 = 2.020, b1 = -1.012.
