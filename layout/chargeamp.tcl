@@ -93,9 +93,9 @@ foreach name {c3 c2 c1 c0 d} index {0 1 2 3 4} {
 # nets for a track split at the axis (left right), nothing at a dash. The
 # lower region mirrors them about the array centre. Each summing node stays
 # on its own half between two vss shields, and the outputs sit either side
-# of vcm: a summing-node track along an output or a clock line moved the lead
-# taps by 4% and the offset by 20 mV in the extracted channel. Every track
-# that crosses the axis runs as far on both sides.
+# of vcm: summing-node tracks along the outputs and a clock line gave the
+# extracted channel an offset of 20 mV. Every track that crosses the axis
+# runs as far on both sides.
 set track_pitch 0.7
 # The MIM layer keeps 1.34 um from any metal 3 of another net.
 set track_top   [expr {$ota_bottom - 1.5}]
@@ -199,16 +199,16 @@ proc strip_offset {w} {
     return [expr {$w / 2.0 + 1.4}]
 }
 
-# A dummy: its top plate joined to its strip, so that both plates are one net.
+# A dummy: its top plate joined to its strip from the centre, so that both
+# plates are one net.
 proc dummy {name x y w side} {
     unit $name $x $y $w $side
-    set from 0
-    set to   [expr {$w / 2.0 + 1.43}]
+    set to [expr {$w / 2.0 + 1.43}]
     switch $side {
-        right  {hwire m4 $y [expr {$x + $from}] [expr {$x + $to}] 0.6}
-        left   {hwire m4 $y [expr {$x - $from}] [expr {$x - $to}] 0.6}
-        top    {vwire m4 $x [expr {$y + $from}] [expr {$y + $to}] 0.6}
-        bottom {vwire m4 $x [expr {$y - $from}] [expr {$y - $to}] 0.6}
+        right  {hwire m4 $y $x [expr {$x + $to}] 0.6}
+        left   {hwire m4 $y $x [expr {$x - $to}] 0.6}
+        top    {vwire m4 $x $y [expr {$y + $to}] 0.6}
+        bottom {vwire m4 $x $y [expr {$y - $to}] 0.6}
     }
 }
 
@@ -442,7 +442,7 @@ foreach side {-1 1} tag {m p} input {inp inm} {
 # ------------------------------------------------------------------------------
 # OTA outputs and vcm, edge lines, tracks
 # ------------------------------------------------------------------------------
-# The outputs come down on metal 4, because each crosses the other's track.
+# The outputs come down on metal 4, over the tracks above their own.
 foreach port {outm outp} {
     lassign [dict get $ota_spot $port] layer x y
     contact via3 $x $y

@@ -36,9 +36,10 @@ sign-off run (`signoff run signoff/titanratesense.toml`, in `.ci/run`) of
 the revision before `ota_fc` was drawn, at the five locked corners: tt
 (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and
 ff_hot (1.98 V, -40 C and 105 C). The drawn `ota_fc` has since lost its
-estimated wire loads and gained the two dummies of its input pair, and that
-run has not been repeated. Nothing in this table is extracted, and the
-real-number model is not built. The worst corner is given where a row spans
+estimated wire loads and gained the two dummies of its input pair, the core
+has been drawn, and that run has not been repeated. Nothing in this table is
+extracted, and the real-number model is not built. The section on the drawn
+core gives the figures of the extracted core. The worst corner is given where a row spans
 corners. Rows that miss, and their figures, stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst corner |
@@ -71,46 +72,89 @@ about 70 to 100 CPU seconds on one thread (ngspice's own time, from the runs
 above and from `signoff sim` at tt). Both are over the budgets of 5 minutes
 and 30 seconds. A whole sign-off run took about 90 minutes on 8 cores.
 
-## Drawn OTA
+## Drawn core
 
-`ota_fc` is drawn by a Magic Tcl script on the kit's device generators
-(`make layout` writes `build/layout/ota_fc.mag` and `.gds`) and is signed
-off in its own configuration of kind analog, `signoff/chargeamp.toml`, which
-includes the locked limits of the drawn core. The cell is mirrored about a
-vertical axis, with the M1, foldm and outm side on the left. The input pair
-is one common-centroid row (dummy, M1 M1 M2 M2 M2 M2 M1 M1, dummy), and
-its buses and collectors are placed so that a turn of 180 degrees about the
-row centre maps inp to inm. The tail is twenty W 1 fingers, the unit of
-the nbias diode in the bias tree, and the other multiplied devices are a few
-wide fingers.
+`ota_fc` and the charge-amplifier core `chargeamp` are drawn by Magic Tcl
+scripts on the kit's device generators (`make layout` writes
+`build/layout/NAME.mag` and `.gds`) and are signed off in their own
+configuration of kind analog, `signoff/chargeamp.toml`, which includes the
+locked limits of the drawn core.
 
-![ota_fc layout](doc/ota_fc_layout.png)
+The OTA is mirrored about a vertical axis, with the M1, foldm and outm side
+on the left. The input pair is one common-centroid row (dummy, M1 M1 M2 M2
+M2 M2 M1 M1, dummy), and its buses and collectors are placed so that a turn
+of 180 degrees about the row centre maps inp to inm. The tail is twenty W 1
+fingers, the unit of the nbias diode in the bias tree, and the other
+multiplied devices are a few wide fingers.
 
-The picture is made by `make layout-png` (`scripts/layout_png.py`). The
+The core places the OTA as a subcell in its own coordinates. Its script also
+draws the cells `tgate` and `tgate_sample`, and holds their sizes and those
+of the MIM units at its top. Cf, the 2C tap and the eight bank units form one
+array of two rows under the OTA, the m side on the left. The tap and each
+bank have their centroid on the array centre, the two Cf units sit side by
+side on the axis between dummies of their own size, and 24 dummy units ring
+the array. The switches of the upper row and the reset gates lie above the
+array and those of the lower row below it, each a slice of PMOS over NMOS
+between horizontal tracks. Each summing node stays on its own half between
+vss shields, and the inputs, Cf and their routes are mirror images of each
+other outside the input pair.
+
+![chargeamp layout](doc/chargeamp_layout.png)
+
+The pictures are made by `make layout-png` (`scripts/layout_png.py`). The
 figures in the following table come from `signoff run
-signoff/chargeamp.toml` of this revision, on the extracted netlist
-(capacitance only). The per-net capacitances are summed from the netlist of
-`signoff extract signoff/chargeamp.toml ota_fc`.
+signoff/chargeamp.toml` of this revision, on the extracted netlists
+(capacitance only). The per-net capacitances are summed from the netlists
+of `signoff extract`.
 
-| Item | Figure |
-|---|---|
-| Cell size | 46.95 x 121.25 um (5,693 um2) |
-| DRC (kit's KLayout deck and Magic) | no violation |
-| LVS | 33 devices (parallel ones merged) and 14 ports match |
-| Extracted devices | 60 MOSFETs, 4 MIM capacitors |
-| Wiring capacitance, whole cell | 714 fF |
-| Wiring capacitance, inp and inm | 7.44 and 7.22 fF, of which 2.349 and 2.351 fF to vss |
-| Wiring capacitance, outp and outm | 32.36 fF each |
-| OTA DC gain (`ota_gain`, 60 dB min) | 63.8 dB at ss_hot, 70.2 dB at tt |
+| Item | `ota_fc` | `chargeamp` |
+|---|---|---|
+| Cell size | 46.95 x 121.25 um | 164.8 x 236.4 um |
+| DRC (kit's KLayout deck and Magic) | no violation | no violation |
+| LVS (parallel devices merged) | 33 devices, 14 ports | 119 devices, 38 ports |
+| Extracted devices | 60 MOSFETs, 4 MIM capacitors | 166 MOSFETs, 18 MIM capacitors, 28 shorted dummy units |
+| Wiring capacitance, whole cell | 714 fF | 2086 fF |
+| Wiring capacitance, inputs (inp and inm, cap and cam) | 7.44 and 7.22 fF | 33.89 and 33.67 fF |
+| of which to vss | 2.349 and 2.351 fF | 15.55 and 15.58 fF |
 
-The extra 0.22 fF of inp is to the tail, which follows the input common
-mode. On the extracted netlist at tt the tail carries 50.4 uA against
-50.3 uA in the schematic (operating point of the `ota` bench from `signoff
-sim`), and the fold sources 0.8% more than in the schematic. The settling
-row of the locked limits waits for the drawn core, and runs meanwhile on the
-schematic of `chargeamp` around the extracted `ota_fc`. One `ota` run on the
-extracted netlist costs 1.0 to 1.4 CPU seconds (ngspice's own time).
-`front` and `loop` have not been run on the extracted OTA.
+The 0.22 fF by which each first input exceeds the second is to the OTA's
+tail, which follows the input common mode. `tgate` and `tgate_sample` match
+their schematics too (4 and 2 devices). On the extracted OTA at tt the tail
+carries 50.4 uA against 50.3 uA in the schematic (operating point of the
+`ota` bench from `signoff sim`), and the fold sources 0.8% more than in the
+schematic. The rows of the configuration, in the following table, are met
+at every corner.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| `ota_gain` (dB) | 60 min | 70.2 | 69.5 | 63.8 | 71.4 | 70.2 |
+| `chargeamp_settling` (ns) | 250 max | 159.0 | 156.6 | 188.3 | 132.0 | 165.4 |
+
+The planted layout fault `tap_via` (`tests/faults/tap_via.patch`, a missing
+via on the 2C tap) is caught by LVS. The whole run took 110 CPU seconds
+(106.6 user and 3.8 system, 70 s on two cores).
+
+The models configuration, `signoff/titanratesense.toml`, now takes the
+extracted `chargeamp` (layout key with `parasitics = "c"`) in place of the
+schematic that the benches include, because the schematic no longer carries
+estimated wire loads. The lead's `ota_fc` there is still its schematic. The
+following table gives the `front` bench on it from `signoff sim` with no
+mismatch.
+
+| Corner | b0 | b1, worse bank | Offset (mV) | Bank half-difference (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 2.020 | -1.012 | -0.082 | 0.007 | 134.5 |
+| ss_cold | 2.016 | -1.012 | -0.056 | 0.002 | 132.6 |
+| ss_hot | 2.016 | -1.014 | -0.058 | 0.003 | 135.0 |
+| ff_cold | 2.023 | -1.009 | -0.111 | 0.014 | 138.0 |
+| ff_hot | 2.023 | -1.012 | -0.106 | 0.012 | 138.6 |
+
+With the schematic of `chargeamp` the same bench gives b0 = 1.994, b1 =
+-1.002 and 82 CPU seconds at tt. The drawn MIM units read about 1% large
+against the lead's schematic CL, so b1 keeps 0.006 of its 0.02 margin at
+ss_hot (*titanratesense design failures*, section 4.7). At tt `settle`,
+`cmfb` and `noise` give 157.3 ns, 0.22 mV and 2.54 mV on the extracted core.
+`loop` and the mismatch samples have not been run on it.
 
 ## Set-up
 
@@ -159,7 +203,7 @@ never runs it. The results of the last run are in the datasheet
 |---|---|
 | `xschem/` | leaf cells: `ota_fc`, `tgate`, `tgate_sample`, `bias_tree`, `comparator`, `electrode_driver` |
 | `spice/` | SPICE levels: `chargeamp`, `lead`, `titanratesense` (analog top), `phase_drive` (kit inverters and the co-simulation bridges) |
-| `layout/` | Magic Tcl scripts of the drawn cells: `ota_fc` |
+| `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate` and `tgate_sample`) and their shared procedures |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, the sense element and the channel wrapper |
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
