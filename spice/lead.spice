@@ -38,6 +38,11 @@ XCom    outm  vss   sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 * ------------------------------------------------------------------------------
 * estimated wire loads
 * ------------------------------------------------------------------------------
+* The top-plate contact of a drawn 250 fF unit adds about 2.4 fF across it,
+* as extracted on the bank and tap units of the drawn core, so CL carries the
+* same until the lead is drawn.
+CwCLp   sump  outm 2.4f
+CwCLm   sumn  outp 2.4f
 Cwsump  sump  vss  5f
 Cwsumn  sumn  vss  5f
 Cwoutp  outp  vss  10f
