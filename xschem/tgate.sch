@@ -15,7 +15,7 @@ C {ipin.sym} -100 320 0 0 {name=p1003 lab=en_b}
 C {iopin.sym} -100 360 0 0 {name=p1004 lab=vdd}
 C {iopin.sym} -100 400 0 0 {name=p1005 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1
-W=4
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ C {lab_pin.sym} 480 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 480 200 0 0 {name=l10 lab=vdd}
 T {twice the nfet W, L 0.35 is the LVT minimum} 420 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 200 0 0 {name=M3
-W=2
+W=0.75
 L=0.15
 nf=1
 mult=1

@@ -15,7 +15,7 @@ C {ipin.sym} -100 320 0 0 {name=p1003 lab=en_b}
 C {iopin.sym} -100 360 0 0 {name=p1004 lab=vdd}
 C {iopin.sym} -100 400 0 0 {name=p1005 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -34,7 +34,7 @@ C {lab_pin.sym} 220 230 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vss}
 T {LVT conducts at vcm at ss, -40 C, 1.62 V, W 4 gives 3.4 kOhm} 160 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M2
-W=8
+W=3
 L=0.35
 nf=1
 mult=1
