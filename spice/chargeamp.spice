@@ -17,8 +17,11 @@ Xota    cap cam outp outm cmfb vcm cmfb_rfsh cmfb_rfsh_b nbias pbias ncas pcas v
 XCfp    cap   outm  sky130_fd_pr__cap_mim_m3_1 W=6.15 L=6.15 MF=1 m=1
 XCfm    cam   outp  sky130_fd_pr__cap_mim_m3_1 W=6.15 L=6.15 MF=1 m=1
 
-Xrstp   outm  cap   ca_rst ca_rst_b vdd vss tgate
-Xrstm   outp  cam   ca_rst ca_rst_b vdd vss tgate
+* No dummies on the reset switches: their release charge lands before the
+* before-sample and cancels in CDS, and a dummy left on at the input would
+* follow the common-mode step.
+Xrstp   outm  cap   ca_rst ca_rst_b vdd vss tgate_sample
+Xrstm   outp  cam   ca_rst ca_rst_b vdd vss tgate_sample
 
 * ------------------------------------------------------------------------------
 * 2C tap to the lead summing nodes
