@@ -32,7 +32,8 @@ C {lab_pin.sym} 220 170 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=b}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vss}
-T {LVT conducts at vcm at ss, -40 C, 1.62 V, W 4 gives 3.4 kOhm} 160 240 0 0 0.2 0.2 {}
+T {LVT conducts at vcm at ss, -40 C, 1.62 V. W 2, small for
+its charge mismatch, still settles 250 fF in nanoseconds} 160 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=M2
 W=3
 L=0.35
@@ -51,5 +52,5 @@ C {lab_pin.sym} 480 230 0 0 {name=l7 lab=b}
 C {lab_pin.sym} 440 200 0 0 {name=l8 lab=en_b}
 C {lab_pin.sym} 480 170 0 0 {name=l9 lab=a}
 C {lab_pin.sym} 480 200 0 0 {name=l10 lab=vdd}
-T {twice the nfet W, L 0.35 is the LVT minimum} 420 240 0 0 0.2 0.2 {}
+T {W 3, L 0.35 is the LVT minimum} 420 240 0 0 0.2 0.2 {}
 T {no dummies: the banks are sampled on the bottom plate, so top-plate charge never reaches them} 160 300 0 0 0.2 0.2 {}
