@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch crossed crossed-table clean
 
 all: netlists logic layout
 
@@ -96,6 +96,11 @@ loop-tt: all
 
 front-tt: all
 	signoff sim $(CONFIG) front --corner tt
+
+# 40 loop samples at ss_hot, outside CI. Every sample's density stays in
+# $(BUILD)/loop_mismatch/spec/values.csv, misses too.
+loop-mismatch: all
+	signoff sim $(CONFIG) loop --corner ss_hot --samples 40 --out $(BUILD)/loop_mismatch
 
 # ------------------------------------------------------------------------------
 # crossed corners, outside CI
