@@ -47,7 +47,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    > $(BUILD)/layout/$*.log 2>&1 </dev/null
 	@test -s $@ && test -s $(BUILD)/layout/$*.mag
 
-# The chargeamp script also writes the tgate and tgate_sample cells, whose
+# The chargeamp script also writes the tgate_sample cell, whose
 # sizes it holds, and places the OTA from its .mag.
 $(BUILD)/layout/ota_fc.gds: layout/helpers.tcl
 $(BUILD)/layout/chargeamp.gds: layout/helpers.tcl layout/transmission_gate.tcl $(BUILD)/layout/ota_fc.gds

@@ -8,15 +8,10 @@ source [file join [file dirname [info script]] transmission_gate.tcl]
 # ------------------------------------------------------------------------------
 # sizes
 # ------------------------------------------------------------------------------
-# Switches as in the tgate and tgate_sample schematics, W and L in um. Each
-# PMOS is drawn as two fingers of half its width.
-set reset_nmos_w   4
-set reset_nmos_l   0.15
-set reset_pmos_w   8
-set reset_pmos_l   0.35
-set sample_nmos_w  4
+# Every switch is a tgate_sample, each device a single finger, W and L in um
+set sample_nmos_w  2
 set sample_nmos_l  0.15
-set sample_pmos_w  8
+set sample_pmos_w  3
 set sample_pmos_l  0.35
 
 # MIM units: Cf of 80 fF, and 250 fF for the 2C tap and the banks. The top
@@ -33,8 +28,7 @@ set unit_ccov      5
 # switch cells
 # ------------------------------------------------------------------------------
 set out_dir [output_dir]
-set reset  [transmission_gate tgate $reset_nmos_w $reset_nmos_l $reset_pmos_w $reset_pmos_l 1]
-set sample [transmission_gate tgate_sample $sample_nmos_w $sample_nmos_l $sample_pmos_w $sample_pmos_l 0]
+set sample [transmission_gate tgate_sample $sample_nmos_w $sample_nmos_l $sample_pmos_w $sample_pmos_l]
 
 file delete [file join $out_dir chargeamp.mag]
 cellname create chargeamp
@@ -416,15 +410,15 @@ foreach side {-1 1} tag {m p} input {inp inm} {
         [expr {$side * $input_out}] $input_jog [expr {$side * $input_down}] $input_jog \
         [expr {$side * $input_down}] $land $xc $land
 
-    # reset gate over the Cf column, its main slice nearer the edge
+    # reset gate over the Cf column
     set x [expr {$side * ($column(c3) + 0.5 * $slice)}]
-    place_slice XR$tag tgate $x $side 1
+    place_slice XR$tag tgate_sample $x $side 1
     set own [expr {$side < 0 ? "outm" : "outp"}]
-    pin_to_track $x $side 1 [dict get $reset a_x] [dict get $reset top] $own
-    pin_to_track $x $side 1 [dict get $reset en_b_x] [dict get $reset top] ca_rst_b
-    pin_to_track $x $side 1 [dict get $reset en_x] [dict get $reset bottom] ca_rst
-    set bx [expr {$x - $side * [dict get $reset b_x]}]
-    vwire m2 $bx [expr {$slice_y + [dict get $reset bottom]}] $land 0.2
+    pin_to_track $x $side 1 [dict get $sample a_x] [dict get $sample top] $own
+    pin_to_track $x $side 1 [dict get $sample en_b_x] [dict get $sample top] ca_rst_b
+    pin_to_track $x $side 1 [dict get $sample en_x] [dict get $sample bottom] ca_rst
+    set bx [expr {$x - $side * [dict get $sample b_x]}]
+    vwire m2 $bx [expr {$slice_y + [dict get $sample bottom]}] $land 0.2
     stack $bx $land m2 m4
 
     # Cf: top plate from the landing on metal 5, strip round the small
