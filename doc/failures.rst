@@ -378,3 +378,11 @@ schematic.
    ccov), and reached by metal 4 stubs from the strip ends to vias in the
    row gaps, so that no metal 5 runs over an active unit. The coupling
    left is 2.4 fF a unit, and b0 = 2.020, b1 = -1.012.
+
+4.8 Ring strips against the rails of a short switch
+   With the switches at N W 2 and P W 3, DRC failed met1.2 at the ring
+   corners of ``tgate_sample``, 272 times in the core (KLayout deck). The
+   side strips of the guard rings covered 90% of their side, which on these
+   short rings left their ends 0.07 um (NMOS) and 0.12 um (PMOS) from the
+   slice rails along the ring ends. The slice devices now have side strips
+   of 70%.

@@ -88,8 +88,9 @@ fingers, the unit of the nbias diode in the bias tree, and the other
 multiplied devices are a few wide fingers.
 
 The core places the OTA as a subcell in its own coordinates. Its script also
-draws the cells `tgate` and `tgate_sample`, and holds their sizes and those
-of the MIM units at its top. Cf, the 2C tap and the eight bank units form one
+draws the cell `tgate_sample`, used for every switch of the core including
+the two reset gates, and holds its sizes and those of the MIM units at its
+top. Both devices of the switch are single fingers. Cf, the 2C tap and the eight bank units form one
 array of two rows under the OTA, the m side on the left. The tap and each
 bank have their centroid on the array centre, the two Cf units sit side by
 side on the axis between dummies of their own size, and 24 dummy units ring
@@ -109,17 +110,18 @@ of `signoff extract`.
 
 | Item | `ota_fc` | `chargeamp` |
 |---|---|---|
-| Cell size | 46.95 x 121.25 um | 164.8 x 236.4 um |
+| Cell size | 46.95 x 121.25 um | 164.8 x 230.4 um |
 | DRC (kit's KLayout deck and Magic) | no violation | no violation |
-| LVS (parallel devices merged) | 33 devices, 14 ports | 119 devices, 38 ports |
-| Extracted devices | 60 MOSFETs, 4 MIM capacitors | 166 MOSFETs, 18 MIM capacitors, 28 shorted dummy units |
-| Wiring capacitance, whole cell | 714 fF | 2086 fF |
-| Wiring capacitance, inputs (inp and inm, cap and cam) | 7.44 and 7.22 fF | 33.89 and 33.67 fF |
-| of which to vss | 2.349 and 2.351 fF | 15.55 and 15.58 fF |
+| LVS (parallel devices merged) | 33 devices, 14 ports | 115 devices, 38 ports |
+| Extracted devices | 60 MOSFETs, 4 MIM capacitors | 128 MOSFETs, 18 MIM capacitors, 28 shorted dummy units |
+| Wiring capacitance, whole cell | 714 fF | 1940 fF |
+| Wiring capacitance, inputs (inp and inm, cap and cam) | 7.44 and 7.22 fF | 29.54 and 29.32 fF |
+| of which to vss | 2.349 and 2.351 fF | 14.59 and 14.62 fF |
 
 The 0.22 fF by which each first input exceeds the second is to the OTA's
-tail, which follows the input common mode. `tgate` and `tgate_sample` match
-their schematics too (4 and 2 devices). On the extracted OTA at tt the tail
+tail, which follows the input common mode. `tgate_sample` matches its schematic
+too (2 devices). `tgate`, which only the lead uses, is not drawn, and the
+`settle` bench takes its schematic. On the extracted OTA at tt the tail
 carries 50.4 uA against 50.3 uA in the schematic (operating point of the
 `ota` bench from `signoff sim`), and the fold sources 0.8% more than in the
 schematic. The rows of the configuration, in the following table, are met
@@ -128,11 +130,11 @@ at every corner.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `ota_gain` (dB) | 60 min | 70.2 | 69.5 | 63.8 | 71.4 | 70.2 |
-| `chargeamp_settling` (ns) | 250 max | 159.0 | 156.6 | 188.3 | 132.0 | 165.4 |
+| `chargeamp_settling` (ns) | 250 max | 150.8 | 151.1 | 178.4 | 124.8 | 155.4 |
 
 The planted layout fault `tap_via` (`tests/faults/tap_via.patch`, a missing
-via on the 2C tap) is caught by LVS. The whole run took 110 CPU seconds
-(106.6 user and 3.8 system, 70 s on two cores).
+via on the 2C tap) is caught by LVS. The whole run took 100 CPU seconds
+(96.0 user and 3.8 system, 57 s on two cores).
 
 The models configuration, `signoff/titanratesense.toml`, now takes the
 extracted `chargeamp` (layout key with `parasitics = "c"`) in place of the
@@ -143,18 +145,17 @@ mismatch.
 
 | Corner | b0 | b1, worse bank | Offset (mV) | Bank half-difference (mV) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 2.020 | -1.012 | -0.082 | 0.007 | 134.5 |
-| ss_cold | 2.016 | -1.012 | -0.056 | 0.002 | 132.6 |
-| ss_hot | 2.016 | -1.014 | -0.058 | 0.003 | 135.0 |
-| ff_cold | 2.023 | -1.009 | -0.111 | 0.014 | 138.0 |
-| ff_hot | 2.023 | -1.012 | -0.106 | 0.012 | 138.6 |
+| tt | 2.001 | -1.004 | -0.087 | 0.004 | 116.6 |
+| ss_hot | 1.999 | -1.004 | -0.070 | 0.002 | 106.6 |
 
-With the schematic of `chargeamp` the same bench gives b0 = 1.994, b1 =
--1.002 and 82 CPU seconds at tt. The drawn MIM units read about 1% large
-against the lead's schematic CL, so b1 keeps 0.006 of its 0.02 margin at
-ss_hot (*titanratesense design failures*, section 4.7). At tt `settle`,
-`cmfb` and `noise` give 157.3 ns, 0.22 mV and 2.54 mV on the extracted core.
-`loop` and the mismatch samples have not been run on it.
+The other three corners have not been run on this revision. With the
+schematic of `chargeamp` the same bench gives b0 = 1.976, b1 = -0.993 and
+76 CPU seconds at tt. The drawn MIM units read about 1% large against the
+lead's schematic CL (*titanratesense design failures*, section 4.7), which
+puts the extracted core nearer the centre of the b0 and b1 limits than the
+schematic. At tt `settle` and `cmfb` give 150.8 ns and 0.22 mV on the
+extracted core. `noise`, `loop` and the mismatch samples have not been run
+on it.
 
 ## Set-up
 
@@ -203,7 +204,7 @@ never runs it. The results of the last run are in the datasheet
 |---|---|
 | `xschem/` | leaf cells: `ota_fc`, `tgate`, `tgate_sample`, `bias_tree`, `comparator`, `electrode_driver` |
 | `spice/` | SPICE levels: `chargeamp`, `lead`, `titanratesense` (analog top), `phase_drive` (kit inverters and the co-simulation bridges) |
-| `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate` and `tgate_sample`) and their shared procedures |
+| `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate_sample`) and their shared procedures |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, the sense element and the channel wrapper |
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
