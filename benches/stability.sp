@@ -204,6 +204,11 @@ Llr2    r_outp r_inm 1e9
 Bcmlr   flr   0     V = v(nbias_ld) + 20*(0.5*(v(r_outp)+v(r_outm)) - v(vcm))
 Lcmlr   flr   cmfb_lr 1e9
 
+* A floating bank plate between two closed switches left the operating point
+* of the extracted OTA singular at ss_cold. 1 TOhm from every node to
+* ground fixes it and sits far below the 1 kHz start of the sweep.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save outp outm brk_a brk_b l_outp l_outm brk_c brk_d routp routm brk_e brk_f r_outp r_outm brk_g brk_h

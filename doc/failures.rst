@@ -80,9 +80,13 @@ the fix follow the symptom.
    1.2 mV. The charge amplifier sees about 450 fF at each input against Cf of
    80 fF, so its noise gain is about 7, and the CMFB-driven sinks of the OTA
    (44% of the variance) and the input pair (26%) dominate. The lead's reset
-   noise, frozen on Cos and CL of 250 fF, adds 0.9 mV. Not fixed yet: the
-   sinks need less transconductance (longer L), and CL or the lead's release
-   order must change. The row is a stretch row and stays printed as unmet.
+   noise, frozen on Cos and CL of 250 fF, adds 0.9 mV. With the drawn core
+   the estimate is 2.37 mV (``signoff sim ... noise --corner tt``, extracted
+   core and OTA), of which the charge-amplifier term is 2.10 mV and kT/C
+   0.92 mV. Sinks of L 3 in place of L 1 gave 2.19 mV against 2.47 mV on
+   the schematic of the same revision (charge-amplifier term 1.92 against
+   2.21 mV), which is not enough to reach 1.2 mV, so the drawn OTA keeps
+   L 1. The row is a stretch row and stays printed as unmet.
 
 1.13 Stator pull-up leakage at 105 C
    The off PMOS pull-ups of the electrode driver (W 5, L 0.15) leak 17 nA
@@ -194,6 +198,26 @@ the fix follow the symptom.
    plan's 45 deg, because the lower capacitance raised the crossover from
    46.7 to 58 MHz. The lead's output load is now 0.74 pF per side (0.49 pF
    before), which gives 47.8 deg there.
+
+1.19 Residual offset over its budget under mismatch
+   Over 40 mismatch runs at ss_hot the offset at the comparator had a sigma
+   of 2.73 mV (extracted OTA, schematic core), against the 1.5 mV of the
+   density window's room. The budget by source (``doc/offset_budget.rst``)
+   put the largest terms in the charge that switches leave on the
+   high-impedance nodes: the lead's offset-storage switches, the banks'
+   summing-node switches, the PMOS of the sense switches (8 x 5 um, whose
+   channel in moderate inversion follows the 0.2 V common-mode step at the
+   amplifier inputs), and the PMOS dummy of each reset switch, which stays on
+   through that step. Cf under the common-mode step adds a floor of about
+   0.9 mV. Two redesigns were measured, each over 40 fixed-seed samples of
+   ``front`` (``signoff sim ... front --samples 40``, schematic core,
+   extracted OTA). Smaller bank and lead switches gave 2.21 mV at ss_hot.
+   With the sense PMOS cut to 2 x 5 um and the reset switches without
+   dummies as well, it gave 2.10 mV at ss_cold and 2.04 mV at ss_hot. The
+   second is the drawn design, and the sign-off run gives its figures on the
+   extracted core. The row stays in ``signoff/pending``. What is left is mostly the
+   charge-amplifier input pair at ss_cold, the Cf floor and the sense
+   switches, all of which act through the common-mode step.
 
 2. Benches and simulation
 =========================
