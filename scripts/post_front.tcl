@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # post_front.tcl  lead coefficients and offset from the front bench
 # ------------------------------------------------------------------------------
-# Reads front.dat (columns time sense x ca lead sa) and prints b0, b1 and
-# offset_mv. Period starts are the rising edges of sense (start of clock 0),
-# and the first null period of the clamp sequence follows the settling ones.
+# Reads front.dat (columns time sense x ca lead sa) and prints b0, b1,
+# offset_mv and the offset of the periods that dump each bank. Period starts
+# are the rising edges of sense (start of clock 0), and the first null period
+# of the clamp sequence follows the settling ones.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -69,6 +70,13 @@ proc front_figures {path supply} {
         lappend offsets [expr {1000.0 * $level / $gain}]
     }
 
+    # an even period dumps bank b, an odd one bank a
+    if {$first % 2 == 0} {
+        lassign $offsets offset_bank_b offset_bank_a
+    } else {
+        lassign $offsets offset_bank_a offset_bank_b
+    }
+
     # the sequence starts in a period of either bank, so each tap is named by
     # the parity of the period that sampled its step (period 0 samples bank a)
     lassign [dict get $taps b1] b1_first b1_second
@@ -85,6 +93,9 @@ proc front_figures {path supply} {
         b1_bank_a $b1_bank_a \
         b1_bank_b $b1_bank_b \
         offset_mv [measure::worst $offsets 0.0] \
+        offset_bank_a_mv $offset_bank_a \
+        offset_bank_b_mv $offset_bank_b \
+        offset_half_difference_mv [expr {($offset_bank_a - $offset_bank_b) / 2.0}] \
         preamp_gain $gain]
 }
 

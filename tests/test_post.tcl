@@ -10,10 +10,13 @@ set period [expr {32 * $clock}]
 # ------------------------------------------------------------------------------
 # Nine periods with sense high in clocks 0 to 8. The clamped CDS step is 50 mV
 # in periods 3 and 6; the lead gives b0 2.02 / 1.97 and b1 -0.99 / -1.016 by
-# bank, an offset of 2 mV, and the preamplifier a gain of 12 with the
-# StrongARM input at 12 times (lead - 0.5 mV).
+# bank, and the preamplifier a gain of 12 with the StrongARM input at 12 times
+# (lead - 0.5 mV). The lead rests at levels {bank_a bank_b} in the periods that
+# dump each bank (odd periods dump bank a), 2 mV for both unless given. A shift
+# of 1 puts one more settling period in front, so the sequence starts in an
+# even period.
 
-proc front_record {path supply {swap 0} {late 0}} {
+proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0}} {
     global clock period
     set b0 {2.02 1.97}
     set b1 {-0.99 -1.016}
@@ -21,20 +24,22 @@ proc front_record {path supply {swap 0} {late 0}} {
         set b0 [lreverse $b0]
         set b1 [lreverse $b1]
     }
-    set steps {0 0 0 0.05 0 0 0.05 0 0}
+    set steps [concat [lrepeat $shift 0] {0 0 0 0.05 0 0 0.05 0 0}]
     set rows {}
-    for {set index 0} {$index < 9} {incr index} {
+    for {set index 0} {$index < [llength $steps]} {incr index} {
         set start [expr {$index * $period + 10e-9}]
         set step [lindex $steps $index]
         set previous [expr {$index > 0 ? [lindex $steps [expr {$index - 1}]] : 0}]
-        set bank [expr {$index == 3 || $index == 4 ? 0 : 1}]
-        set lead [expr {0.002 + [lindex $b0 $bank] * $step + [lindex $b1 $bank] * $previous}]
-        if {$index == 4 || $index == 7} {
-            set lead [expr {0.002 + [lindex $b1 [expr {$index == 4 ? 0 : 1}]] * $previous}]
+        set position [expr {$index - $shift}]
+        set bank [expr {$position == 3 || $position == 4 ? 0 : 1}]
+        set level [lindex $levels [expr {$index % 2 ? 0 : 1}]]
+        set lead [expr {$level + [lindex $b0 $bank] * $step + [lindex $b1 $bank] * $previous}]
+        if {$position == 4 || $position == 7} {
+            set lead [expr {$level + [lindex $b1 [expr {$position == 4 ? 0 : 1}]] * $previous}]
         }
         set sa [expr {12.0 * ($lead - 0.0005)}]
         set x [expr {$step != 0 ? 4.0 : 0.0}]
-        if {$late && $index == 7} {
+        if {$late && $position == 7} {
             set x 4.0
         }
         foreach {offset sense ca} [list \
@@ -69,6 +74,28 @@ check front_bank_b_swapped {dict get $::figures b1_bank_b} -1.016 1e-6
 
 front_record [scratch front_late.dat] $supply 0 1
 check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*no single 0 0 X 0 0 X 0 sequence*"
+
+# bank offsets 2.5 and -2.0 mV, in both orders and from an even first period
+front_record [scratch front_banks.dat] $supply 0 0 {0.003 -0.0015}
+set figures [front_figures [scratch front_banks.dat] $supply]
+check front_offset_bank_a {dict get $::figures offset_bank_a_mv} 2.5 1e-6
+check front_offset_bank_b {dict get $::figures offset_bank_b_mv} -2.0 1e-6
+check front_offset_half   {dict get $::figures offset_half_difference_mv} 2.25 1e-6
+check front_offset_worst  {dict get $::figures offset_mv} 2.5 1e-6
+
+front_record [scratch front_banks_swapped.dat] $supply 0 0 {-0.0015 0.003}
+set figures [front_figures [scratch front_banks_swapped.dat] $supply]
+check front_offset_bank_a_swapped {dict get $::figures offset_bank_a_mv} -2.0 1e-6
+check front_offset_bank_b_swapped {dict get $::figures offset_bank_b_mv} 2.5 1e-6
+check front_offset_half_swapped   {dict get $::figures offset_half_difference_mv} -2.25 1e-6
+check front_offset_worst_swapped  {dict get $::figures offset_mv} 2.5 1e-6
+
+front_record [scratch front_banks_even.dat] $supply 0 0 {0.003 -0.0015} 1
+set figures [front_figures [scratch front_banks_even.dat] $supply]
+check front_offset_bank_a_even {dict get $::figures offset_bank_a_mv} 2.5 1e-6
+check front_offset_bank_b_even {dict get $::figures offset_bank_b_mv} -2.0 1e-6
+check front_bank_a_even        {dict get $::figures b1_bank_a} -0.99 1e-6
+check front_bank_b_even        {dict get $::figures b1_bank_b} -1.016 1e-6
 
 check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
 check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
