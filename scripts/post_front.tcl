@@ -2,9 +2,10 @@
 # post_front.tcl  lead coefficients and offset from the front bench
 # ------------------------------------------------------------------------------
 # Reads front.dat (columns time sense x ca lead sa) and prints b0, b1,
-# offset_mv and the offset of the periods that dump each bank. Period starts
-# are the rising edges of sense (start of clock 0), and the first null period
-# of the clamp sequence follows the settling ones.
+# offset_mv, the offset of the periods that dump each bank and the charge
+# amplifier's CDS output in the null periods. Period starts are the rising
+# edges of sense (start of clock 0), and the first null period of the clamp
+# sequence follows the settling ones.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -96,6 +97,7 @@ proc front_figures {path supply} {
         offset_bank_a_mv $offset_bank_a \
         offset_bank_b_mv $offset_bank_b \
         offset_half_difference_mv [expr {($offset_bank_a - $offset_bank_b) / 2.0}] \
+        ca_null_mv [expr {500.0 * (([lindex $s 0] + [lindex $s 4]) / 2.0 + [lindex $s 1])}] \
         preamp_gain $gain]
 }
 

@@ -14,9 +14,9 @@ set period [expr {32 * $clock}]
 # (lead - 0.5 mV). The lead rests at levels {bank_a bank_b} in the periods that
 # dump each bank (odd periods dump bank a), 2 mV for both unless given. A shift
 # of 1 puts one more settling period in front, so the sequence starts in an
-# even period.
+# even period. ca_null is added to every after-sample of the charge amplifier.
 
-proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0}} {
+proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0} {ca_null 0}} {
     global clock period
     set b0 {2.02 1.97}
     set b1 {-0.99 -1.016}
@@ -46,8 +46,8 @@ proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0
                 0 0 0.9 \
                 [expr {0.5e-9}] $supply 0.9 \
                 [expr {2.5 * $clock}] $supply 0.9 \
-                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $step}] \
-                [expr {9.5 * $clock}] 0 [expr {0.9 + $step}] \
+                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $step + $ca_null}] \
+                [expr {9.5 * $clock}] 0 [expr {0.9 + $step + $ca_null}] \
                 [expr {31 * $clock}] 0 0.9] {
             lappend rows [list [expr {$start + $offset}] $sense $x $ca $lead $sa]
         }
@@ -64,6 +64,7 @@ check front_bank_a  {dict get $::figures b1_bank_a} -1.016 1e-6
 check front_bank_b  {dict get $::figures b1_bank_b} -0.99 1e-6
 check front_gain    {dict get $::figures preamp_gain} 12.0 1e-6
 check front_offset  {dict get $::figures offset_mv} 1.5 1e-6
+check front_ca_null_zero {dict get $::figures ca_null_mv} 0.0 1e-6
 
 front_record [scratch front_swapped.dat] $supply 1
 set figures [front_figures [scratch front_swapped.dat] $supply]
@@ -96,6 +97,11 @@ check front_offset_bank_a_even {dict get $::figures offset_bank_a_mv} 2.5 1e-6
 check front_offset_bank_b_even {dict get $::figures offset_bank_b_mv} -2.0 1e-6
 check front_bank_a_even        {dict get $::figures b1_bank_a} -0.99 1e-6
 check front_bank_b_even        {dict get $::figures b1_bank_b} -1.016 1e-6
+
+# charge amplifier CDS output of -0.7 mV in every period
+front_record [scratch front_ca_null.dat] $supply 0 0 {0.002 0.002} 0 -0.0007
+set figures [front_figures [scratch front_ca_null.dat] $supply]
+check front_ca_null {dict get $::figures ca_null_mv} -0.7 1e-6
 
 check_error front_missing {front_figures [scratch no_front.dat] 1.8} "*no data file*"
 check_error front_columns {front_figures [file join $::cases missing_column.dat] 1.8} "*no column*"
