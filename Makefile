@@ -17,7 +17,7 @@ CONFIG   := signoff/titanratesense.toml
 LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic test signoff loop-tt front-tt clean
+.PHONY: all netlists logic test signoff loop-tt front-tt offset-budget clean
 
 all: netlists logic
 
@@ -57,7 +57,7 @@ $(BUILD)/phase_seq.vvp: rtl/phase_seq_cosim.sv $(BUILD)/synth/phase_seq.v
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: $(BUILD)/synth/phase_seq.v
+test: $(BUILD)/synth/phase_seq.v $(NETLISTS)
 	tclsh tests/run_tests.tcl
 
 signoff: all
@@ -68,6 +68,20 @@ loop-tt: all
 
 front-tt: all
 	signoff sim $(CONFIG) front --corner tt
+
+# ------------------------------------------------------------------------------
+# offset budget
+# ------------------------------------------------------------------------------
+# front at ss_cold and ss_hot with one side of each matched pair moved by one
+# sigma, on copies of the netlists under $(BUILD)/offset_budget. CASES picks
+# some cases by name; the nominal case is always needed for the report.
+BUDGET      := scripts/offset_budget.tcl
+BUDGET_JOBS ?= 3
+
+offset-budget: all
+	tclsh $(BUDGET) prepare
+	tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
+	tclsh $(BUDGET) report
 
 clean:
 	rm -rf $(BUILD)
