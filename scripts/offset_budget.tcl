@@ -65,8 +65,9 @@ proc mim_width_offset {} {
 # cases
 # ------------------------------------------------------------------------------
 # Each edit moves one side of a matched pair by one sigma of the pair:
-#   mos LEVEL INSTANCE DEVICE        gate source of sqrt(2) sigma(Vth) on DEVICE
-#                                    inside the cell of INSTANCE
+#   mos LEVEL INSTANCE DEVICE SCALE  gate source of SCALE (default 1) times
+#                                    sqrt(2) sigma(Vth) on DEVICE inside the
+#                                    cell of INSTANCE
 #   mim LEVEL INSTANCE DEVICE SHARE  capacitor wider by SHARE unit sigmas of C
 #   cap LEVEL NODE FARADS            extra capacitance from NODE to vss
 # DEVICE is empty where INSTANCE is the capacitor itself.
@@ -97,6 +98,8 @@ set budget_cases {
     sense_p        "sense switch, PMOS"                   {{mos titanratesense Xdriver XM24}}
     stator_up      "stator driver, PMOS pull-up"          {{mos titanratesense Xdriver XM17}}
     stator_down    "stator driver, NMOS pull-down"        {{mos titanratesense Xdriver XM18}}
+    ca_pair_minus  "CA input pair, negative"              {{mos chargeamp Xota XM1 -1}}
+    ca_pair_double "CA input pair, twice"                 {{mos chargeamp Xota XM1 2}}
 }
 
 # bank switches: plate 1 on the output or vcm, plate 2 on vcm or the summing node
@@ -114,8 +117,8 @@ foreach bank {a b} {
     }
 }
 
-# a layout term with no kit sigma, kept out of the sums
-set budget_layout {ca_input_cap}
+# kept out of the sums: a layout term with no kit sigma, and linearity checks
+set budget_outside {ca_input_cap ca_pair_minus ca_pair_double}
 
 # the largest expected terms run first
 set budget_first {
@@ -227,9 +230,9 @@ proc leaf_cell {cell} {
     return [lrange $lines $start $end]
 }
 
-# MOSFET: the gate goes through a source of sqrt(2) sigma(Vth), so the gate
-# sits higher by it. Returns the new lines and the volts.
-proc gate_source {lines device} {
+# MOSFET: the gate goes through a source of sqrt(2) sigma(Vth) times scale,
+# so the gate sits higher by it. Returns the new lines and the volts.
+proc gate_source {lines device {scale 1.0}} {
     set index [line_index $lines $device]
     set words [split [regsub -all {\s+} [string trim [lindex $lines $index]] " "]]
     set model [lindex $words 5]
@@ -237,7 +240,7 @@ proc gate_source {lines device} {
         error "offset_budget: $device is not a MOSFET ($model)"
     }
     set area [expr {[parameter $words W] * [parameter $words L] * [parameter $words mult]}]
-    set volts [expr {sqrt(2.0) * [vth_slope $model] / sqrt($area)}]
+    set volts [expr {$scale * sqrt(2.0) * [vth_slope $model] / sqrt($area)}]
     set gate [lindex $words 2]
     lset words 2 offset_gate
     lset lines $index [join $words]
@@ -295,8 +298,8 @@ proc apply_edit {lines edit} {
     set body [leaf_cell $cell]
     lset body 0 [regsub "^\\.subckt $cell " [lindex $body 0] ".subckt $clone "]
     if {$kind eq "mos"} {
-        lassign [gate_source $body $device] body volts
-        set sigma [format "%s.%s gate +%.2f mV" $target $device [expr {1000 * $volts}]]
+        lassign [gate_source $body $device [expr {$share eq "" ? 1.0 : $share}]] body volts
+        set sigma [format "%s.%s gate %+.2f mV" $target $device [expr {1000 * $volts}]]
     } else {
         lassign [widen_capacitor $body $device $share] body change
         set sigma [format "%s.%s +%.3f %%" $target $device [expr {100 * $change}]]
@@ -466,7 +469,7 @@ proc sums {rows} {
 }
 
 proc report {} {
-    global work corners budget_layout
+    global work corners budget_outside
     foreach corner $corners {
         set nominal($corner) [read_figures nominal $corner]
         if {$nominal($corner) eq ""} {
@@ -517,7 +520,7 @@ proc report {} {
         set terms {}
         foreach row $rows {
             set term [lrange $row $column [expr {$column + 2}]]
-            if {[lindex $term 0] ne "" && [lindex $row 0] ni $budget_layout} {
+            if {[lindex $term 0] ne "" && [lindex $row 0] ni $budget_outside} {
                 lappend terms $term
             }
         }
@@ -540,7 +543,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv command
     switch -- $command {
         prepare {
-            foreach name [case_names] {
+            set names [lrange $argv 1 end]
+            if {$names eq ""} {
+                set names [case_names]
+            }
+            foreach name $names {
                 prepare_case $name
             }
         }

@@ -21,6 +21,9 @@ check budget_nfet_gate  {lindex [lindex $::edited 1] 2} offset_gate
 check budget_nfet_source {lindex $::edited 2} "Voffset offset_gate en DC $volts"
 check budget_nfet_other {lindex $::edited 3} [lindex $cell 2]
 
+lassign [gate_source $cell XM1 -1] edited volts
+check budget_nfet_negative {set ::volts} -2.373050e-3 1e-9
+
 lassign [gate_source $cell XM2] edited volts
 check budget_pfet_volts {set ::volts} 9.203730e-3 1e-9
 check budget_pfet_source {lindex $::edited 3} "Voffset offset_gate en_b DC $volts"
