@@ -98,6 +98,17 @@ set budget_cases {
     sense_p        "sense switch, PMOS"                   {{mos titanratesense Xdriver XM24}}
     stator_up      "stator driver, PMOS pull-up"          {{mos titanratesense Xdriver XM17}}
     stator_down    "stator driver, NMOS pull-down"        {{mos titanratesense Xdriver XM18}}
+    lead_sum_dn    "lead reset, summing node, NMOS dummy" {{mos lead Xrsp XM3}}
+    lead_sum_dp    "lead reset, summing node, PMOS dummy" {{mos lead Xrsp XM4}}
+    lead_in_dn     "lead reset, OTA input, NMOS dummy"    {{mos lead Xrip XM3}}
+    lead_in_dp     "lead reset, OTA input, PMOS dummy"    {{mos lead Xrip XM4}}
+    lead_fold      "lead OTA fold source"                 {{mos lead Xota XM4}}
+    lead_cascode   "lead OTA NMOS cascode"                {{mos lead Xota XM8}}
+    lead_sink      "lead OTA sink"                        {{mos lead Xota XM10}}
+    sense_dn       "sense switch, NMOS dummy"             {{mos titanratesense Xdriver XM25}}
+    sense_dp       "sense switch, PMOS dummy"             {{mos titanratesense Xdriver XM26}}
+    hold_n         "stator hold switch, NMOS"             {{mos titanratesense Xdriver XM33}}
+    hold_p         "stator hold switch, PMOS"             {{mos titanratesense Xdriver XM34}}
     ca_pair_minus  "CA input pair, negative"              {{mos chargeamp Xota XM1 -1}}
     ca_pair_double "CA input pair, twice"                 {{mos chargeamp Xota XM1 2}}
 }
@@ -514,6 +525,25 @@ proc report {} {
     }
     write_text [file join $work budget.csv] $csv
 
+    # the same, aligned for reading
+    set text [format "%-26s %-28s" case sigma]
+    foreach corner $corners {
+        append text [format " %9s %9s %9s %9s" mean half ca cpu_s]
+    }
+    append text "\n"
+    foreach row $rows {
+        append text [format "%-26s %-28s" [lindex $row 0] [string range [lindex $row 2] 0 27]]
+        foreach field [lrange $row 3 end] {
+            if {$field eq ""} {
+                append text [format " %9s" -]
+            } else {
+                append text [format " %9.4f" $field]
+            }
+        }
+        append text "\n"
+    }
+    write_text [file join $work budget.txt] $text
+
     # root sum of squares, layout terms left out
     set summary ""
     foreach corner $corners column {3 7} {
@@ -528,7 +558,7 @@ proc report {} {
             $corner {*}[sums $terms] [llength $terms] [dict get $nominal($corner) cpu_s]]
     }
     write_text [file join $work summary.txt] $summary
-    puts -nonewline $csv
+    puts -nonewline $text
     puts -nonewline $summary
     foreach entry $missing {
         puts "not run: $entry"
