@@ -52,6 +52,15 @@ proc vth_slope {model} {
     return $slope
 }
 
+# relative sigma of the continuous MIM model, for 1 um2
+proc mim_slope {} {
+    set text [read_text [kit_file models_global.spice]]
+    if {![regexp -line {sw_mm_cmim = ([0-9.eE+-]+)} $text -> slope]} {
+        error "offset_budget: no MIM mismatch in the kit"
+    }
+    return $slope
+}
+
 # width offset of the continuous MIM model at the cap-high corners, in um
 proc mim_width_offset {} {
     set text [read_text [kit_file parameters_cap_high.spice]]
@@ -260,7 +269,8 @@ proc gate_source {lines device {scale 1.0}} {
 }
 
 # MIM: the width that moves the continuous model's area by SHARE unit sigmas.
-# Returns the new lines and the relative change.
+# Returns the new lines, the relative change and the ratio of the continuous
+# model's own sigma to the one applied.
 proc widen_capacitor {lines device share} {
     global mim_percent_um
     set index [line_index $lines $device]
@@ -274,18 +284,21 @@ proc widen_capacitor {lines device share} {
     set offset [mim_width_offset]
     set wider [expr {(1.0 + $change) * ($width + $offset) - $offset}]
     lset lines $index [join [set_parameter $words W [format %.6f $wider]]]
-    return [list $lines $change]
+    set drawn [expr {[mim_slope] / sqrt(($width + $offset) * ($length + $offset))}]
+    set ratio [expr {$drawn / ($mim_percent_um / 100.0 / sqrt($width * $length))}]
+    return [list $lines $change $ratio]
 }
 
-# One edit on the logical lines of a SPICE level. Returns the new lines and a
-# description of the sigma applied.
+# One edit on the logical lines of a SPICE level. Returns the new lines, a
+# description of the sigma applied and the ratio of the mismatch runs' sigma
+# to it.
 proc apply_edit {lines edit} {
     lassign $edit kind level target device share
     switch -- $kind {
         cap {
             set end [lsearch -regexp $lines {^\.ends}]
             set lines [linsert $lines $end "Coffset $target vss $device"]
-            return [list $lines "[expr {$device * 1e15}] fF on $target"]
+            return [list $lines "[expr {$device * 1e15}] fF on $target" 0.0]
         }
         mos - mim {}
         default {
@@ -293,8 +306,8 @@ proc apply_edit {lines edit} {
         }
     }
     if {$device eq ""} {
-        lassign [widen_capacitor $lines $target $share] lines change
-        return [list $lines [format "%s +%.3f %%" $target [expr {100 * $change}]]]
+        lassign [widen_capacitor $lines $target $share] lines change ratio
+        return [list $lines [format "%s +%.3f %%" $target [expr {100 * $change}]] $ratio]
     }
 
     # a device inside a leaf cell: that instance gets its own copy of the cell
@@ -308,16 +321,17 @@ proc apply_edit {lines edit} {
 
     set body [leaf_cell $cell]
     lset body 0 [regsub "^\\.subckt $cell " [lindex $body 0] ".subckt $clone "]
+    set ratio 1.0
     if {$kind eq "mos"} {
         lassign [gate_source $body $device [expr {$share eq "" ? 1.0 : $share}]] body volts
         set sigma [format "%s.%s gate %+.2f mV" $target $device [expr {1000 * $volts}]]
     } else {
-        lassign [widen_capacitor $body $device $share] body change
+        lassign [widen_capacitor $body $device $share] body change ratio
         set sigma [format "%s.%s +%.3f %%" $target $device [expr {100 * $change}]]
     }
     set end [lsearch -regexp $lines {^\.ends}]
     set lines [linsert $lines [expr {$end + 1}] "" {*}$body]
-    return [list $lines $sigma]
+    return [list $lines $sigma $ratio]
 }
 
 # ------------------------------------------------------------------------------
@@ -347,12 +361,13 @@ proc prepare_case {name} {
         set lines($level) [logical_lines [read_text [file join $root spice $level.spice]]]
     }
     set sigmas {}
+    set ratio 1.0
     foreach edit [case_field $name edits] {
         set level [lindex $edit 1]
         if {$level ni $levels} {
             error "offset_budget: $level is not a SPICE level"
         }
-        lassign [apply_edit $lines($level) $edit] lines($level) sigma
+        lassign [apply_edit $lines($level) $edit] lines($level) sigma ratio
         lappend sigmas $sigma
     }
     foreach level $levels {
@@ -378,6 +393,7 @@ proc prepare_case {name} {
             "name = \"offset_${name}_$corner\"\n$config"
     }
     write_text [file join $folder sigma.txt] "[join $sigmas {; }]\n"
+    write_text [file join $folder ratio.txt] "$ratio\n"
 }
 
 # ------------------------------------------------------------------------------
@@ -544,18 +560,28 @@ proc report {} {
     }
     write_text [file join $work budget.txt] $text
 
-    # root sum of squares, layout terms left out
+    # root sum of squares, layout terms left out, with the MIM sigma of the
+    # kit's library model and with the one that the mismatch runs draw
     set summary ""
     foreach corner $corners column {3 7} {
         set terms {}
+        set drawn {}
         foreach row $rows {
             set term [lrange $row $column [expr {$column + 2}]]
-            if {[lindex $term 0] ne "" && [lindex $row 0] ni $budget_outside} {
-                lappend terms $term
+            set name [lindex $row 0]
+            if {[lindex $term 0] eq "" || $name in $budget_outside} continue
+            lappend terms $term
+            set ratio [string trim [read_text [file join $work $name ratio.txt]]]
+            set scaled {}
+            foreach value $term {
+                lappend scaled [expr {$ratio * $value}]
             }
+            lappend drawn $scaled
         }
-        append summary [format "%s: bank a %.3f mV, bank b %.3f mV, mean %.3f mV, half difference %.3f mV, CA null %.3f mV, %d terms, nominal CPU %s s\n" \
-            $corner {*}[sums $terms] [llength $terms] [dict get $nominal($corner) cpu_s]]
+        foreach set [list $terms $drawn] sigma {library drawn} {
+            append summary [format "%s, MIM %s: bank a %.3f mV, bank b %.3f mV, mean %.3f mV, half difference %.3f mV, CA null %.3f mV, %d terms\n" \
+                $corner $sigma {*}[sums $set] [llength $set]]
+        }
     }
     write_text [file join $work summary.txt] $summary
     puts -nonewline $text

@@ -96,3 +96,8 @@ check budget_sum_ca   {lindex $::totals 4} 1.0 1e-12
 set totals [sums {{2 1 0} {1 -1 0}}]
 check budget_sum_a_unequal {lindex $::totals 0} 3.0 1e-12
 check budget_sum_b_unequal {lindex $::totals 1} 2.23606797749979 1e-12
+
+# the continuous model draws 0.47 % um on 6.395 um square, against 2.8 % um on
+# 6.15 um square
+check budget_mim_ratio {lindex [widen_capacitor $::caps XC1 1] 2} 0.1614263 1e-6
+check budget_mos_ratio {lindex [apply_edit $::level {mos top Xleft XM1}] 2} 1.0
