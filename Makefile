@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
 
 all: netlists logic layout
 
@@ -85,7 +85,7 @@ $(BUILD)/cosim/phase_seq.so: $(BUILD)/cosim/phase_seq_flat.v rtl/phase_seq_cosim
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: $(BUILD)/synth/phase_seq.v $(BUILD)/cosim/phase_seq_flat.v
+test: $(BUILD)/synth/phase_seq.v $(BUILD)/cosim/phase_seq_flat.v $(NETLISTS)
 	tclsh tests/run_tests.tcl
 
 signoff: all
@@ -146,6 +146,20 @@ crossed-table: $(CROSSED_LOGS)
 $(CROSSED_LOGS): $(BUILD)/crossed/%.log: | all
 	-signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $* --at temp=$(call crossed_temp,$*) \
 	    --samples 0 -j 1 --out $(BUILD)/crossed/$* > $@ 2>&1
+
+# ------------------------------------------------------------------------------
+# offset budget
+# ------------------------------------------------------------------------------
+# front at ss_cold and ss_hot with one side of each matched pair moved by one
+# sigma, on copies of the netlists under $(BUILD)/offset_budget. CASES picks
+# some cases by name; the nominal case is always needed for the report.
+BUDGET      := scripts/offset_budget.tcl
+BUDGET_JOBS ?= 3
+
+offset-budget: all
+	tclsh $(BUDGET) prepare
+	tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
+	tclsh $(BUDGET) report
 
 clean:
 	rm -rf $(BUILD)

@@ -94,6 +94,9 @@ proc front_figures {path supply} {
         b1_bank_b [dict get $b1_of b] \
         offset_mv [measure::worst [dict values $offsets] 0.0] \
         bank_half_mv [expr {([dict get $offsets a] - [dict get $offsets b]) / 2.0}] \
+        offset_bank_a_mv [dict get $offsets a] \
+        offset_bank_b_mv [dict get $offsets b] \
+        ca_null_mv [expr {500.0 * [::tcl::mathop::+ {*}[dict get [measure::bank_nulls $s] levels]]}] \
         preamp_gain $gain]
 }
 

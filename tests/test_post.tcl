@@ -10,10 +10,13 @@ set period [expr {32 * $clock}]
 # ------------------------------------------------------------------------------
 # Nine periods with sense high in clocks 0 to 8. The clamped CDS step is 50 mV
 # in periods 3 and 6; the lead gives b0 2.02 / 1.97 and b1 -0.99 / -1.016 by
-# bank, an offset of 2 mV, and the preamplifier a gain of 12 with the
-# StrongARM input at 12 times (lead - 0.5 mV).
+# bank, and the preamplifier a gain of 12 with the StrongARM input at 12 times
+# (lead - 0.5 mV). The lead rests at levels {bank_a bank_b} in the periods that
+# dump each bank (odd periods dump bank a), 2 mV for both unless given. A shift
+# of 1 puts one more settling period in front, so the sequence starts in an
+# even period. ca_null is added to every after-sample of the charge amplifier.
 
-proc front_record {path supply {swap 0} {late 0}} {
+proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0} {ca_null 0}} {
     global clock period
     set b0 {2.02 1.97}
     set b1 {-0.99 -1.016}
@@ -21,28 +24,30 @@ proc front_record {path supply {swap 0} {late 0}} {
         set b0 [lreverse $b0]
         set b1 [lreverse $b1]
     }
-    set steps {0 0 0 0.05 0 0 0.05 0 0}
+    set steps [concat [lrepeat $shift 0] {0 0 0 0.05 0 0 0.05 0 0}]
     set rows {}
-    for {set index 0} {$index < 9} {incr index} {
+    for {set index 0} {$index < [llength $steps]} {incr index} {
         set start [expr {$index * $period + 10e-9}]
         set step [lindex $steps $index]
         set previous [expr {$index > 0 ? [lindex $steps [expr {$index - 1}]] : 0}]
-        set bank [expr {$index == 3 || $index == 4 ? 0 : 1}]
-        set lead [expr {0.002 + [lindex $b0 $bank] * $step + [lindex $b1 $bank] * $previous}]
-        if {$index == 4 || $index == 7} {
-            set lead [expr {0.002 + [lindex $b1 [expr {$index == 4 ? 0 : 1}]] * $previous}]
+        set position [expr {$index - $shift}]
+        set bank [expr {$position == 3 || $position == 4 ? 0 : 1}]
+        set level [lindex $levels [expr {$index % 2 ? 0 : 1}]]
+        set lead [expr {$level + [lindex $b0 $bank] * $step + [lindex $b1 $bank] * $previous}]
+        if {$position == 4 || $position == 7} {
+            set lead [expr {$level + [lindex $b1 [expr {$position == 4 ? 0 : 1}]] * $previous}]
         }
         set sa [expr {12.0 * ($lead - 0.0005)}]
         set x [expr {$step != 0 ? 4.0 : 0.0}]
-        if {$late && $index == 7} {
+        if {$late && $position == 7} {
             set x 4.0
         }
         foreach {offset sense ca} [list \
                 0 0 0.9 \
                 [expr {0.5e-9}] $supply 0.9 \
                 [expr {2.5 * $clock}] $supply 0.9 \
-                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $step}] \
-                [expr {9.5 * $clock}] 0 [expr {0.9 + $step}] \
+                [expr {2.5 * $clock + 5e-9}] $supply [expr {0.9 + $step + $ca_null}] \
+                [expr {9.5 * $clock}] 0 [expr {0.9 + $step + $ca_null}] \
                 [expr {31 * $clock}] 0 0.9] {
             lappend rows [list [expr {$start + $offset}] $sense $x $ca $lead $sa]
         }
@@ -126,6 +131,9 @@ foreach {order settle} {a_first 4 b_first 5} {
     check front_${order}_gain      {dict get $::figures preamp_gain} 12.0 1e-6
     check front_${order}_offset    {dict get $::figures offset_mv} -3.78957 1e-6
     check front_${order}_bank_half {dict get $::figures bank_half_mv} -1.548055 1e-6
+    check front_${order}_bank_a    {dict get $::figures offset_bank_a_mv} -3.78957 1e-5
+    check front_${order}_bank_b    {dict get $::figures offset_bank_b_mv} -0.69346 1e-5
+    check front_${order}_ca_null   {dict get $::figures ca_null_mv} -2.8 1e-6
 }
 
 # A preamplifier that compresses by 19.6% at the 70 mV step and 4.9% at its
