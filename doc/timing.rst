@@ -120,5 +120,10 @@ the off sense switches leak the driven stator into its inputs (about 8 uA at
 ff_hot), and an open amplifier would rail and pull the held bank charge with
 it.
 
-In the co-simulation the Icarus image runs on a 1 ns grid and its clock
-alternates half periods of 33, 33 and 34 ns, for a 15 MHz mean.
+In the co-simulation the synthesised netlist runs in Verilator, with each kit
+cell replaced by its Liberty function, and an XSPICE oscillator gives it the
+15 MHz clock. Every phase leaves the co-simulation 25 ns after its clock
+edge, which is longer than the benches' 20 ns maximum time step, so no
+output falls inside an analog step already taken. The phases keep their
+order and their gaps, and the first full period starts at 2.033 us (its
+phases at 2.058 us) when reset is released at 1 us.
