@@ -24,7 +24,7 @@ the StrongARM stores the lead and comparator offsets during hold.
                 (sense, feedback,    (OTA, Cf,    (OTA, Cos,  (preamplifier with
                  hold switches)       2C tap,      CL)         offset storage,
                                       CDS banks)               StrongARM, SR latch)
- rst_n ──► phase_seq (sky130_fd_sc_hd, 15 MHz clock inside) ──► kit inverters ──► switches
+ rst_n, 15 MHz ──► phase_seq (sky130_fd_sc_hd) ──► kit inverters ──► switches
                   ▲ q                                 dout, dout_valid ──►
 ```
 
@@ -160,14 +160,26 @@ on it.
 ## Set-up
 
 Run the closed loop at the typical corner and print its density and power
-(about 20 CPU minutes):
+(about 15 CPU minutes on the extracted core):
 
     make loop-tt
 
-Run the tests (measurement scripts, and the sequencer testbench on the RTL and
-on the synthesised netlist):
+Run the tests (measurement scripts, the offset budget script, and the
+sequencer testbench on the RTL, on the synthesised netlist and on the
+flattened netlist that the co-simulation loads):
 
     make test
+
+Run the offset budget at ss_cold and ss_hot (one `front` run for each matched
+pair and corner, about 4 CPU hours, three at once) and write
+`build/offset_budget/budget.csv`:
+
+    make offset-budget
+
+Run 40 loop samples at ss_hot outside CI, for the spread of the density
+(about 13 CPU hours on the extracted core; not run yet):
+
+    make loop-mismatch
 
 `.ci/run` builds everything, runs the tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
@@ -188,7 +200,7 @@ never runs it. The results of the last run are in the datasheet
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
-| ngspice 45 with XSPICE `d_cosim` and the Icarus shim (`ivlng`) | every bench |
+| ngspice 45 with XSPICE `d_cosim` | every bench |
 | Icarus Verilog 13 | sequencer testbench |
 | Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`) |
 | Yosys with `read_slang` | synthesis of `phase_seq` to sky130_fd_sc_hd |
