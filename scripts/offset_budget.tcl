@@ -431,9 +431,12 @@ proc run_case {name corner} {
     file mkdir [file dirname $log]
     file delete -force $figures
     cd $root
+
+    # The edits are made on the SPICE levels, so the drawn cells must not
+    # stand in for them: every cell runs from its schematic.
     set status [catch {
         exec signoff sim [file join build offset_budget $name $corner.toml] front \
-            --corner $corner --samples 0 >& $log
+            --corner $corner --samples 0 --schematic >& $log
     } message]
     if {[catch {summary_figures [read_text $log] $corner} values]} {
         error "$values from $name (see $log)"
