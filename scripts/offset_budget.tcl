@@ -118,6 +118,7 @@ set budget_cases {
     sense_dp       "sense switch, PMOS dummy"             {{mos titanratesense Xdriver XM26}}
     hold_n         "stator hold switch, NMOS"             {{mos titanratesense Xdriver XM33}}
     hold_p         "stator hold switch, PMOS"             {{mos titanratesense Xdriver XM34}}
+    hold_p_minus   "stator hold switch, PMOS, negative"   {{mos titanratesense Xdriver XM34 -1}}
     ca_pair_minus  "CA input pair, negative"              {{mos chargeamp Xota XM1 -1}}
     ca_pair_double "CA input pair, twice"                 {{mos chargeamp Xota XM1 2}}
 }
@@ -137,8 +138,10 @@ foreach bank {a b} {
     }
 }
 
-# kept out of the sums: a layout term with no kit sigma, and linearity checks
-set budget_outside {ca_input_cap ca_pair_minus ca_pair_double}
+# kept out of the sums: a layout term with no kit sigma, linearity checks, and
+# a sign check of hold_p, whose ss_hot run meets a co-simulation step-back at
+# mid 0 of the first null period
+set budget_outside {ca_input_cap ca_pair_minus ca_pair_double hold_p_minus}
 
 # the largest expected terms run first
 set budget_first {
@@ -445,6 +448,23 @@ proc run_case {name corner} {
     puts "$name $corner: [string map {"\n" " "} [string trim $values]]"
 }
 
+# XSPICE times of the co-simulation's step-back messages in an ngspice log.
+# Icarus accepts a step back of up to one time unit and goes on, so the run
+# ends normally, but the phase edges near it can move.
+proc step_back_times {text} {
+    set times {}
+    foreach {match time} [regexp -all -inline -line {behind vtime:\s*\nXSPICE\s+(\S+)} $text] {
+        lappend times $time
+    }
+    set reversals [regexp -all -nocase {time reversal} $text]
+    return [list $times $reversals]
+}
+
+proc run_log {name corner} {
+    global root
+    return [file join $root build signoff offset_${name}_$corner.sim.front spec front $corner run.log]
+}
+
 proc read_figures {name corner} {
     global work
     set path [file join $work runs $name.$corner.txt]
@@ -581,6 +601,20 @@ proc report {} {
         foreach set [list $terms $drawn] sigma {library drawn} {
             append summary [format "%s, MIM %s: bank a %.3f mV, bank b %.3f mV, mean %.3f mV, half difference %.3f mV, CA null %.3f mV, %d terms\n" \
                 $corner $sigma {*}[sums $set] [llength $set]]
+        }
+    }
+    # co-simulation step-backs, in us
+    foreach name [case_names] {
+        foreach corner $corners {
+            set path [run_log $name $corner]
+            if {![file exists $path]} continue
+            lassign [step_back_times [read_text $path]] times reversals
+            if {[llength $times] == 0 && $reversals == 0} continue
+            set list {}
+            foreach time $times {
+                lappend list [format %.2f [expr {$time * 1e6}]]
+            }
+            append summary "$name $corner: step-backs at [join $list {, }] us, $reversals time reversals\n"
         }
     }
     write_text [file join $work summary.txt] $summary

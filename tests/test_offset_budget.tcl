@@ -101,3 +101,9 @@ check budget_sum_b_unequal {lindex $::totals 1} 2.23606797749979 1e-12
 # 6.15 um square
 check budget_mim_ratio {lindex [widen_capacitor $::caps XC1 1] 2} 0.1614263 1e-6
 check budget_mos_ratio {lindex [apply_edit $::level {mos top Xleft XM1}] 2} 1.0
+
+# step-back messages of the co-simulation, and none in a clean log
+set log "x\nInstance: a.x.acosim   Message: XSPICE time is behind vtime:\nXSPICE 2.0335e-06\nCosim  2.034e-06\ny\nInstance: a.x.acosim   Message: XSPICE time is behind vtime:\nXSPICE 1.18e-05\nCosim  1.1801e-05\n"
+check budget_step_backs {step_back_times $::log} {{2.0335e-06 1.18e-05} 0}
+check budget_step_backs_none {step_back_times "cpu_s = 1\n"} {{} 0}
+check budget_reversal {lindex [step_back_times "Icarus: time reversal at 5 ns\n"] 1} 1
