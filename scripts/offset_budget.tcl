@@ -139,9 +139,13 @@ foreach bank {a b} {
 }
 
 # kept out of the sums: a layout term with no kit sigma, linearity checks, and
-# a sign check of hold_p, whose ss_hot run meets a co-simulation step-back at
-# mid 0 of the first null period
+# a sign check of hold_p
 set budget_outside {ca_input_cap ca_pair_minus ca_pair_double hold_p_minus}
+
+# Runs left out as void. Both signs of the hold switch PMOS at ss_hot meet
+# co-simulation step-backs inside the null periods and scatter by 0.3 mV from
+# period to period.
+set budget_void {{hold_p ss_hot} {hold_p_minus ss_hot}}
 
 # the largest expected terms run first
 set budget_first {
@@ -516,7 +520,7 @@ proc sums {rows} {
 }
 
 proc report {} {
-    global work corners budget_outside
+    global work corners budget_outside budget_void
     foreach corner $corners {
         set nominal($corner) [read_figures nominal $corner]
         if {$nominal($corner) eq ""} {
@@ -531,6 +535,9 @@ proc report {} {
         set complete 1
         foreach corner $corners {
             set figures [read_figures $name $corner]
+            if {[list $name $corner] in $budget_void} {
+                set figures {}
+            }
             if {$figures eq ""} {
                 lappend missing "$name $corner"
                 lappend row {} {} {} {}
@@ -621,7 +628,11 @@ proc report {} {
     puts -nonewline $text
     puts -nonewline $summary
     foreach entry $missing {
-        puts "not run: $entry"
+        if {$entry in $budget_void} {
+            puts "void: $entry"
+        } else {
+            puts "not run: $entry"
+        }
     }
 }
 

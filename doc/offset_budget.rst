@@ -1,0 +1,821 @@
+.. ------------------------------------------------------------------------------
+.. offset_budget.rst  comparator offset by matched pair, from the front bench
+.. ------------------------------------------------------------------------------
+
+==============================
+titanratesense offset budget
+==============================
+
+1. Method
+=========
+
+The residual offset of the channel is the differential offset at the
+comparator input with the mass clamped at null, after CDS and the
+preamplifier's output offset storage. The ``front`` bench reads it as the
+StrongARM input divided by the preamplifier gain, separately for the null
+periods that dump bank a and bank b (``offset_bank_a_mv``,
+``offset_bank_b_mv``), and reports the worse bank as ``offset_mv``. It also
+gives the charge amplifier's CDS output in the same null periods
+(``ca_null_mv``), so that each term can be placed before or after the
+charge amplifier.
+
+Each matched pair is budgeted by moving one side of it by one sigma of the
+pair, which is sqrt(2) times the sigma of one device, and running ``front``
+without mismatch at ss_cold and ss_hot (1.62 V, -40 C and 105 C). A MOSFET
+gets a DC source in series with its gate, which raises the gate by the pair's
+threshold sigma. A MIM capacitor is made wider, so that its area in the
+simulated model grows by the pair's sigma. Where a side holds two units (the
+``2C`` tap), both units of one side are moved by one unit sigma. The change
+against an unperturbed run of the same netlist copies gives three figures per
+pair and corner: the change of the mean of the two banks' offsets, the change
+of their half difference ((a - b) / 2), and the change of the charge
+amplifier's null output. A positive gate source lowers the threshold of an
+NMOS and raises that of a PMOS. The side moved is always the ``p`` instance
+of a pair (``XCfp``, ``Xrstp``, ``Xsabp2`` and so on), the ``inp`` device of an
+input pair, the ``sa_p`` side of the comparator and the ``stator_p`` side of
+the electrode driver. The null periods of one run scatter by about 0.03 mV,
+which is the resolution of every figure.
+
+The sigmas of one device are given in the following table. The MOSFET figures
+are those of the continuous models, which every bench simulates. Devices drawn
+with a multiplier share one draw, and the kit divides the sigma by the square
+root of the multiplier as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Device
+     - Sigma of one device
+     - Note
+   * - ``nfet_01v8``
+     - 3.356 mV um / sqrt(W L m)
+     - same in the binned library
+   * - ``nfet_01v8_lvt``
+     - 5.456 mV um / sqrt(W L m)
+     - same in the binned library
+   * - ``pfet_01v8``
+     - 5.856 mV um / sqrt(W L m)
+     - binned library 7.356 below L 0.5 um
+   * - ``pfet_01v8_lvt``
+     - 10.89 mV um / sqrt(W L m)
+     - binned library 9.789 at L 0.35 um, 13.89 at L 4 um
+   * - ``cap_mim_m3_1``
+     - 2.8 % um / sqrt(W L)
+     - library model of the kit's ngspice folder; the continuous model
+       draws 0.47 % um / sqrt((W + 0.245) (L + 0.245)), six times less
+
+The MIM terms in the tables use the 2.8 % figure, as the architecture's
+budget does. The mismatch runs of the sign-off configuration draw the
+continuous model's 0.47 %, so section 3 gives the totals both ways.
+
+2. Sensitivities
+================
+
+Every figure in this section is the change that one pair sigma makes, in mV
+at the comparator input, from the schematic (``make offset-budget``, section
+6). The mean is that of the two banks' offsets, and the half difference is
+(a - b) / 2. "CA null" is the change of the charge amplifier's own CDS output,
+so a term with the same figure there arises before the lead.
+
+2.1 Charge amplifier and electrode driver
+-----------------------------------------
+
+The terms that arise at the charge-amplifier inputs are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 9 9 9 9 10 10
+
+   * - Source
+     - Device, pair sigma
+     - Mean, ss_cold
+     - Mean, ss_hot
+     - Half diff., ss_cold
+     - Half diff., ss_hot
+     - CA null, ss_cold
+     - CA null, ss_hot
+   * - Cf
+     - ``XCfp``, 0.644 %
+     - -0.91
+     - -0.88
+     - 0.00
+     - 0.00
+     - -0.91
+     - -0.88
+   * - CA input pair
+     - ``Xota.XM1``, 1.82 mV
+     - 1.06
+     - 0.26
+     - -0.01
+     - 0.00
+     - 1.05
+     - 0.26
+   * - CA reset, NMOS
+     - ``Xrstp.XM1``, 9.96 mV
+     - -0.04
+     - -0.16
+     - -0.02
+     - 0.00
+     - -0.07
+     - -0.19
+   * - CA reset, PMOS
+     - ``Xrstp.XM2``, 9.20 mV
+     - -0.08
+     - -0.28
+     - 0.00
+     - 0.01
+     - -0.14
+     - -0.35
+   * - CA reset, NMOS dummy
+     - ``Xrstp.XM3``, 14.09 mV
+     - -0.06
+     - 0.03
+     - 0.00
+     - 0.00
+     - -0.03
+     - 0.04
+   * - CA reset, PMOS dummy
+     - ``Xrstp.XM4``, 13.02 mV
+     - 0.70
+     - 0.54
+     - 0.00
+     - 0.00
+     - 0.79
+     - 0.63
+   * - sense switch, NMOS
+     - ``Xdriver.XM23``, 9.96 mV
+     - -0.13
+     - -0.06
+     - 0.00
+     - 0.00
+     - -0.13
+     - -0.06
+   * - sense switch, PMOS
+     - ``Xdriver.XM24``, 4.12 mV
+     - 1.88
+     - 0.35
+     - -0.01
+     - 0.00
+     - 1.87
+     - 0.35
+   * - sense switch, NMOS dummy
+     - ``Xdriver.XM25``, 14.09 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - sense switch, PMOS dummy
+     - ``Xdriver.XM26``, 5.82 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - stator hold switch, NMOS
+     - ``Xdriver.XM33``, 14.09 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - stator hold switch, PMOS
+     - ``Xdriver.XM34``, 13.02 mV
+     - 0.00
+     - void
+     - 0.00
+     - void
+     - 0.00
+     - void
+   * - stator pull-up
+     - ``Xdriver.XM17``, 5.52 mV
+     - 0.00
+     - -0.93
+     - 0.00
+     - 0.00
+     - 0.00
+     - -1.08
+   * - stator pull-down
+     - ``Xdriver.XM18``, 7.08 mV
+     - 0.00
+     - -0.02
+     - 0.00
+     - 0.00
+     - 0.00
+     - -0.02
+
+2.2 Lead and comparator
+-----------------------
+
+The terms that arise in the lead, in the ``2C`` tap and in the comparator are
+given in the following table. The preamplifier's output offset storage holds
+every comparator term below 0.03 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 9 9 9 9 10 10
+
+   * - Source
+     - Device, pair sigma
+     - Mean, ss_cold
+     - Mean, ss_hot
+     - Half diff., ss_cold
+     - Half diff., ss_hot
+     - CA null, ss_cold
+     - CA null, ss_hot
+   * - 2C tap, both units of a side
+     - ``XC2pa``, 0.255 %; ``XC2pb``, 0.255 %
+     - -0.06
+     - -0.05
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead input pair
+     - ``Xota.XM1``, 1.82 mV
+     - -0.03
+     - -0.11
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA fold source
+     - ``Xota.XM4``, 0.52 mV
+     - -0.01
+     - -0.04
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA NMOS cascode
+     - ``Xota.XM8``, 1.68 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA sink
+     - ``Xota.XM10``, 1.37 mV
+     - -0.03
+     - -0.07
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead Cos
+     - ``XCosp``, 0.208 %
+     - 0.01
+     - 0.03
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead CL
+     - ``XCLp``, 0.360 %
+     - -0.03
+     - -0.01
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead summing-node reset, NMOS
+     - ``Xrsp.XM1``, 9.96 mV
+     - -0.14
+     - -0.39
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.01
+   * - lead summing-node reset, PMOS
+     - ``Xrsp.XM2``, 9.20 mV
+     - -0.15
+     - -0.16
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead summing-node reset, NMOS dummy
+     - ``Xrsp.XM3``, 14.09 mV
+     - 0.06
+     - 0.07
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead summing-node reset, PMOS dummy
+     - ``Xrsp.XM4``, 13.02 mV
+     - 0.33
+     - 0.47
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA input reset, NMOS
+     - ``Xrip.XM1``, 9.96 mV
+     - -0.47
+     - -1.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA input reset, PMOS
+     - ``Xrip.XM2``, 9.20 mV
+     - -0.45
+     - -0.68
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA input reset, NMOS dummy
+     - ``Xrip.XM3``, 14.09 mV
+     - 0.18
+     - 0.21
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lead OTA input reset, PMOS dummy
+     - ``Xrip.XM4``, 13.02 mV
+     - 0.83
+     - 1.31
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - preamplifier input pair
+     - ``Xcmp.XM1``, 1.50 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - preamplifier storage capacitor
+     - ``Xcmp.XC1``, 0.330 %
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - storage switch, NMOS
+     - ``Xcmp.XM4``, 30.74 mV
+     - -0.01
+     - -0.01
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - storage switch, PMOS
+     - ``Xcmp.XM5``, 40.17 mV
+     - 0.02
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - StrongARM input pair
+     - ``Xcmp.XM9``, 2.37 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+
+2.3 Ping-pong banks
+-------------------
+
+A bank switch moves mostly the offset of its own bank, so its mean and half
+difference are close in size. At ss_hot the vcm-side sampling switches move
+the other bank as well. The following table gives bank a, where
+plate 1 is the output side and plate 2 the vcm side while sampling, and the
+vcm side and the summing-node side while dumping. The switches of bank b give
+the same figures within 0.01 mV, with the half difference reversed in sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 12 12 12 12
+
+   * - Source
+     - Device, pair sigma
+     - Mean, ss_cold
+     - Mean, ss_hot
+     - Half diff., ss_cold
+     - Half diff., ss_hot
+   * - sample before, plate 1, NMOS
+     - ``Xsabp1.XM1``, 9.96 mV
+     - -0.01
+     - -0.03
+     - -0.01
+     - -0.02
+   * - sample before, plate 1, PMOS
+     - ``Xsabp1.XM2``, 9.20 mV
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.01
+   * - sample before, plate 2, NMOS
+     - ``Xsabp2.XM1``, 9.96 mV
+     - 0.07
+     - 0.21
+     - 0.07
+     - 0.12
+   * - sample before, plate 2, PMOS
+     - ``Xsabp2.XM2``, 9.20 mV
+     - 0.08
+     - 0.10
+     - 0.06
+     - 0.06
+   * - sample after, plate 1, NMOS
+     - ``Xsaap1.XM1``, 9.96 mV
+     - 0.01
+     - 0.04
+     - 0.01
+     - 0.02
+   * - sample after, plate 1, PMOS
+     - ``Xsaap1.XM2``, 9.20 mV
+     - -0.01
+     - -0.02
+     - -0.01
+     - 0.00
+   * - sample after, plate 2, NMOS
+     - ``Xsaap2.XM1``, 9.96 mV
+     - -0.07
+     - -0.14
+     - -0.07
+     - -0.15
+   * - sample after, plate 2, PMOS
+     - ``Xsaap2.XM2``, 9.20 mV
+     - -0.06
+     - -0.08
+     - -0.06
+     - -0.08
+   * - dump before, plate 1, NMOS
+     - ``Xdabp1.XM1``, 9.96 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - dump before, plate 1, PMOS
+     - ``Xdabp1.XM2``, 9.20 mV
+     - -0.01
+     - 0.00
+     - -0.01
+     - 0.00
+   * - dump before, plate 2, NMOS
+     - ``Xdabp2.XM1``, 9.96 mV
+     - -0.04
+     - -0.05
+     - -0.04
+     - -0.05
+   * - dump before, plate 2, PMOS
+     - ``Xdabp2.XM2``, 9.20 mV
+     - -0.25
+     - -0.33
+     - -0.25
+     - -0.33
+   * - dump after, plate 1, NMOS
+     - ``Xdaap1.XM1``, 9.96 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - dump after, plate 1, PMOS
+     - ``Xdaap1.XM2``, 9.20 mV
+     - 0.01
+     - 0.00
+     - 0.01
+     - 0.00
+   * - dump after, plate 2, NMOS
+     - ``Xdaap2.XM1``, 9.96 mV
+     - 0.04
+     - 0.05
+     - 0.04
+     - 0.05
+   * - dump after, plate 2, PMOS
+     - ``Xdaap2.XM2``, 9.20 mV
+     - 0.25
+     - 0.33
+     - 0.25
+     - 0.33
+
+2.4 Layout term and linearity
+-----------------------------
+
+A capacitance added on one charge-amplifier input has no kit sigma and is
+left out of the totals. It stands for an unequal route of the drawn core. The
+charge-amplifier input pair moved by minus one and by two sigmas checks that
+a large transistor term is linear, and the hold switch PMOS moved the other
+way checks its void ss_hot run (section 6). These runs are given in the
+following table and are left out of the totals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 9 9 9 9 10 10
+
+   * - Source
+     - Device, pair sigma
+     - Mean, ss_cold
+     - Mean, ss_hot
+     - Half diff., ss_cold
+     - Half diff., ss_hot
+     - CA null, ss_cold
+     - CA null, ss_hot
+   * - CA input net, 1 fF
+     - 1.0 fF on ``cap``
+     - -1.51
+     - -1.44
+     - 0.00
+     - 0.00
+     - -1.51
+     - -1.44
+   * - CA input pair, +1
+     - ``Xota.XM1``, 1.82 mV
+     - 1.06
+     - 0.26
+     - -0.01
+     - 0.00
+     - 1.05
+     - 0.26
+   * - CA input pair, -1
+     - ``Xota.XM1``, -1.82 mV
+     - -1.05
+     - -0.25
+     - 0.01
+     - 0.00
+     - -1.05
+     - -0.26
+   * - CA input pair, +2
+     - ``Xota.XM1``, 3.64 mV
+     - 2.11
+     - 0.51
+     - -0.02
+     - 0.01
+     - 2.10
+     - 0.52
+   * - stator hold switch, PMOS, -1
+     - ``Xdriver.XM34``, -13.02 mV
+     - 0.00
+     - void
+     - 0.00
+     - void
+     - 0.00
+     - void
+
+3. Totals
+=========
+
+The root sums of squares over all pairs of sections 2.1 to 2.3 are given in
+the following table, with the MIM terms at 2.8 % um (the figure that the
+architecture budgets with) and scaled to the 0.47 % um that the mismatch runs
+draw. The measured sigmas are those of 40 fixed-seed mismatch runs at 1.62 V
+(design review of the architecture, finding 16). A sigma from 40 samples is
+uncertain by about 11 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (sigma, mV)
+     - ss_cold, MIM 2.8 %
+     - ss_hot, MIM 2.8 %
+     - ss_cold, MIM 0.47 %
+     - ss_hot, MIM 0.47 %
+   * - Offset of bank a
+     - 2.80
+     - 2.65
+     - 2.65
+     - 2.50
+   * - Offset of bank b
+     - 2.81
+     - 2.66
+     - 2.66
+     - 2.51
+   * - Mean of the banks
+     - 2.75
+     - 2.55
+     - 2.60
+     - 2.39
+   * - Half difference
+     - 0.53
+     - 0.75
+     - 0.53
+     - 0.75
+   * - CA null output
+     - 2.47
+     - 1.64
+     - 2.30
+     - 1.39
+   * - Measured offset, 40 runs
+     - 
+     - 
+     - 3.1
+     - 3.2
+   * - Measured CA null output
+     - 
+     - 
+     - 2.3
+     - 1.4
+   * - Measured half difference
+     - 
+     - 
+     - 0.5 to 0.8
+     - 0.5 to 0.8
+
+With the mismatch runs' MIM sigma, the budget gives the charge amplifier's
+null output as measured (2.30 against 2.3 mV at ss_cold and 1.39 against 1.4
+mV at ss_hot), and the bank half difference within the measured 0.5 to 0.8 mV.
+The charge-amplifier side is therefore complete. The total offset falls short
+of the measured sigma by 1.6 mV at ss_cold and 2.0 mV at ss_hot in quadrature,
+all of it after the charge amplifier, which points to pairs not run here (the
+lead OTA's CMFB switches and capacitors, the remaining OTA devices, and the
+bias and clock paths), to terms that do not add linearly, or to the
+uncertainty of the 40-sample figure.
+
+With Cf at 2.8 % um, Cf alone is 0.91 mV at ss_cold and 0.88 mV at ss_hot,
+in line with the 0.86 and 0.83 mV measured earlier. In the mismatch runs it is
+0.15 mV, so the Cf floor of the architecture is not what those runs contain.
+
+4. Largest terms
+================
+
+The largest terms share a small number of causes, as follows.
+
+- The rotor step lifts the charge-amplifier inputs by about 0.2 V between the
+  two CDS samples. Any charge on the input nets that depends on that level
+  and on a mismatched parameter survives CDS. The PMOS of the sense switch
+  (``Xdriver.XM24``, eight fingers, W 5 L 0.35) sits near threshold at vcm at
+  -40 C, and its channel charge follows the rise, so one sigma of it gives
+  1.88 mV at ss_cold and 0.35 mV at ss_hot. The charge-amplifier input pair
+  gives 1.06 and 0.26 mV: the offset held after the reset release is the full
+  threshold difference, and it moves by 1.05 mV at the rotor step at ss_cold.
+  Moved by -1 and +2 sigma it gives -1.05 and 2.11 mV, so the term is linear.
+  Cf gives 0.91 and 0.88 mV at 2.8 % um.
+- The PMOS dummies of the reset transmission gates turn on at the release and
+  stay on into evaluation, again near threshold, on a node that is otherwise
+  held only by capacitors. The one on the lead OTA input (``Xrip.XM4``) gives
+  0.83 and 1.31 mV, the one on the charge-amplifier input (``Xrstp.XM4``) 0.70
+  and 0.54 mV, and the one on the lead summing node (``Xrsp.XM4``) 0.33 and
+  0.47 mV. On the charge-amplifier input, the dummy's charge is still
+  settling at the before-sample (about 0.6 mV at mid 1 and 0.84 mV a clock
+  later at ss_cold), which matches the drift after the reset release seen
+  under mismatch (design failures, 1.16).
+- The lead's offset storage switches leave their release charge on Cos and
+  CL: the OTA input switch (``Xrip``) gives 0.47 and 1.00 mV for its NMOS and
+  0.45 and 0.68 mV for its PMOS, and the summing-node switch (``Xrsp``) 0.14
+  to 0.39 mV. The lead output steps at the release and is flat from start 5
+  to evaluation at ss_hot, so leakage of the low-threshold switches between
+  the release and evaluation is not a visible term, in the lead or in the
+  comparator.
+- The bank switch on the summing-node side (plate 2 while dumping) keeps its
+  channel charge from mid 2 to evaluation. Its PMOS gives 0.25 mV at ss_cold
+  and 0.33 mV at ss_hot, its NMOS 0.04 and 0.05 mV, and each bank has two
+  such switches on each side.
+- The stator pull-up (``Xdriver.XM17``) leaks into the charge-amplifier input
+  through the sense window at 105 C, for 0.93 mV at ss_hot and nothing at
+  ss_cold. The CA output ramps by 1.1 mV over the window.
+
+The comparator's pairs, the lead OTA's devices, Cos, CL, the ``2C`` tap, the
+stator hold switches and the plate-1 bank switches are each at most 0.11 mV.
+
+5. Redesign candidates
+======================
+
+The candidates are given in the following table, ranked by the share of the
+worse bank's total (MIM at 2.8 % um) that their terms make at the worse
+corner. The share is the root-sum-square of the terms that a change would
+remove entirely, so it bounds what the change can give, and the last two
+columns give the total left when that change and all above it are made. A
+real fix leaves part of its terms and can move others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 24 9 9 9 9
+
+   * - No.
+     - Change
+     - Terms
+     - Share, ss_cold
+     - Share, ss_hot
+     - Left with 1 to No., ss_cold
+     - Left with 1 to No., ss_hot
+   * - 1
+     - Hold the charge-amplifier inputs at one level through the rotor step
+     - sense switch, CA input pair, Cf
+     - 2.35
+     - 0.98
+     - 1.54
+     - 2.47
+   * - 2
+     - No PMOS dummies on the reset gates of the CA input and the lead
+     - ``Xrstp``, ``Xrip``, ``Xrsp`` PMOS dummies
+     - 1.13
+     - 1.49
+     - 1.05
+     - 1.97
+   * - 3
+     - Less release charge in the lead offset storage
+     - ``Xrip``, ``Xrsp`` NMOS and PMOS
+     - 0.67
+     - 1.28
+     - 0.80
+     - 1.50
+   * - 4
+     - Bank switches on the summing nodes closed while the lead is in reset
+     - dump plate 2, both banks
+     - 0.70
+     - 0.97
+     - 0.37
+     - 1.14
+   * - 5
+     - Stator pull-up that does not leak at 105 C
+     - ``Xdriver.XM17``
+     - 0.00
+     - 0.93
+     - 0.37
+     - 0.67
+   * - 6
+     - Smaller vcm-side sampling switches
+     - sample plate 2, both banks
+     - 0.27
+     - 0.51
+     - 0.25
+     - 0.44
+   * - 7
+     - Smaller main devices in the CA reset gate
+     - ``Xrstp`` NMOS and PMOS
+     - 0.08
+     - 0.33
+     - 0.22
+     - 0.28
+
+The first five changes together leave 0.37 mV at ss_cold and 0.67 mV at
+ss_hot, inside the 1.0 mV goal. Notes on them follow.
+
+1. The rise can be held off with an input common-mode loop on the charge
+   amplifier, or with the compensation capacitors that the design review
+   removed (finding 12 of the design review findings). Their mismatch cost
+   8.7 mV sigma at 2.8 % um, but about 1.4 mV at the 0.47 % um of the
+   simulated models, so the choice turns on which MIM figure holds. Without
+   the rise, a smaller sense-switch PMOS or a sense switch driven further
+   past threshold lowers the largest term on its own.
+2. The dummies of the reset gates on these three nodes would become NMOS
+   only, or go. Only their mismatch reaches the output, and the common-mode
+   part of their charge is the same on both sides.
+3. The lead's offset-storage switches inject onto Cos (0.74 pF) and CL
+   (250 fF). Smaller switches, a larger Cos, or opening the OTA input switch
+   before the summing-node switch are the options, none of them run yet.
+4. If the summing-node switch of the dumped bank closes while the lead is
+   still in reset, its channel charge comes from the reset switch and vcm,
+   and only the vcm-side switch closes at mid 2, whose charge does not reach
+   the summing node. An NMOS-only switch there is a smaller step.
+5. A longer or stacked pull-up, as the design review asks (finding 19 of the
+   design review of the architecture).
+
+The bank half difference (0.53 mV at ss_cold, 0.75 mV at ss_hot) comes from
+the bank switches. Changes 4 and 6 together leave 0.04 and 0.05 mV of it.
+
+6. Runs
+=======
+
+Every budget figure above comes from the schematic (leaf cells netlisted from
+xschem, estimated wire loads), run by ``make offset-budget``. The target
+writes one copy of the SPICE levels, the channel wrapper and the ``front``
+deck for each case under ``build/offset_budget``, edits the copy with
+``scripts/offset_budget.tcl``, and runs ``signoff sim`` on a copy of
+``signoff/titanratesense.toml`` whose ``front`` deck points at the copied deck,
+at ss_cold and ss_hot with ``--samples 0``. signoff supplies the models,
+corners and leaf cells as it does for the product. A device inside a leaf cell
+is moved on a copy of that cell given to its one instance. The product files
+are not changed. At most three runs go at once. ``tclsh
+scripts/offset_budget.tcl report`` writes ``budget.txt``, ``budget.csv`` and
+``summary.txt`` in the same folder.
+
+The unperturbed copy reproduces the product run exactly at ss_cold (offset
+0.0017 mV, b0 1.9938). Nine ss_hot runs show one co-simulation step-back each
+(ngspice's "XSPICE time is behind vtime", which Icarus accepts within its 1 ns
+unit), eight of them at 2.03 us before the settling periods and one at 21.40
+us in a clamp-step period, and the null periods of each of them agree within
+the usual scatter. Both runs of the stator hold switch PMOS at ss_hot show two
+or three step-backs inside the null periods and a scatter of 0.3 mV from
+period to period, so they are void and the term is not known at ss_hot. The
+report lists every step-back with its time. Cases that move the charge
+amplifier's null output make ``front`` miss the tap rows, because the tap
+solve keeps the null output in s (design review of the architecture, finding
+15). That has no bearing on the offset figures.
+
+The budget holds 70 cases besides the unperturbed copy (the pairs and four
+checks), each run at both corners. The CPU time of one run, as the bench
+prints it (``cpu_s`` from ``rusage``), was 165 s at ss_cold and 277 s at
+ss_hot for the unperturbed copy, and a median of 162 s (106 to 229 s) at
+ss_cold and 270 s (193 to 350 s) at ss_hot over all cases, while the machine
+ran 8 to 10 simulations on its 8 cores. Several runs were ended from outside
+the project by a termination signal and were run again. No figure comes from a
+cut run, because a run that prints no offset figures fails.
