@@ -124,6 +124,19 @@ the fix follow the symptom.
    cause is not found yet. The two coefficient mismatch rows stand in
    ``signoff/pending``.
 
+1.17 Offset sigma twice its budget
+   Across 40 mismatch runs at 1.62 V the ``front`` offset has a sigma of
+   3.1 mV at ss_cold and 3.2 mV at ss_hot, against 1.5 mV. A budget by
+   matched pair (offset budget, sections 4 and 5) puts the largest terms in
+   charge that depends on a threshold and sits on nodes held only by
+   capacitors: the sense-switch PMOS and the charge-amplifier input pair
+   under the 0.2 V input rise, the PMOS dummies of the reset gates, the
+   lead's offset-storage switches, the bank switches on the summing nodes,
+   and the stator pull-up leakage at 105 C. The PMOS dummy of the
+   charge-amplifier reset gate also settles across the before-sample, which
+   accounts for part of the drift of 1.16. Not fixed yet: the redesign is
+   chosen from the budget.
+
 2. Benches and simulation
 =========================
 
@@ -168,6 +181,23 @@ the fix follow the symptom.
    amplifier was still 1 mV from its final value at mid 1. It now reads at
    mid 1. This fix and the reset change of 1.14 were made together, and the
    run after both gave b0 = 1.990 at ss_hot.
+
+2.7 MIM mismatch of the simulated models
+   The Cf floor of 0.85 mV sigma in the architecture rests on the 2.8 % um
+   of the kit's library MIM model. The continuous models that every bench
+   simulates draw 0.47 % um, so the mismatch runs carry a Cf term of only
+   0.15 mV and do not show that floor. The offset budget gives its totals
+   with both figures. Not resolved: which figure the design must meet is
+   open.
+
+2.8 Co-simulation step-backs inside the measured periods
+   Both ``front`` runs with the stator hold switch PMOS moved by one sigma
+   at ss_hot gave lead outputs that scatter by 0.3 mV from one null period
+   to the next, where every other run agrees within 0.03 mV. Only those two
+   runs show step-backs of the co-simulation ("XSPICE time is behind vtime")
+   inside the null periods, which the 1 ns Icarus grid accepts (2.5). Not
+   fixed: the offset budget lists every step-back with its time and leaves
+   those two runs out.
 
 3. Sequencer
 ============

@@ -81,6 +81,13 @@ on the synthesised netlist):
 
     make test
 
+Budget the comparator offset by matched pair: `front` at ss_cold and ss_hot
+with one side of each pair moved by one sigma, three runs at a time (about 140
+runs, several CPU hours; `CASES="cf ca_pair"` picks cases). The figures land
+in `build/offset_budget/` and are described in `doc/offset_budget.rst`:
+
+    make offset-budget
+
 `.ci/run` builds everything, runs the tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
