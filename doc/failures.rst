@@ -191,12 +191,12 @@ the fix follow the symptom.
    open.
 
 2.8 Co-simulation step-backs inside the measured periods
-   Both ``front`` runs with the stator hold switch PMOS moved by one sigma
-   at ss_hot gave lead outputs that scatter by 0.3 mV from one null period
-   to the next, where every other run agrees within 0.03 mV. Only those two
-   runs show step-backs of the co-simulation ("XSPICE time is behind vtime")
-   inside the null periods, which the 1 ns Icarus grid accepts (2.5). Not
-   fixed: the offset budget lists every step-back with its time and leaves
+   Both ``front`` runs with the stator hold switch PMOS moved by one sigma at
+   ss_hot gave lead outputs that scatter by 0.3 mV from one null period to the
+   next, where the other runs checked agree within about 0.03 mV. Only those
+   two runs show step-backs of the co-simulation ("XSPICE time is behind
+   vtime") inside the null periods, which the 1 ns Icarus grid accepts (2.5).
+   Not fixed: the offset budget lists every step-back with its time and leaves
    those two runs out.
 
 3. Sequencer
