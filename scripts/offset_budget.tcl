@@ -661,6 +661,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             foreach name $names {
                 case_field $name label
+            }
+            foreach name $names {
                 foreach corner $corners {
                     puts "$name $corner"
                 }
