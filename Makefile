@@ -80,7 +80,7 @@ BUDGET_JOBS ?= 3
 
 offset-budget: all
 	tclsh $(BUDGET) prepare
-	tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
+	set -o pipefail; tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
 	tclsh $(BUDGET) report
 
 clean:
