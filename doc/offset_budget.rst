@@ -614,18 +614,18 @@ uncertain by about 11 %.
      - 2.30
      - 1.39
    * - Measured offset, 40 runs
-     - 
-     - 
+     - none
+     - none
      - 3.1
      - 3.2
    * - Measured CA null output
-     - 
-     - 
+     - none
+     - none
      - 2.3
      - 1.4
    * - Measured half difference
-     - 
-     - 
+     - none
+     - none
      - 0.5 to 0.8
      - 0.5 to 0.8
 
