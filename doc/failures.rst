@@ -208,16 +208,17 @@ the fix follow the symptom.
    summing-node switches, the PMOS of the sense switches (8 x 5 um, whose
    channel in moderate inversion follows the 0.2 V common-mode step at the
    amplifier inputs), and the PMOS dummy of each reset switch, which stays on
-   through that step. Cf under the common-mode step adds a floor of about
-   0.9 mV. Two redesigns were measured, each over 40 fixed-seed samples of
+   through that step. Cf under the common-mode step adds 0.9 mV at the
+   architecture's MIM mismatch, but only 0.15 mV at the mismatch that the
+   simulated models draw (2.10). Two redesigns were measured, each over 40 fixed-seed samples of
    ``front`` (``signoff sim ... front --samples 40``, schematic core,
    extracted OTA). Smaller bank and lead switches gave 2.21 mV at ss_hot.
    With the sense PMOS cut to 2 x 5 um and the reset switches without
    dummies as well, it gave 2.10 mV at ss_cold and 2.04 mV at ss_hot. The
    second is the drawn design, and the sign-off run gives its figures on the
    extracted core. The row stays in ``signoff/pending``. What is left is mostly the
-   charge-amplifier input pair at ss_cold, the Cf floor and the sense
-   switches, all of which act through the common-mode step.
+   charge-amplifier input pair at ss_cold, the lead's offset-storage switches
+   and the sense switches, which mostly act through the common-mode step.
 
 2. Benches and simulation
 =========================
@@ -285,6 +286,23 @@ the fix follow the symptom.
    had the port list from before the four bottom-plate sample phases. The
    eight ``smp_*_bot`` nets and their 5 fF loads are now in the bench, and it
    gives 8.00 feedback clocks and a 2133 ns period at tt.
+
+2.10 MIM mismatch of the simulated models
+   The Cf floor of 0.85 mV sigma in the architecture rests on the 2.8 % um
+   of the kit's library MIM model. The continuous models that every bench
+   simulates draw 0.47 % um, so the mismatch runs carry a Cf term of only
+   0.15 mV and do not show that floor. The offset budget gives its totals
+   with both figures. Not resolved: which figure the design must meet is
+   open.
+
+2.11 Co-simulation step-backs inside the measured periods
+   Both ``front`` runs with the stator hold switch PMOS moved by one sigma at
+   ss_hot gave lead outputs that scatter by 0.3 mV from one null period to the
+   next, where the other runs checked agree within about 0.03 mV. Only those
+   two runs show step-backs of the co-simulation ("XSPICE time is behind
+   vtime") inside the null periods, which the 1 ns Icarus grid accepts (2.5). These runs used the Icarus co-simulation, before 2.7.
+   Not fixed: the offset budget lists every step-back with its time and leaves
+   those two runs out.
 
 3. Sequencer
 ============

@@ -118,6 +118,7 @@ set budget_cases {
     sense_dp       "sense switch, PMOS dummy"             {{mos titanratesense Xdriver XM26}}
     hold_n         "stator hold switch, NMOS"             {{mos titanratesense Xdriver XM33}}
     hold_p         "stator hold switch, PMOS"             {{mos titanratesense Xdriver XM34}}
+    hold_p_minus   "stator hold switch, PMOS, negative"   {{mos titanratesense Xdriver XM34 -1}}
     ca_pair_minus  "CA input pair, negative"              {{mos chargeamp Xota XM1 -1}}
     ca_pair_double "CA input pair, twice"                 {{mos chargeamp Xota XM1 2}}
 }
@@ -137,8 +138,14 @@ foreach bank {a b} {
     }
 }
 
-# kept out of the sums: a layout term with no kit sigma, and linearity checks
-set budget_outside {ca_input_cap ca_pair_minus ca_pair_double}
+# kept out of the sums: a layout term with no kit sigma, linearity checks, and
+# a sign check of hold_p
+set budget_outside {ca_input_cap ca_pair_minus ca_pair_double hold_p_minus}
+
+# Runs left out as void. Both signs of the hold switch PMOS at ss_hot meet
+# co-simulation step-backs inside the null periods and scatter by 0.3 mV from
+# period to period.
+set budget_void {{hold_p ss_hot} {hold_p_minus ss_hot}}
 
 # the largest expected terms run first
 set budget_first {
@@ -448,6 +455,23 @@ proc run_case {name corner} {
     puts "$name $corner: [string map {"\n" " "} [string trim $values]]"
 }
 
+# XSPICE times of the co-simulation's step-back messages in an ngspice log.
+# Icarus accepts a step back of up to one time unit and goes on, so the run
+# ends normally, but the phase edges near it can move.
+proc step_back_times {text} {
+    set times {}
+    foreach {match time} [regexp -all -inline -line {behind vtime:\s*\nXSPICE\s+(\S+)} $text] {
+        lappend times $time
+    }
+    set reversals [regexp -all -nocase {time reversal} $text]
+    return [list $times $reversals]
+}
+
+proc run_log {name corner} {
+    global root
+    return [file join $root build signoff offset_${name}_$corner.sim.front spec front $corner run.log]
+}
+
 proc read_figures {name corner} {
     global work
     set path [file join $work runs $name.$corner.txt]
@@ -499,7 +523,7 @@ proc sums {rows} {
 }
 
 proc report {} {
-    global work corners budget_outside
+    global work corners budget_outside budget_void
     foreach corner $corners {
         set nominal($corner) [read_figures nominal $corner]
         if {$nominal($corner) eq ""} {
@@ -514,6 +538,9 @@ proc report {} {
         set complete 1
         foreach corner $corners {
             set figures [read_figures $name $corner]
+            if {[list $name $corner] in $budget_void} {
+                set figures {}
+            }
             if {$figures eq ""} {
                 lappend missing "$name $corner"
                 lappend row {} {} {} {}
@@ -586,11 +613,29 @@ proc report {} {
                 $corner $sigma {*}[sums $set] [llength $set]]
         }
     }
+    # co-simulation step-backs, in us
+    foreach name [case_names] {
+        foreach corner $corners {
+            set path [run_log $name $corner]
+            if {![file exists $path]} continue
+            lassign [step_back_times [read_text $path]] times reversals
+            if {[llength $times] == 0 && $reversals == 0} continue
+            set list {}
+            foreach time $times {
+                lappend list [format %.2f [expr {$time * 1e6}]]
+            }
+            append summary "$name $corner: step-backs at [join $list {, }] us, $reversals time reversals\n"
+        }
+    }
     write_text [file join $work summary.txt] $summary
     puts -nonewline $text
     puts -nonewline $summary
     foreach entry $missing {
-        puts "not run: $entry"
+        if {$entry in $budget_void} {
+            puts "void: $entry"
+        } else {
+            puts "not run: $entry"
+        }
     }
 }
 
@@ -619,6 +664,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             foreach name $names {
                 case_field $name label
+            }
+            foreach name $names {
                 foreach corner $corners {
                     puts "$name $corner"
                 }

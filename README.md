@@ -171,8 +171,8 @@ flattened netlist that the co-simulation loads):
     make test
 
 Run the offset budget at ss_cold and ss_hot (one `front` run for each matched
-pair and corner, about 4 CPU hours, three at once) and write
-`build/offset_budget/budget.csv`:
+pair and corner, about 140 runs and several CPU hours, three at once;
+`CASES="cf ca_pair"` picks cases) into `build/offset_budget/`:
 
     make offset-budget
 
