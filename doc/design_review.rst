@@ -13,9 +13,9 @@ The plan was reviewed before design work by reviewers who worked concrete cases
 through it by hand and with short discrete-time loop models. A second reading of
 the plan against the specification added findings 12 to 14. The following table
 gives each failing case, its severity, the fix and the bench, row or run that
-covers it. The last column says what that run has shown so far, from single runs of
-each bench at the five corners on the schematic. The mismatch figures come
-from the sign-off run and stand in ``signoff/pending`` where they miss.
+covers it. The last column says what that run has shown, from the sign-off
+run of this revision at the five corners, with the charge-amplifier core and
+both OTAs extracted. Rows that miss stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +38,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        is 0.08 ug, so a millivolt of offset moves the density by 0.0087 at
        1.62 V.
      - ``density_mismatch``, ``offset``
-     - ``offset`` met in all 80 mismatch runs at 1.62 V, from -6.5 to 7.6 mV
-       (schematic); ``density_mismatch`` spans 0.672 to 0.781 over 10 runs and
-       misses in 2, listed in ``signoff/pending``
+     - ``offset`` met in all 80 mismatch runs at 1.62 V, from -4.14 to 3.25
+       mV; ``density_mismatch`` met in all 10 runs, 0.703 to 0.750
    * - 2
      - The rotor step lifts the charge-amplifier input common mode by about
        0.2 V, which costs 12% of front-end gain and, through Cf mismatch and
@@ -50,8 +49,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        are dropped by finding 12, so the input range of the OTA is designed for
        the step instead and the gain loss is accepted.
      - ``offset`` (mismatch), ``front`` b0, ``ota_gain_high_common_mode``
-     - ``settle`` shows a 196 to 236 mV input rise, and ``ota`` gives 63.6 dB
-       or more with the input 0.3 V above vcm at every corner (schematic)
+     - ``settle`` shows a 195 to 241 mV input rise, and ``ota`` gives 63.9 dB
+       or more with the input 0.3 V above vcm at every corner
    * - 3
      - With beta x GBW of 4.5 MHz the charge amplifier needs 244 to 340 ns to
        settle to 0.1% after a 0.5 V step, against 250 ns.
@@ -59,15 +58,15 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - beta x GBW of 6.5 MHz or more at ss_hot with the real load, budget
        180 ns.
      - ``chargeamp_settling``
-     - 112 to 161 ns at the five corners, worst at ss_hot (schematic)
+     - 125 to 178 ns at the five corners, worst at ss_hot
    * - 4
      - One OTA sizing in both stages puts the lead crossover 3 to 4.7 times
        higher than the charge amplifier's, for about 24 deg of phase margin.
      - high
      - Same cell and sizing, with the lead's own output load and bias current.
      - ``lead_phase_margin``, ``chargeamp_phase_margin``
-     - 96.5 deg or more (charge amplifier) and 84.8 deg or more (lead) at the
-       five corners, reset margins 59.9 and 46.2 deg or more (schematic)
+     - 97.5 deg or more (charge amplifier) and 86.1 deg or more (lead) at the
+       five corners, reset margins 58.6 and 49.6 deg or more
    * - 5
      - A CMFB refresh ratio of 0.5 leaves 12.5 mV of a 200 mV step when only
        four refreshes fall in five periods.
@@ -75,7 +74,7 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - At least 0.7 of the error corrected per refresh, without ringing, and the
        bench steps the common mode just after a refresh.
      - ``cm_settling``, ``cm_ringing``
-     - 0.21 mV or less after five periods, no overshoot (schematic)
+     - 0.24 mV or less after five periods, no overshoot
    * - 6
      - With the mass clamped at null the coefficients are 0/0, the first period
        dumps a bank never loaded, and one bank is never checked.
@@ -83,8 +82,7 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - The sequencer's reset clears both banks, the first period is discarded,
        and the clamp steps through both banks (finding 14).
      - ``lead_current_tap``, ``lead_previous_tap``, lead-ratio fault
-     - b0 1.993 to 1.996 and b1 -0.995 to -1.004 at the five corners
-       (schematic)
+     - b0 1.999 to 2.002 and b1 -1.001 to -1.004 at the five corners
    * - 7
      - The 1.8 V half-scale force at every corner moves the ideal density to
        0.81 at 1.62 V and 0.71 at 1.98 V.
@@ -99,7 +97,7 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - Budget rebuilt on a 250 fF unit. The row stays stretch and is printed
        unmet if missed.
      - ``noise``
-     - estimate 2.79 mV at tt, 1.8 V, 105 C (schematic), printed unmet
+     - estimate 2.39 mV at tt, 1.8 V, 105 C, printed unmet
    * - 9
      - Faults rerun their rows after the main run on shared cores, and a loop
        run costs 6 to 11 CPU minutes rather than 4.
@@ -107,23 +105,24 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
      - The lead-ratio fault aims at the short ``front`` row, the master clock
        stays inside the co-simulation, and the loop run's CPU time is recorded.
      - CI timing
-     - one ``loop`` run at tt costs 18 CPU minutes and one ``front`` run
-       about 70 CPU seconds, both over the plan's budgets
+     - one ``loop`` run at tt cost 22 CPU minutes and one ``front`` run 212
+       CPU seconds in the sign-off run, both over the plan's budgets, and the
+       whole CI run took 77.5 minutes (finding 18)
    * - 10
      - MIM mismatch gives 0.34 to 0.40% ratio sigma at 200 fF, and below about
        150 fF a unit the 2% coefficient rows fail at 3 sigma.
      - medium
      - Unit capacitor of 250 fF.
      - ``lead_current_tap_mismatch``, ``lead_previous_tap_mismatch``
-     - misses under mismatch (b0 from -32 to 3.97 at ss_cold), listed in
-       ``signoff/pending``; the bench does not yet read the taps alone there
+     - met over 80 mismatch runs, b0 1.995 to 2.007 and b1 -1.007 to -0.999
+       (finding 15)
    * - 11
      - At ss, -40 C and 1.62 V a standard-threshold transmission gate near vcm
        may not conduct.
      - medium
      - Low-threshold devices in every switch near vcm.
      - ``cmfb``, ``settle``, ``front`` at ss_cold
-     - all three meet their rows at ss_cold (schematic)
+     - all three meet their rows at ss_cold
    * - 12
      - Compensation capacitors of about 60 fF driven by VDD step between the
        two CDS samples, so their mismatch (0.43 fF sigma) is passed as signal:
@@ -142,8 +141,8 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        and the OTA inputs are charged in lead reset with the summing nodes at
        vcm, so the banks dump into nodes free of offset.
      - ``offset``, ``density_mismatch``
-     - ``front`` offset below 0.02 mV without mismatch and within 7.6 mV in
-       all 80 mismatch runs (schematic)
+     - ``front`` offset within 0.12 mV without mismatch and within 4.2 mV in
+       all 80 mismatch runs
    * - 14
      - A clamp sequence 0, 0, X, 0, X, 0 stores X in the same bank twice, so the
        other bank's coefficient is never measured.
@@ -152,5 +151,143 @@ from the sign-off run and stand in ``signoff/pending`` where they miss.
        periods 4 and 7, and the bench prints the worse bank.
      - ``lead_previous_tap_bank_a``, ``lead_previous_tap_bank_b``,
        ``front`` measurement tests
-     - each bank within 0.6% of -1 at the five corners (schematic), and the
-       measurement tests pass on records with unequal banks in both orders
+     - each bank within 0.5% of -1 at the five corners, and the measurement
+       tests pass on records with unequal banks in both orders
+
+2. Findings on the first build
+==============================
+
+The schematic channel of the first build was read from its netlists and from
+the records of a sign-off run on a clean clone, period by period where the
+bench printed a figure that looked wrong. A last reading against the budgets
+and the next stages added findings 22 to 25. The following table gives each
+failing case, the fix, the cover and what that cover has shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown so far
+   * - 15
+     - The lead taps under mismatch were solved with each bank's null lead
+       output taken off but the raw CDS output kept, so a non-zero null CDS
+       output was counted twice: b0 read 2.34 in one ss_cold sample and -32.0
+       in another, where the circuit gave 1.964 to 2.022.
+     - high
+     - The null CDS output of each bank is taken off the CDS output too, by
+       the same procedure that names the banks for every figure, and the
+       clamp step is 16 nm.
+     - ``lead_current_tap_mismatch``, ``lead_previous_tap_mismatch``;
+       measurement tests with a non-zero null output in each bank, both
+       orders
+     - both tap mismatch rows met in the sign-off run on the extracted core:
+       b0 1.996 to 2.004 and b1 -1.005 to -0.999 over 40 runs at ss_cold, b0
+       1.995 to 2.007 and b1 -1.007 to -1.002 over 40 runs at ss_hot
+   * - 16
+     - The residual offset at the comparator has a sigma of 3.1 mV at ss_cold
+       and 3.2 mV at ss_hot against the density window's 2.4 to 3.4 mV, so
+       ``density_mismatch`` misses in 2 of 10 samples.
+     - high
+     - Offset budget by source (``doc/offset_budget.rst``), then the largest
+       terms redesigned, with no trim and no chopper.
+     - ``offset_sigma`` (own row, 1.5 mV), ``density_mismatch``
+     - sigma 2.73 mV at ss_hot before the redesign and 2.04 mV after the
+       second (schematic core); in the sign-off run on the extracted core 1.84
+       mV at ss_cold and 1.93 mV at ss_hot, still over 1.5 mV and listed in
+       ``signoff/pending``
+   * - 17
+     - Each femtofarad of difference between the two charge-amplifier input
+       nets gives about 2 mV at its output (1.44 to 1.51 mV measured), an
+       offset that no mismatch run shows.
+     - high
+     - Input nets, Cf and their routes drawn mirror-symmetric, and the
+       extracted core's offset without mismatch checked.
+     - ``front`` on the extracted core at nominal, 0.2 mV at most
+     - ``cap`` and ``cam`` differ by 0.22 fF in the extracted core, and
+       ``front`` without mismatch gives -0.09 mV at tt and -0.07 mV at ss_hot
+       on it
+   * - 18
+     - A clean-clone CI run took 117 minutes against the 120-minute limit.
+       One ``loop`` run cost 22 to 43 CPU minutes and one ``front`` run 70 to
+       300 CPU seconds, with most points at the phase edges and the 2 ns step
+       cap.
+     - medium
+     - The sequencer netlist runs in Verilator with an XSPICE clock, so clock
+       edges that change no phase cost no analog point, the maximum step is
+       20 ns, the co-simulation's output delay of 25 ns keeps it in step, and
+       the Newton tolerances of ``front`` and ``loop`` are 0.1 nA and 10 uV.
+     - CPU times in the README, CI's own time
+     - ``front`` at tt 74 CPU s with the schematic core and 117 s with the
+       extracted core, ``loop`` at tt 627 CPU s with the schematic core, each
+       with other runs on the machine; over the budgets of 30 s and 5 min,
+       see the README for the sign-off run
+   * - 19
+     - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
+       at 105 C, about 90 mV of common-mode drift over the sense window.
+     - medium
+     - Pull-ups of W 2, L 0.5, which leak 5 pA when off at ff_hot.
+     - ``front`` and ``noise`` at the hot corners
+     - the off pull-up leaks 5 pA at ff_hot against 118 nA before
+       (operating point of the device alone)
+   * - 20
+     - ``spice/phase_drive.spice`` came from a script that was not kept.
+     - low
+     - Rewritten by hand around one ``phase_buffer`` subcircuit of two kit
+       inverters, one instance a phase.
+     - reading
+     - the file holds 21 buffer instances and no generated text
+   * - 21
+     - The noise estimate is 2.79 mV against the 1.2 mV stretch limit, with
+       CMFB-driven sinks 44% of the variance and the lead's reset noise.
+     - medium (stretch)
+     - Sinks of L 3 tried on the schematic (2.19 mV against 2.47 mV), not
+       adopted; the lead's output load rose to 0.74 pF for its reset margin.
+     - ``noise`` (stretch)
+     - 2.37 mV at tt, 1.8 V, 105 C with the extracted core (estimate),
+       printed unmet
+   * - 22
+     - With an offset sigma of 1.5 mV, one of ten fixed seeds misses the
+       density window with a probability of 12 to 44%, and an offset that
+       differs between banks costs another half to one count.
+     - high
+     - The offset budget is taken from the row's room, the bank
+       half-difference is printed (``front.bank_half_mv``) and budgeted, and
+       the drawn core's systematic offset is held to 0.2 mV.
+     - ``density_mismatch``, ``offset_sigma``, ``make loop-mismatch``
+     - met in all 10 runs at ss_hot, 0.703 to 0.750 (sign-off run,
+       extracted core); two runs sit one count from the limit, and the 40-run
+       record of ``make loop-mismatch`` is not made yet
+   * - 23
+     - Each finger of a multiplied device is extracted as a device, so an
+       extracted OTA holds over 110 MOSFETs instead of 27 and a loop run
+       grows by about half.
+     - medium
+     - Multiplied devices drawn as a few wide fingers where no unit mirror
+       needs them.
+     - extracted device count, CPU times on the extracted OTA
+     - 60 MOSFETs in the extracted OTA (the tail keeps twenty W 1 units to
+       match its bias diode) and 128 in the extracted core; ``front`` at tt
+       costs 117 CPU s on it against 76 s on the schematic core
+   * - 24
+     - The analog configuration of the drawn core lists cells that are not
+       drawn, which fail, or leaves the decks without subcircuits.
+     - medium
+     - Only drawn cells and the subcells of their schematics are listed,
+       and the bias tree's netlist comes in through ``[spice] include``.
+     - ``signoff run signoff/chargeamp.toml``
+     - SIGNOFF PASS, with ``ota_gain`` 63.8 dB and ``chargeamp_settling``
+       178.4 ns at worst (ss_hot), extracted
+   * - 25
+     - A swapped centroid unit that keeps its own net is invisible to DRC,
+       LVS and mismatch runs, and a wrong Cf moves no figure of the model.
+     - medium
+     - The layout fault is a unit wired to the wrong net or a missing via,
+       which LVS catches. The model's circuit fault is left to the model.
+     - the ``[[fault]]`` entries
+     - ``tap_via`` (a missing via on the 2C tap) is caught by LVS; the model's
+       circuit fault waits for the model and stands in ``signoff/pending``

@@ -30,47 +30,68 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem,
-junction areas on every MOSFET, estimated wire loads), simulated by the
-sign-off run (`signoff run signoff/titanratesense.toml`, in `.ci/run`) of
-the revision before `ota_fc` was drawn, at the five locked corners: tt
-(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and
-ff_hot (1.98 V, -40 C and 105 C). The drawn `ota_fc` has since lost its
-estimated wire loads and gained the two dummies of its input pair, the core
-has been drawn, and that run has not been repeated. Nothing in this table is
-extracted, and the real-number model is not built. The section on the drawn
-core gives the figures of the extracted core. The worst corner is given where a row spans
-corners. Rows that miss, and their figures, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of this revision
+(`signoff run signoff/titanratesense.toml`, inside `.ci/run` on a clean clone
+with an empty HOME), at the five locked corners: tt (1.8 V, 27 C), ss_cold
+and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and
+105 C). The charge-amplifier core and both OTAs are simulated from their
+extracted layouts (capacitance only). The bias tree, the lead's switches and
+capacitors, the comparator, the electrode driver and the kit inverters of
+the phase drivers are schematics with estimated wire loads, which is why
+signoff labels the rows "on the schematic". The real-number model is not
+built. Rows that miss, and their figures, stand in `signoff/pending`.
+
+The following table gives each row with its worst figure and corner.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| OTA DC gain (`ota_gain`) | 60 dB min | 63.5 dB | ss_hot |
-| OTA gain, input 0.3 V above vcm (own row) | 60 dB min | 63.6 dB | ss_hot |
-| Charge-amplifier phase margin | 55 deg min | 96.5 deg | ff_hot |
-| Lead phase margin | 55 deg min | 84.8 deg | ff_hot |
-| CM error five periods after a 200 mV step | 5 mV max | 0.21 mV | ss_hot |
+| OTA DC gain (`ota_gain`) | 60 dB min | 63.8 dB | ss_hot |
+| OTA gain, input 0.3 V above vcm (own row) | 60 dB min | 63.9 dB | ss_hot |
+| Charge-amplifier phase margin | 55 deg min | 97.5 deg | ff_hot |
+| Lead phase margin | 55 deg min | 86.1 deg | ff_hot |
+| CM error five periods after a 200 mV step | 5 mV max | 0.24 mV | ss_hot |
 | CM overshoot | 5 mV max | 0 mV | all |
-| Charge-amplifier settling, 0.5 V step, 0.1% | 250 ns max | 161 ns | ss_hot |
-| Lead current tap b0 | 1.96 to 2.04 | 1.993 to 1.996 | all |
-| Lead previous tap b1, worse bank | -1.02 to -0.98 | -0.995 to -1.004 | all |
-| Residual offset at the comparator, 40 mismatch runs | -20 to 20 mV | -6.5 to 7.6 mV | ss_hot |
-| Lead taps, 40 mismatch runs | as b0 and b1 | missed, see `signoff/pending` | ss_cold |
-| Loop density at tt, last 64 of 96 periods | 0.70 to 0.80 | 0.734 | tt |
-| Loop density, every corner | 0.70 to 0.80 | 0.719 to 0.734 | ff_hot |
-| Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | 0.672 to 0.781, 2 miss (see `signoff/pending`) | ss_hot |
-| Supply power at tt, 1.8 V | 0.75 mW max | 0.490 mW | tt |
-| Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.79 mV | tt, 105 C |
+| Charge-amplifier settling, 0.5 V step, 0.1% | 250 ns max | 178.4 ns | ss_hot |
+| Lead current tap b0 | 1.96 to 2.04 | 1.999 to 2.002 | ff_cold |
+| Lead previous tap b1, worse bank | -1.02 to -0.98 | -1.001 to -1.004 | tt |
+| Lead taps, 40 mismatch runs at ss_cold and ss_hot | as b0 and b1 | b0 1.995 to 2.007, b1 -1.007 to -0.999 | ss_hot |
+| Residual offset at the comparator, 40 mismatch runs | -20 to 20 mV | -4.14 to 3.25 mV | ss_hot |
+| Sigma of that offset (own row) | 1.5 mV max | 1.86 mV (ss_cold), 1.95 mV (ss_hot), missed | ss_hot |
+| Loop density at tt, last 64 of 96 periods | 0.70 to 0.80 | 0.719 | tt |
+| Loop density, every corner | 0.70 to 0.80 | 0.719 to 0.734 | tt, ss_hot, ff_cold |
+| Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | 0.703 to 0.750 | ss_hot |
+| Supply power at tt, 1.8 V | 0.75 mW max | 0.493 mW | tt |
+| Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.39 mV, missed | tt, 105 C |
 
-A short discrete-time model of the ideal loop (the element, the `2 - z^-1`
-taps and the feedback timing, with no electronics), run outside the project,
-gave 0.72 to 0.73 for the same window. The shortfall from the ideal 0.75 is
-therefore the element's spring, which limits the loop gain at DC, and not the
-electronics.
+Two mismatch samples at ss_hot give 45 ones of 64 (0.703), one count from
+the limit. The offset that decides them is budgeted in
+*titanratesense offset budget*. A short discrete-time model of the ideal loop
+(the element, the `2 - z^-1` taps and the feedback timing, with no
+electronics), run outside the project, gave 0.72 to 0.73 for the same window,
+so the shortfall from the ideal 0.75 is the element's spring.
 
-One `loop` run at tt costs about 18 to 21 CPU minutes and one `front` run
-about 70 to 100 CPU seconds on one thread (ngspice's own time, from the runs
-above and from `signoff sim` at tt). Both are over the budgets of 5 minutes
-and 30 seconds. A whole sign-off run took about 90 minutes on 8 cores.
+## Run time
+
+The sequencer netlist runs in Verilator, clocked by an XSPICE oscillator, so
+only clock edges that change a phase cost analog time points, and the
+maximum step is 20 ns (*titanratesense design failures*, 2.7 and 3.6). The
+following table gives ngspice's own CPU time for one run on one thread, as
+`rusage` reports it.
+
+| Run | Time points | Newton iterations | CPU s |
+|---|---|---|---|
+| `front` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 21,523 | 105,443 | 263 |
+| `front` at tt, sign-off run (extracted core, 8 runs or more at once) | 9,920 | 33,419 | 212 |
+| `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
+| `loop` at tt, sign-off run (extracted core, 8 runs or more at once) | 82,289 | 279,300 | 1,337 |
+| IDLE_ROWS
+
+Points fell by half and iterations by two thirds, but the extracted core
+(128 MOSFETs, with each finger of a multiplied device a device of its own) makes each iteration dearer, so
+both runs stay over their budgets of 30 s and 5 minutes. The whole `.ci/run`
+of this revision took 4,651 s (77.5 minutes) on 8 cores and 27,299 CPU
+seconds, with up to three other simulations on the machine during its first
+half hour. That is within the 120-minute limit but over the 45-minute target.
 
 ## Drawn core
 
