@@ -154,29 +154,18 @@ at every corner.
 | `chargeamp_settling` (ns) | 250 max | 150.8 | 151.1 | 178.4 | 124.8 | 155.4 |
 
 The planted layout fault `tap_via` (`tests/faults/tap_via.patch`, a missing
-via on the 2C tap) is caught by LVS. The whole run took 100 CPU seconds
-(96.0 user and 3.8 system, 57 s on two cores).
+via on the 2C tap) is caught by LVS. The figures of this section come from
+`signoff run signoff/chargeamp.toml` in the same `.ci/run`, which ended
+SIGNOFF PASS, and the per-net capacitances from `signoff extract`.
 
-The models configuration, `signoff/titanratesense.toml`, now takes the
-extracted `chargeamp` (layout key with `parasitics = "c"`) in place of the
-schematic that the benches include, because the schematic no longer carries
-estimated wire loads. The lead's `ota_fc` there is still its schematic. The
-following table gives the `front` bench on it from `signoff sim` with no
-mismatch.
-
-| Corner | b0 | b1, worse bank | Offset (mV) | Bank half-difference (mV) | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 2.001 | -1.004 | -0.087 | 0.004 | 116.6 |
-| ss_hot | 1.999 | -1.004 | -0.070 | 0.002 | 106.6 |
-
-The other three corners have not been run on this revision. With the
-schematic of `chargeamp` the same bench gives b0 = 1.976, b1 = -0.993 and
-76 CPU seconds at tt. The drawn MIM units read about 1% large against the
-lead's schematic CL (*titanratesense design failures*, section 4.7), which
-puts the extracted core nearer the centre of the b0 and b1 limits than the
-schematic. At tt `settle` and `cmfb` give 150.8 ns and 0.22 mV on the
-extracted core. `noise`, `loop` and the mismatch samples have not been run
-on it.
+The models configuration, `signoff/titanratesense.toml`, takes the extracted
+`chargeamp` (layout key with `parasitics = "c"`) in place of the schematic
+that the benches include, and the extracted `ota_fc` for the lead's OTA. The
+lead is not drawn, so its CL carries the 2.4 fF that the top-plate contact of
+a drawn 250 fF unit adds (as extracted on the core's units), which keeps b0
+and b1 at the centre of their limits. Without mismatch, `front` in the
+sign-off run gives an offset of -0.07 to -0.12 mV at the five corners, the
+systematic offset of the drawn core, within its 0.2 mV budget.
 
 ## Set-up
 
