@@ -10,15 +10,21 @@ namespace eval measure {}
 # table input
 # ------------------------------------------------------------------------------
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames: one header
-# line of names, then rows of numbers with the time first and increasing.
-proc measure::read_table {path} {
+# Whole text of a file, which must exist; what names the file in the error.
+proc measure::read_text {path what} {
     if {![file readable $path]} {
-        error "measure: no data file $path"
+        error "measure: no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames: one header
+# line of names, then rows of numbers with the time first and increasing.
+proc measure::read_table {path} {
+    set text [measure::read_text $path "data file"]
 
     set lines [split [string trim $text] "\n"]
     if {[llength $lines] < 3} {
@@ -305,12 +311,7 @@ proc measure::lead_taps {s y} {
 # Raises an error when a simulator log shows the analog solver and the
 # co-simulated logic out of step. Such a run has phases at the wrong time.
 proc measure::cosim_in_step {path} {
-    if {![file readable $path]} {
-        error "measure: no simulator log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path "simulator log"]
     foreach message {
         "time reversal"
         "XSPICE time is behind vtime"
