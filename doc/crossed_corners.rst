@@ -61,13 +61,13 @@ The following table lists the crossed corners.
 2. Run
 ======
 
-Every figure in this document comes from the schematic (leaf cells netlisted
-from xschem, junction areas on every MOSFET, estimated wire loads), simulated
-by ``make crossed`` on this revision. Nothing here is extracted and nothing
-comes from the model. The target runs ``signoff sim`` with the crossed
-configuration, which includes the project configuration and so its locked
-limits and benches, and adds the six corners. Each corner is one ``signoff
-sim`` of the benches ``ota``, ``stability``, ``cmfb``, ``settle``,
+Every figure in this document comes from ``make crossed`` on this revision:
+the charge-amplifier core and both OTAs extracted from their layouts, every
+other cell a schematic with estimated wire loads, as in the sign-off run.
+Nothing comes from the model. The target runs ``signoff sim`` with the
+crossed configuration, which includes the project configuration and so its
+locked limits and benches, and adds the six corners. Each corner is one
+``signoff sim`` of the benches ``ota``, ``stability``, ``cmfb``, ``settle``,
 ``comparator``, ``seqcheck`` and ``noise`` on one thread, and three corners
 run at once. The verdicts are those that ``signoff sim`` prints for each row,
 gathered into the tables of section 3 by ``scripts/crossed_table.tcl``.
@@ -78,9 +78,9 @@ not at the 105 C of its row. The ``front`` and ``loop`` benches were not run,
 so the lead taps, the residual offset, the bitstream density and the power
 have no figure at the crossed corners.
 
-The whole target took 955 CPU seconds (944.7 s user and 10.4 s system) and
-336 s of elapsed time on a machine shared with other runs. An earlier run of
-the same target gave identical tables in 980 CPU seconds.
+The whole target took 1,033 CPU seconds (1,020 s user and 13 s system) and
+373 s of elapsed time. A first run, on the schematic before the core was
+drawn, found the lead's reset margin of section 4.2.
 
 3. Results
 ==========
@@ -96,21 +96,21 @@ section 2.
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
 | Bench     | Figure       | Limit       | ss_cold_1v98         | ff_hot_1v62          | ss_cold_rclow        | ss_hot_rclow         | ff_cold_rchigh       | ff_hot_rchigh        |
 +===========+==============+=============+======================+======================+======================+======================+======================+======================+
-| ota       | gain_db      | at least 60 | 71.44 pass           | 61.31 pass           | 69.23 pass           | 63.46 pass           | 70.79 pass           | 69.55 pass           |
+| ota       | gain_db      | at least 60 | 71.71 pass           | 61.67 pass           | 69.51 pass           | 63.81 pass           | 71.36 pass           | 70.16 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| ota       | gain_hicm_db | at least 60 | 71.69 pass           | 61.33 pass           | 69.62 pass           | 63.58 pass           | 71.07 pass           | 69.65 pass           |
+| ota       | gain_hicm_db | at least 60 | 71.94 pass           | 61.66 pass           | 69.87 pass           | 63.91 pass           | 71.60 pass           | 70.22 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| stability | ca_pm_deg    | at least 55 | 100.3 pass           | 96.98 pass           | 99.80 pass           | 97.49 pass           | 99.47 pass           | 98.25 pass           |
+| stability | ca_pm_deg    | at least 55 | 101.3 pass           | 97.96 pass           | 101.4 pass           | 98.62 pass           | 100.2 pass           | 99.03 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| stability | lead_pm_deg  | at least 55 | 87.19 pass           | 85.47 pass           | 88.18 pass           | 85.98 pass           | 86.32 pass           | 85.55 pass           |
+| stability | lead_pm_deg  | at least 55 | 88.06 pass           | 86.63 pass           | 89.17 pass           | 87.16 pass           | 87.31 pass           | 86.69 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| cmfb      | error_mv     | at most 5   | 0.1688 pass          | 0.1757 pass          | 0.1776 pass          | 0.1779 pass          | 0.1874 pass          | 0.2004 pass          |
+| cmfb      | error_mv     | at most 5   | 0.1736 pass          | 0.2187 pass          | 0.2190 pass          | 0.2201 pass          | 0.2246 pass          | 0.2366 pass          |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
 | cmfb      | overshoot_mv | at most 5   | 0.000 pass           | 0.000 pass           | 0.000 pass           | 0.000 pass           | 0.000 pass           | 0.000 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| settle    | settle_ns    | at most 250 | 125.2 pass           | 144.8 pass           | 124.8 pass           | 154.3 pass           | 119.7 pass           | 149.6 pass           |
+| settle    | settle_ns    | at most 250 | 142.0 pass           | 155.5 pass           | 140.6 pass           | 167.9 pass           | 135.0 pass           | 166.9 pass           |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
-| noise     | vn_mv        | at most 1.2 | 1.883 miss (stretch) | 3.445 miss (stretch) | 2.337 miss (stretch) | 3.000 miss (stretch) | 1.864 miss (stretch) | 2.854 miss (stretch) |
+| noise     | vn_mv        | at most 1.2 | 1.717 miss (stretch) | 2.615 miss (stretch) | 2.137 miss (stretch) | 2.675 miss (stretch) | 1.682 miss (stretch) | 2.158 miss (stretch) |
 +-----------+--------------+-------------+----------------------+----------------------+----------------------+----------------------+----------------------+----------------------+
 
 Every row is met at every crossed corner. The only misses are of the noise
@@ -125,31 +125,31 @@ no row of the specification judges.
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
 | Bench      | Figure                | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rclow | ss_hot_rclow | ff_cold_rchigh | ff_hot_rchigh |
 +============+=======================+=======+==============+=============+===============+==============+================+===============+
-| stability  | ca_reset_pm_deg       | none  | 69.81        | 59.89       | 60.00         | 60.28        | 67.84          | 65.68         |
+| stability  | ca_reset_pm_deg       | none  | 69.44        | 58.57       | 57.64         | 59.20        | 67.49          | 64.61         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| stability  | lead_reset_pm_deg     | none  | 53.73        | 44.99       | 42.13         | 42.31        | 55.80          | 53.81         |
+| stability  | lead_reset_pm_deg     | none  | 59.11        | 50.84       | 46.56         | 48.58        | 61.10          | 57.95         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | preamp_gain           | none  | 18.39        | 11.89       | 13.60         | 11.17        | 19.39          | 15.69         |
+| comparator | preamp_gain           | none  | 18.38        | 11.89       | 13.60         | 11.17        | 19.39          | 15.69         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | strongarm_offset_mv   | none  | 0.2129       | 0.1152      | 0.1272        | 0.1214       | 0.2373         | 0.1822        |
+| comparator | strongarm_offset_mv   | none  | 0.2094       | 0.1147      | 0.1359        | 0.1172       | 0.2351         | 0.1809        |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | stored_offset_mv      | none  | 0.007726     | 0.007790    | 0.007860      | 0.02525      | 0.007793       | 0.007746      |
+| comparator | stored_offset_mv      | none  | 0.007730     | 0.007791    | 0.007890      | 0.02521      | 0.007790       | 0.007742      |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | resolve_ns            | none  | 1.178        | 1.741       | 2.566         | 2.277        | 0.9060         | 1.036         |
+| comparator | resolve_ns            | none  | 1.178        | 1.743       | 2.566         | 2.277        | 0.9060         | 1.036         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | comparator_current_ua | none  | 26.41        | 26.24       | 24.40         | 25.59        | 26.77          | 28.74         |
+| comparator | comparator_current_ua | none  | 26.41        | 26.23       | 24.40         | 25.59        | 26.77          | 28.74         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | electrode_settle_ns   | none  | 8.663        | 8.568       | 8.690         | 8.795        | 8.506          | 8.616         |
+| comparator | electrode_settle_ns   | none  | 19.24        | 21.74       | 26.42         | 26.16        | 17.89          | 18.54         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | electrode_droop_mv    | none  | 8.882e-06    | 1.956       | 6.553e-06     | 0.05400      | 0.001000       | 1.963         |
+| comparator | electrode_droop_mv    | none  | 3.767e-06    | 12.87       | 2.559e-06     | 0.4150       | 0.006000       | 11.97         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| comparator | sense_ron_ohm         | none  | 256.2        | 263.9       | 669.1         | 417.0        | 145.5          | 175.5         |
+| comparator | sense_ron_ohm         | none  | 700.7        | 754.3       | 2393          | 1377         | 486.9          | 596.8         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| seqcheck   | fb_clocks             | none  | 7.998        | 7.996       | 7.985         | 7.997        | 7.997          | 7.996         |
+| seqcheck   | fb_clocks             | none  | 8.001        | 8.000       | 8.001         | 8.001        | 8.001          | 8.000         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
 | seqcheck   | period_ns             | none  | 2133         | 2133        | 2133          | 2133         | 2133           | 2133          |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
-| seqcheck   | gap_sense_fb_ns       | none  | 33.83        | 33.93       | 34.65         | 33.89        | 33.86          | 33.91         |
+| seqcheck   | gap_sense_fb_ns       | none  | 33.28        | 33.30       | 33.26         | 33.30        | 33.29          | 33.30         |
 +------------+-----------------------+-------+--------------+-------------+---------------+--------------+----------------+---------------+
 
 4. Misses and margins
@@ -158,49 +158,39 @@ no row of the specification judges.
 4.1 Noise
 ---------
 
-The noise estimate is 1.86 to 3.44 mV rms against the stretch limit of
-1.2 mV, as it is at the locked corners (2.79 mV at tt, 1.8 V and 105 C). The
-cause is the one given in the design failures (section 1.12, noise estimate
-over the stretch limit). The charge amplifier term dominates. At
-``ff_hot_1v62``, the worst corner, it is 3.24 mV of the 3.44 mV, against
-0.69 mV from the lead, 0.92 mV from the kT/C terms and 0.20 mV from the
-comparator. The estimate is highest at 105 C and with low capacitors. This
-fits the noise gain of the charge amplifier, which grows as its MIM feedback
-capacitor falls against the 300 fF element parasitic that does not follow the
-capacitor corner.
+The noise estimate is 1.68 to 2.68 mV rms against the stretch limit of
+1.2 mV, as it is at the locked corners (2.39 mV at tt, 1.8 V and 105 C). The
+cause is the one given in the design failures (section 1.12). The charge
+amplifier term dominates, and the estimate is highest at 105 C and with low
+capacitors, where the noise gain of the charge amplifier grows as its MIM
+feedback capacitor falls against the 300 fF element parasitic.
 
-4.2 OTA gain at ff_hot_1v62
----------------------------
-
-The OTA gain of 61.3 dB at ``ff_hot_1v62`` meets the 60 dB row with 1.3 dB to
-spare, which is less than at any locked corner (63.5 dB at ss_hot). At
-1.62 V the PMOS cascodes of ``ota_fc`` (``XM6`` and ``XM7``) are left with
-vds of 0.31 V against a vdsat of 0.21 V, and their output conductance rises
-from 4.2 uS at ``ff_hot`` (1.98 V) to 11.0 uS. These operating points come
-from an ``op`` added to a copy of the ``ota`` deck that ``signoff sim`` wrote
-for each corner, in a separate run that is not part of the target. The resistor and
-capacitor corner does not move this figure (``ss_cold_rclow`` and
-``ss_hot_rclow`` give the same gain as ss_cold and ss_hot).
-
-4.3 Reset-loop phase margin of the lead
+4.2 Reset-loop phase margin of the lead
 ---------------------------------------
 
-The lead reset loop has 42.1 deg of phase margin at ``ss_cold_rclow`` and
-42.3 deg at ``ss_hot_rclow``, against 46.2 to 50.6 deg at the locked corners
-(from ``signoff sim`` of ``stability`` at the five locked corners on the same
-revision). No row judges it, and the bench prints it for the datasheet only.
-Low MIM capacitance moves the crossover of this loop from 46.7 MHz at ss_cold
-to 58.0 MHz at ``ss_cold_rclow``, where the non-dominant poles of the OTA take
-more phase. High capacitance has the opposite effect (55.8 deg at
-``ff_cold_rchigh``).
+The first run gave the lead reset loop 42.1 deg of phase margin at
+``ss_cold_rclow`` and 42.3 deg at ``ss_hot_rclow``, against the plan's
+45 deg, because low MIM capacitance moved its crossover from 46.7 to 58 MHz.
+The lead's output load is now 0.74 pF per side (design failures, 1.18), and
+this run gives 46.6 and 48.6 deg there. No row judges it.
 
-4.4 Other figures
------------------
+4.3 OTA gain at ff_hot_1v62
+---------------------------
 
-The charge amplifier settles in at most 154 ns (``ss_hot_rclow``), inside the
-161 ns of the locked ss_hot. The sense switch resistance reaches 669 Ohm at
-1.62 V with the slow process and cold, the same as at ss_cold. The driven
-stator falls 1.96 mV short of the rail at the fast process and 105 C, from the
-off-state leakage of the sense switches that the ``comparator`` bench already
-allows for. The sequencer keeps 7.99 to 8.00 feedback clocks and a 2133 ns
-period at every crossed corner.
+The OTA gain of 61.7 dB at ``ff_hot_1v62`` meets the 60 dB row with 1.7 dB to
+spare, less than at any locked corner (63.8 dB at ss_hot). At 1.62 V the
+PMOS cascodes of ``ota_fc`` have little more than their saturation voltage
+across them. The resistor and capacitor corner does not move this figure.
+
+4.4 Electrodes
+--------------
+
+The smaller stator pull-ups (W 2, L 0.5, which no longer leak into the
+charge-amplifier inputs at 105 C) hold the driven stator 12.9 mV short of the
+rail at the fast process and 105 C, against the off sense switches' leakage,
+and settle it in 17.9 to 26.4 ns. The force of a feedback phase, which goes
+with the square of the stator voltage, is then 1.6% low for its 8 clocks at
+that corner. The sense switch reaches 2.4 kOhm at ``ss_cold_rclow``, since its
+PMOS is 2 x 5 um now, in series with the element's 2.7 kOhm wiring. The
+sequencer keeps 8.00 feedback clocks and a 2133 ns period at every crossed
+corner.
