@@ -222,10 +222,10 @@ failing case, the fix, the cover and what that cover has shown.
        20 ns, the co-simulation's output delay of 25 ns keeps it in step, and
        the Newton tolerances of ``front`` and ``loop`` are 0.1 nA and 10 uV.
      - CPU times in the README, CI's own time
-     - ``front`` at tt 74 CPU s with the schematic core and 117 s with the
-       extracted core, ``loop`` at tt 627 CPU s with the schematic core, each
-       with other runs on the machine; over the budgets of 30 s and 5 min,
-       see the README for the sign-off run
+     - ``front`` at tt 74 CPU s and ``loop`` at tt 817 CPU s on the extracted
+       core with one other run on the machine (263 s and 937 s before), with
+       half the time points and a third of the iterations; both over the
+       budgets of 30 s and 5 minutes, and the CI run took 77.5 minutes
    * - 19
      - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
        at 105 C, about 90 mV of common-mode drift over the sense window.
