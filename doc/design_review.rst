@@ -223,7 +223,7 @@ failing case, the fix, the cover and what that cover has shown.
        the Newton tolerances of ``front`` and ``loop`` are 0.1 nA and 10 uV.
      - CPU times in the README, CI's own time
      - ``front`` at tt 74 CPU s and ``loop`` at tt 817 CPU s on the extracted
-       core with one other run on the machine (263 s and 937 s before), with
+       core with a few other runs on 8 cores (263 s and 937 s before), with
        half the time points and a third of the iterations; both over the
        budgets of 30 s and 5 minutes, and the CI run took 77.5 minutes
    * - 19

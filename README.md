@@ -84,8 +84,8 @@ following table gives ngspice's own CPU time for one run on one thread, as
 | `front` at tt, sign-off run (extracted core, 8 runs or more at once) | 9,920 | 33,419 | 212 |
 | `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
 | `loop` at tt, sign-off run (extracted core, 8 runs or more at once) | 82,289 | 279,300 | 1,337 |
-| `front` at tt, this revision (extracted core, one other run on the machine) | 9,920 | 33,419 | 74 |
-| `loop` at tt, this revision (extracted core, one other run on the machine) | 82,289 | 279,300 | 817 |
+| `front` at tt, this revision (extracted core, four other runs on 8 cores) | 9,920 | 33,419 | 74 |
+| `loop` at tt, this revision (extracted core, up to four other runs for its first 6 of 15 minutes) | 82,289 | 279,300 | 817 |
 
 Points fell by half and iterations by two thirds, but the extracted core
 (128 MOSFETs, with each finger of a multiplied device a device of its own) makes each iteration dearer, so
