@@ -6,16 +6,12 @@
 # corner. Values come from the decks' own "name = number" lines and verdicts
 # from the row lines of signoff, so nothing is judged here.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval crossed {}
 
 proc crossed::read_text {path} {
-    if {![file readable $path]} {
-        error "crossed: no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path file]
 }
 
 # ------------------------------------------------------------------------------

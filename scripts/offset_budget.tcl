@@ -2,6 +2,8 @@
 # offset_budget.tcl  front offset change for each mismatched pair
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set work    [file join $root build offset_budget]
 set corners {ss_cold ss_hot}
@@ -26,13 +28,7 @@ proc kit_file {args} {
 }
 
 proc read_text {path} {
-    if {![file readable $path]} {
-        error "offset_budget: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path file]
 }
 
 proc write_text {path text} {
