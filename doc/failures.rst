@@ -197,7 +197,8 @@ the fix follow the symptom.
    -40 C, 1.62 V with low MIM capacitance (42.3 deg at 105 C), against the
    plan's 45 deg, because the lower capacitance raised the crossover from
    46.7 to 58 MHz. The lead's output load is now 0.74 pF per side (0.49 pF
-   before), which gives 47.8 deg there.
+   before), which gave 47.8 deg there on the schematic and 46.6 deg in the
+   crossed-corner run on the drawn core (*titanratesense crossed corners*).
 
 1.19 Residual offset over its budget under mismatch
    Over 40 mismatch runs at ss_hot the offset at the comparator had a sigma
@@ -303,6 +304,15 @@ the fix follow the symptom.
    vtime") inside the null periods, which the 1 ns Icarus grid accepts (2.5). These runs used the Icarus co-simulation, before 2.7.
    Not fixed: the offset budget lists every step-back with its time and leaves
    those two runs out.
+
+2.12 Stability bench without an operating point on the extracted OTA
+   With the extracted ``ota_fc`` the ``stability`` bench stopped at ss_cold
+   with "singular matrix: check nodes dbp2 and ram1" after gmin and source
+   stepping failed. Those nodes are bank plates of the replica loops that sit
+   between two closed switches and see only capacitors. The schematic OTA
+   had converged by chance. The bench now has ``rshunt`` of 1 TOhm, whose
+   pole lies far below the 1 kHz start of its sweep, and runs in 19 s at
+   ss_cold.
 
 3. Sequencer
 ============
@@ -428,3 +438,12 @@ schematic.
    short rings left their ends 0.07 um (NMOS) and 0.12 um (PMOS) from the
    slice rails along the ring ends. The slice devices now have side strips
    of 70%.
+
+4.9 Taps off centre with the core drawn and the lead not
+   With the extracted core in the channel, ``front`` gave b0 = 2.016 to
+   2.023 and b1 down to -1.014 at the five corners, 0.006 from the limit at
+   ss_hot, because the drawn tap and bank units carry about 2.4 fF of
+   top-contact capacitance each (4.7) while the lead's schematic CL carries
+   none. The lead's CL now carries the same 2.4 fF as an estimated wire load
+   until the lead is drawn, and the sign-off run gives b0 = 1.999 to 2.002 and
+   b1 = -1.001 to -1.004.
