@@ -30,16 +30,21 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 ## Results
 
-Every figure below comes from the sign-off run of this revision
-(`signoff run signoff/titanratesense.toml`, inside `.ci/run` on a clean clone
-with an empty HOME), at the five locked corners: tt (1.8 V, 27 C), ss_cold
+Every figure below comes from one sign-off run (`signoff run
+signoff/titanratesense.toml`, inside `.ci/run` on a clean clone with an empty
+HOME) of a revision whose circuits, benches and configurations equal this
+one's, at the five locked corners: tt (1.8 V, 27 C), ss_cold
 and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and
 105 C). The charge-amplifier core and both OTAs are simulated from their
 extracted layouts (capacitance only). The bias tree, the lead's switches and
 capacitors, the comparator, the electrode driver and the kit inverters of
 the phase drivers are schematics with estimated wire loads, which is why
 signoff labels the rows "on the schematic". The real-number model is not
-built. Rows that miss, and their figures, stand in `signoff/pending`.
+built. Rows that miss, and their figures, stand in `signoff/pending`. That
+run ended SIGNOFF FAIL for one reason only: the pending list still held
+`density_mismatch`, which the run met, and a pending row under which nothing
+fails is an error. The row has since been removed. The whole `.ci/run` has
+not been repeated after that change.
 
 The following table gives each row with its worst figure and corner.
 
@@ -90,7 +95,7 @@ following table gives ngspice's own CPU time for one run on one thread, as
 Points fell by half and iterations by two thirds, but the extracted core
 (128 MOSFETs, with each finger of a multiplied device a device of its own) makes each iteration dearer, so
 both runs stay over their budgets of 30 s and 5 minutes. The whole `.ci/run`
-of this revision took 4,651 s (77.5 minutes) on 8 cores and 27,299 CPU
+of that run took 4,651 s (77.5 minutes) on 8 cores and 27,299 CPU
 seconds, with up to three other simulations on the machine during its first
 half hour. That is within the 120-minute limit but over the 45-minute target.
 
