@@ -14,8 +14,8 @@ through it by hand and with short discrete-time loop models. A second reading of
 the plan against the specification added findings 12 to 14. The following table
 gives each failing case, its severity, the fix and the bench, row or run that
 covers it. The last column says what that run has shown, from the sign-off
-run of this revision at the five corners, with the charge-amplifier core and
-both OTAs extracted. Rows that miss stand in ``signoff/pending``.
+run of the present circuits at the five corners (the one the README
+describes), with the charge-amplifier core and both OTAs extracted. Rows that miss stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
