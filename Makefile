@@ -16,7 +16,7 @@ CONFIG   := signoff/titanratesense.toml
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 
-LEAVES   := tgate tgate_sample ota_fc bias_tree comparator electrode_driver
+LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
@@ -51,7 +51,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # sizes it holds, and places the OTA from its .mag.
 $(BUILD)/layout/ota_fc.gds: layout/helpers.tcl
 $(BUILD)/layout/chargeamp.gds: layout/helpers.tcl layout/transmission_gate.tcl $(BUILD)/layout/ota_fc.gds
-$(BUILD)/layout/tgate.gds $(BUILD)/layout/tgate_sample.gds: $(BUILD)/layout/chargeamp.gds
+$(BUILD)/layout/tgate_sample.gds: $(BUILD)/layout/chargeamp.gds
 
 # The committed pictures are remade by hand after a layout change.
 layout-png: $(BUILD)/layout/ota_fc.gds $(BUILD)/layout/chargeamp.gds
@@ -97,10 +97,21 @@ loop-tt: all
 front-tt: all
 	signoff sim $(CONFIG) front --corner tt
 
-# 40 loop samples at ss_hot, outside CI. Every sample's density stays in
-# $(BUILD)/loop_mismatch/spec/values.csv, misses too.
+# 40 loop samples at ss_hot, outside CI, recorded in doc/loop_mismatch.rst
+# with every sample's count of 64, misses and failed runs too. A missed row
+# makes signoff exit 1, so its status is ignored here and the table reports
+# it. The window is read from density_mismatch in the locked limits.
+LOOP_MM_SAMPLES ?= 40
+LOOP_MM_JOBS    ?= 8
 loop-mismatch: all
-	signoff sim $(CONFIG) loop --corner ss_hot --samples 40 --out $(BUILD)/loop_mismatch
+	rm -rf $(BUILD)/loop_mismatch
+	mkdir -p $(BUILD)/loop_mismatch
+	-/usr/bin/time -f '%U s user and %S s system, %e s elapsed' -o $(BUILD)/loop_mismatch/cpu.txt \
+	    signoff sim $(CONFIG) loop --corner ss_hot --samples $(LOOP_MM_SAMPLES) -j $(LOOP_MM_JOBS) \
+	    --out $(BUILD)/loop_mismatch/run > $(BUILD)/loop_mismatch/run.log 2>&1
+	tclsh scripts/loop_mismatch_table.tcl $(BUILD)/loop_mismatch/run/spec/values.csv \
+	    signoff/titanratesense.limits.toml density_mismatch ss_hot $(LOOP_MM_SAMPLES) \
+	    $(BUILD)/loop_mismatch/cpu.txt doc/loop_mismatch.rst
 
 # ------------------------------------------------------------------------------
 # crossed corners, outside CI

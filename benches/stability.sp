@@ -44,8 +44,8 @@ Crepla  repl_a 0    400f
 Creplb  repl_b 0    400f
 Rrepla  repl_a vcm  1e12
 Rreplb  repl_b vcm  1e12
-Xrstp   outm  cap   lo hi vdd 0 tgate
-Xrstm   outp  cam   lo hi vdd 0 tgate
+Xrstp   outm  cap   lo hi vdd 0 tgate_sample
+Xrstm   outp  cam   lo hi vdd 0 tgate_sample
 
 * 2C tap into the real lead stage
 XC2pa   sump  outp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
@@ -59,10 +59,10 @@ Ccmpm   ld_outm 0   30f
 * after capacitors of the sampling bank
 XCaap   aap_p1 aap_p2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XCaam   aam_p1 aam_p2 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-Xsaap1  outp  aap_p1  hi lo vdd 0 tgate
-Xsaap2  vcm   aap_p2  hi lo vdd 0 tgate
-Xsaam1  outm  aam_p1  hi lo vdd 0 tgate
-Xsaam2  vcm   aam_p2  hi lo vdd 0 tgate
+Xsaap1  outp  aap_p1  hi lo vdd 0 tgate_sample
+Xsaap2  vcm   aap_p2  hi lo vdd 0 tgate_sample
+Xsaam1  outm  aam_p1  hi lo vdd 0 tgate_sample
+Xsaam2  vcm   aam_p2  hi lo vdd 0 tgate_sample
 Cwoutp  outp  0     15f
 Cwoutm  outm  0     15f
 
@@ -84,10 +84,10 @@ Creplc  repl_c 0    1.3p
 Crepld   repl_d 0    1.3p
 Rreplc  repl_c vcm  1e12
 Rrepld  repl_d vcm  1e12
-Xrsp    vcm   l_sump lo hi vdd 0 tgate
-Xrsm    vcm   l_sumn lo hi vdd 0 tgate
-Xrip    l_outm l_inp lo hi vdd 0 tgate
-Xrim    l_outp l_inm lo hi vdd 0 tgate
+Xrsp    vcm   l_sump lo hi vdd 0 tgate_sample
+Xrsm    vcm   l_sumn lo hi vdd 0 tgate_sample
+Xrip    l_outm l_inp lo hi vdd 0 tgate_sample
+Xrim    l_outp l_inm lo hi vdd 0 tgate_sample
 XCop    l_outp 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCom    l_outm 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 Cwlp    l_outp 0    10f
@@ -104,14 +104,14 @@ XDap    dap1 dap2   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XDbm    dbm1 dbm2   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XDam    dam1 dam2   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XDbp    dbp1 dbp2   sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-Xdap1   vcm   dap1   hi lo vdd 0 tgate
-Xdap2   l_sump dap2  hi lo vdd 0 tgate
-Xdbm1   vcm   dbm1   hi lo vdd 0 tgate
-Xdbm2   l_sump dbm2  hi lo vdd 0 tgate
-Xdam1   vcm   dam1   hi lo vdd 0 tgate
-Xdam2   l_sumn dam2  hi lo vdd 0 tgate
-Xdbp1   vcm   dbp1   hi lo vdd 0 tgate
-Xdbp2   l_sumn dbp2  hi lo vdd 0 tgate
+Xdap1   vcm   dap1   hi lo vdd 0 tgate_sample
+Xdap2   l_sump dap2  hi lo vdd 0 tgate_sample
+Xdbm1   vcm   dbm1   hi lo vdd 0 tgate_sample
+Xdbm2   l_sump dbm2  hi lo vdd 0 tgate_sample
+Xdam1   vcm   dam1   hi lo vdd 0 tgate_sample
+Xdam2   l_sumn dam2  hi lo vdd 0 tgate_sample
+Xdbp1   vcm   dbp1   hi lo vdd 0 tgate_sample
+Xdbp2   l_sumn dbp2  hi lo vdd 0 tgate_sample
 
 * ------------------------------------------------------------------------------
 * reset loops, broken at the reset switch and Cf or CL output plates
@@ -125,8 +125,8 @@ Cmre    relm  0     360f
 Xcr     rcap rcam routp routm cmfb_cr vcm lo hi nbias_ca pbias_ca ncas_ca pcas_ca vdd 0 ota_fc
 XCfe    rcap  brk_e  sky130_fd_pr__cap_mim_m3_1 W=6.15 L=6.15 MF=1 m=1
 XCff    rcam  brk_f  sky130_fd_pr__cap_mim_m3_1 W=6.15 L=6.15 MF=1 m=1
-Xrste   brk_e rcap  hi lo vdd 0 tgate
-Xrstf   brk_f rcam  hi lo vdd 0 tgate
+Xrste   brk_e rcap  hi lo vdd 0 tgate_sample
+Xrstf   brk_f rcam  hi lo vdd 0 tgate_sample
 Vbrke   brk_e vcm   dc 0 ac 0.5
 Vbrkf   brk_f vcm   dc 0 ac 0.5 180
 XCfre   routm rrepl_e sky130_fd_pr__cap_mim_m3_1 W=6.15 L=6.15 MF=1 m=1
@@ -143,14 +143,14 @@ XRbp    rbp1  rbp2  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XRap    rap1  rap2  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XRbm    rbm1  rbm2  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XRam    ram1  ram2  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-Xsrbp1  routp rbp1  hi lo vdd 0 tgate
-Xsrbp2  vcm   rbp2  hi lo vdd 0 tgate
-Xsrap1  routp rap1  hi lo vdd 0 tgate
-Xsrap2  vcm   rap2  hi lo vdd 0 tgate
-Xsrbm1  routm rbm1  hi lo vdd 0 tgate
-Xsrbm2  vcm   rbm2  hi lo vdd 0 tgate
-Xsram1  routm ram1  hi lo vdd 0 tgate
-Xsram2  vcm   ram2  hi lo vdd 0 tgate
+Xsrbp1  routp rbp1  hi lo vdd 0 tgate_sample
+Xsrbp2  vcm   rbp2  hi lo vdd 0 tgate_sample
+Xsrap1  routp rap1  hi lo vdd 0 tgate_sample
+Xsrap2  vcm   rap2  hi lo vdd 0 tgate_sample
+Xsrbm1  routm rbm1  hi lo vdd 0 tgate_sample
+Xsrbm2  vcm   rbm2  hi lo vdd 0 tgate_sample
+Xsram1  routm ram1  hi lo vdd 0 tgate_sample
+Xsram2  vcm   ram2  hi lo vdd 0 tgate_sample
 Cwre    routp 0     15f
 Cwrf    routm 0     15f
 
@@ -159,10 +159,10 @@ XCosg   r_sump r_inp sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCosh   r_sumn r_inm sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
 XCLg    r_sump r_outm sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XCLh    r_sumn r_outp sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-Xrsg    vcm   r_sump hi lo vdd 0 tgate
-Xrsh    vcm   r_sumn hi lo vdd 0 tgate
-Xrig    brk_g r_inp  hi lo vdd 0 tgate
-Xrih    brk_h r_inm  hi lo vdd 0 tgate
+Xrsg    vcm   r_sump hi lo vdd 0 tgate_sample
+Xrsh    vcm   r_sumn hi lo vdd 0 tgate_sample
+Xrig    brk_g r_inp  hi lo vdd 0 tgate_sample
+Xrih    brk_h r_inm  hi lo vdd 0 tgate_sample
 Vbrkg   brk_g vcm   dc 0 ac 0.5
 Vbrkh   brk_h vcm   dc 0 ac 0.5 180
 XT2ga   r_sump vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1

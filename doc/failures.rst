@@ -314,6 +314,15 @@ the fix follow the symptom.
    pole lies far below the 1 kHz start of its sweep, and runs in 19 s at
    ss_cold.
 
+2.13 Stability replicas behind the product's switches
+   The ``stability`` bench rebuilds both amplifier loops from their devices,
+   and its replicas of the charge-amplifier reset switches and of the bank
+   switches were still ``tgate`` (NMOS W 1.5, PMOS W 8, with dummies) after the
+   product had moved them to ``tgate_sample`` (NMOS W 2, PMOS W 3, no
+   dummies) in the second offset redesign (1.19). The off switches load the
+   loops with their junctions, so the printed margins carried the larger
+   switches. Every replica switch now names the cell that the product uses.
+
 3. Sequencer
 ============
 

@@ -84,8 +84,6 @@ set budget_cases {
     ca_input_cap   "CA input net, 1 fF"                   {{cap chargeamp cap 1e-15}}
     ca_reset_n     "CA reset switch, NMOS"                {{mos chargeamp Xrstp XM1}}
     ca_reset_p     "CA reset switch, PMOS"                {{mos chargeamp Xrstp XM2}}
-    ca_reset_dn    "CA reset switch, NMOS dummy"          {{mos chargeamp Xrstp XM3}}
-    ca_reset_dp    "CA reset switch, PMOS dummy"          {{mos chargeamp Xrstp XM4}}
     tap_2c         "2C tap, both units of one side"       {{mim chargeamp XC2pa {} 1} {mim chargeamp XC2pb {} 1}}
     lead_sum_n     "lead reset, summing node, NMOS"       {{mos lead Xrsp XM1}}
     lead_sum_p     "lead reset, summing node, PMOS"       {{mos lead Xrsp XM2}}
@@ -103,10 +101,6 @@ set budget_cases {
     sense_p        "sense switch, PMOS"                   {{mos titanratesense Xdriver XM24}}
     stator_up      "stator driver, PMOS pull-up"          {{mos titanratesense Xdriver XM17}}
     stator_down    "stator driver, NMOS pull-down"        {{mos titanratesense Xdriver XM18}}
-    lead_sum_dn    "lead reset, summing node, NMOS dummy" {{mos lead Xrsp XM3}}
-    lead_sum_dp    "lead reset, summing node, PMOS dummy" {{mos lead Xrsp XM4}}
-    lead_in_dn     "lead reset, OTA input, NMOS dummy"    {{mos lead Xrip XM3}}
-    lead_in_dp     "lead reset, OTA input, PMOS dummy"    {{mos lead Xrip XM4}}
     lead_fold      "lead OTA fold source"                 {{mos lead Xota XM4}}
     lead_cascode   "lead OTA NMOS cascode"                {{mos lead Xota XM8}}
     lead_sink      "lead OTA sink"                        {{mos lead Xota XM10}}

@@ -21,10 +21,14 @@ XCLm    sumn  outp  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 * ------------------------------------------------------------------------------
 * reset and offset storage switches
 * ------------------------------------------------------------------------------
-Xrsp    vcm   sump  lead_rst lead_rst_b vdd vss tgate
-Xrsm    vcm   sumn  lead_rst lead_rst_b vdd vss tgate
-Xrip    outm  inp   lead_rst lead_rst_b vdd vss tgate
-Xrim    outp  inm   lead_rst lead_rst_b vdd vss tgate
+* The sampling switch (NMOS W 2, PMOS W 3, no dummies): the PMOS dummies of
+* a compensated gate turned on near threshold at the release and were the
+* largest lead terms of the offset budget. The release charge is common to
+* both sides, and only its mismatch reaches the output.
+Xrsp    vcm   sump  lead_rst lead_rst_b vdd vss tgate_sample
+Xrsm    vcm   sumn  lead_rst lead_rst_b vdd vss tgate_sample
+Xrip    outm  inp   lead_rst lead_rst_b vdd vss tgate_sample
+Xrim    outp  inm   lead_rst lead_rst_b vdd vss tgate_sample
 
 * ------------------------------------------------------------------------------
 * output load

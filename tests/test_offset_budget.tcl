@@ -54,15 +54,16 @@ check_error budget_not_mim {widen_capacitor $cell XM1 1} "*not a MIM capacitor*"
 
 set level {
     {.subckt top x y en en_b vdd vss}
-    {Xleft  x y en en_b vdd vss tgate}
-    {Xright y x en en_b vdd vss tgate}
+    {Xleft  x y en en_b vdd vss tgate_sample}
+    {Xright y x en en_b vdd vss tgate_sample}
     {.ends}
 }
 lassign [apply_edit $level {mos top Xleft XM2}] edited sigma
-check budget_clone_target {lindex [lindex $::edited 1] end} tgate_offset
-check budget_clone_other  {lindex [lindex $::edited 2] end} tgate
-check budget_clone_header {lindex [lindex $::edited 5] 1} tgate_offset
-check budget_clone_sigma  {set ::sigma} "Xleft.XM2 gate +9.20 mV"
+check budget_clone_target {lindex [lindex $::edited 1] end} tgate_sample_offset
+check budget_clone_other  {lindex [lindex $::edited 2] end} tgate_sample
+check budget_clone_header {lindex [lindex $::edited 5] 1} tgate_sample_offset
+# PMOS W 3 L 0.35: sqrt(2) x 10.89 mV um / sqrt(3 x 0.35) = 15.03 mV
+check budget_clone_sigma  {set ::sigma} "Xleft.XM2 gate +15.03 mV"
 check_error budget_no_instance {apply_edit $level {mos top Xmiddle XM1}} "*0 lines named Xmiddle*"
 
 # ------------------------------------------------------------------------------

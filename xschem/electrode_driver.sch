@@ -170,12 +170,12 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l91 sig_type=std_logic lab=cap}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {adds conduction at tt and ff} 45 1235 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M24 L=0.35 W=5 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M24 L=0.35 W=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l93 sig_type=std_logic lab=stator_p}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l94 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l95 sig_type=std_logic lab=cap}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {2 x 5 um LVT PMOS, about 2.8 kOhm at vcm,
+T {1 x 5 um LVT PMOS, about 5.6 kOhm at vcm,
 ss_cold, because its channel charge follows the
 input common-mode step in moderate inversion} 345 1235 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=M25 L=0.15 W=2.0 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 620 1230 0 0 {name=l99 sig_type=std_logic lab=cap}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {half-size dummies on the
 amplifier side} 645 1235 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=M26 L=0.35 W=2.5 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=M26 L=0.35 W=2.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l101 sig_type=std_logic lab=cap}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l102 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l103 sig_type=std_logic lab=cap}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l107 sig_type=std_logic lab=cam}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {as stator_p} 1245 1235 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=M28 L=0.35 W=5 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=M28 L=0.35 W=5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l109 sig_type=std_logic lab=stator_n}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l110 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l111 sig_type=std_logic lab=cam}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1820 1170 0 0 {name=l113 sig_type=std_logic lab=cam}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l114 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l115 sig_type=std_logic lab=cam}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=M30 L=0.35 W=2.5 mult=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1200 0 0 {name=M30 L=0.35 W=2.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l117 sig_type=std_logic lab=cam}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l118 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l119 sig_type=std_logic lab=cam}

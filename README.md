@@ -147,8 +147,8 @@ of `signoff extract`.
 
 The 0.22 fF by which each first input exceeds the second is to the OTA's
 tail, which follows the input common mode. `tgate_sample` matches its schematic
-too (2 devices). `tgate`, which only the lead uses, is not drawn, and the
-`settle` bench takes its schematic. On the extracted OTA at tt the tail
+too (2 devices). The lead's reset switches are `tgate_sample` as well, so
+the lead that loads the `settle` bench has the drawn switch. On the extracted OTA at tt the tail
 carries 50.4 uA against 50.3 uA in the schematic (operating point of the
 `ota` bench from `signoff sim`), and the fold sources 0.8% more than in the
 schematic. The rows of the configuration, in the following table, are met
@@ -230,7 +230,7 @@ never runs it. The results of the last run are in the datasheet
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `ota_fc`, `tgate`, `tgate_sample`, `bias_tree`, `comparator`, `electrode_driver` |
+| `xschem/` | leaf cells: `ota_fc`, `tgate_sample`, `bias_tree`, `comparator`, `electrode_driver` |
 | `spice/` | SPICE levels: `chargeamp`, `lead`, `titanratesense` (analog top), `phase_drive` (kit inverters and the co-simulation bridges) |
 | `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate_sample`) and their shared procedures |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
