@@ -196,10 +196,11 @@ failing case, the fix, the cover and what that cover has shown.
      - Offset budget by source (``doc/offset_budget.rst``), then the largest
        terms redesigned, with no trim and no chopper.
      - ``offset_sigma`` (own row, 1.5 mV), ``density_mismatch``
-     - sigma 2.73 mV at ss_hot before the redesign and 2.04 mV after the
-       second (schematic core); in the sign-off run on the extracted core 1.84
-       mV at ss_cold and 1.93 mV at ss_hot, still over 1.5 mV and listed in
-       ``signoff/pending``
+     - sigma 2.73 mV at ss_hot before the redesigns and 2.04 mV after the
+       second (schematic core), 1.86 mV at ss_cold and 1.95 mV at ss_hot
+       after the second on the extracted core (sign-off run), 1.51 and 1.32
+       mV after the third (extracted core, 40 runs at each corner); missed at
+       ss_cold by 0.01 mV and listed in ``signoff/pending``
    * - 17
      - Each femtofarad of difference between the two charge-amplifier input
        nets gives about 2 mV at its output (1.44 to 1.51 mV measured), an

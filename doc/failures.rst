@@ -215,11 +215,16 @@ the fix follow the symptom.
    ``front`` (``signoff sim ... front --samples 40``, schematic core,
    extracted OTA). Smaller bank and lead switches gave 2.21 mV at ss_hot.
    With the sense PMOS cut to 2 x 5 um and the reset switches without
-   dummies as well, it gave 2.10 mV at ss_cold and 2.04 mV at ss_hot. The
-   second is the drawn design, and the sign-off run gives its figures on the
-   extracted core. The row stays in ``signoff/pending``. What is left is mostly the
-   charge-amplifier input pair at ss_cold, the lead's offset-storage switches
-   and the sense switches, which mostly act through the common-mode step.
+   dummies as well, it gave 2.10 mV at ss_cold and 2.04 mV at ss_hot, and
+   1.86 and 1.95 mV on the extracted core in the sign-off run. The third
+   redesign, on the extracted core, took the dummies off the lead's reset
+   switches (now the sampling switch, NMOS W 2 and PMOS W 3) and cut the
+   sense PMOS to 1 x 5 um: 1.51 mV at ss_cold and 1.32 mV at ss_hot. The row
+   is met at ss_hot and missed at ss_cold by 0.01 mV, so it stays in
+   ``signoff/pending`` with that figure. At ss_cold the charge amplifier's
+   null output (1.35 mV sigma) is nearly all of it: the input pair and the
+   sense switch under the 0.2 V common-mode step, which only a change of
+   architecture removes (*titanratesense offset budget*, section 7).
 
 2. Benches and simulation
 =========================

@@ -811,7 +811,13 @@ amplifier's null output make ``front`` miss the tap rows, because the tap
 solve keeps the null output in s (design review of the architecture, finding
 15). That has no bearing on the offset figures.
 
-The budget holds 70 cases besides the unperturbed copy (the pairs and four
+The budget ran on the design before the redesigns of section 7, and its
+figures are those of that design. The redesigns removed the dummies of the
+charge-amplifier and lead reset switches, so the six cases that moved them
+are no longer in the script's list, and ``make offset-budget`` now runs the
+other cases on the present design; it has not been run again.
+
+The budget held 70 cases besides the unperturbed copy (the pairs and four
 checks), each run at both corners. The CPU time of one run, as the bench
 prints it (``cpu_s`` from ``rusage``), was 165 s at ss_cold and 277 s at
 ss_hot for the unperturbed copy, and a median of 162 s (106 to 229 s) at
@@ -823,12 +829,13 @@ cut run, because a run that prints no offset figures fails.
 7. Redesign
 ===========
 
-The redesigns below take candidates 2 and 3 of section 5 and shrink the
-sense-switch PMOS, which the budget ranks first at ss_cold. Each was
+The three redesigns below take candidates 2 and 3 of section 5 and shrink
+the sense-switch PMOS, which the budget ranks first at ss_cold. Each was
 measured as the sigma of ``offset_mv`` over 40 fixed-seed mismatch runs of
 ``front`` (``signoff sim signoff/titanratesense.toml front --samples 40``,
-extracted OTA, schematic core, 16 nm clamp step), against the
-``offset_sigma`` row of 1.5 mV.
+16 nm clamp step; the first two with the extracted OTA in a schematic core,
+the third on the extracted core), against the ``offset_sigma`` row of 1.5
+mV.
 
 The following table gives the measured sigmas.
 
@@ -854,9 +861,34 @@ The following table gives the measured sigmas.
      - 2.10
      - 2.04
      - 0.47
+   * - Same design, extracted core (sign-off run)
+     - 1.86
+     - 1.95
+     - not read
+   * - As above, lead reset switches without dummies (NMOS W 2, PMOS W 3,
+       from W 1.5 and W 8 with dummies), sense PMOS 1 x 5 um, extracted core
+     - 1.51
+     - 1.32
+     - 0.46
 
-The second redesign is the drawn design. Its figures on the extracted core
-come from the sign-off run and are given in the README. The row is not met.
-What remains is mostly the input pair at ss_cold and the sense switch, both
-under the common-mode step, and the lead's offset-storage switches. Removing the step needs a change of architecture,
-which the plan's review would see first.
+The third redesign is the present design. Its 40 samples at each corner ran
+with ``signoff sim signoff/titanratesense.toml front --corner ss_cold,ss_hot
+--samples 40 -j 7`` on the extracted core with a schematic lead, comparator
+and electrode driver, seven runs at once on 8 cores, 92 s median elapsed
+time per run at ss_cold (84 to 153 s) and 75 s at ss_hot (61 to 106 s).
+The row is met at ss_hot and missed at ss_cold by 0.01 mV, inside the 11 %
+uncertainty of a 40-sample sigma but missed all the same. The tap rows over
+the same 80 runs hold b0 from 1.996 to 2.006 and b1 from -1.016 to -0.998.
+
+In those runs the charge amplifier's null output has a sigma of 1.35 mV at
+ss_cold and 0.63 mV at ss_hot, against 1.36 and 1.32 mV (bank a) and 1.32
+and 1.17 mV (bank b) at the comparator, and the bank half difference 0.34
+and 0.46 mV. At ss_cold nearly all of what is left therefore arises in the
+charge amplifier, where sections 2.1 and 4 put it in the input pair and the
+sense switch under the 0.2 V common-mode step, with Cf small at the MIM
+mismatch that the models draw. ``offset_mv`` is the worse bank of each run,
+so its sigma lies above that of either bank. What the three redesigns have
+not removed needs the step held off (candidate 1), which adds a loop or
+capacitors to the charge amplifier and so changes the architecture; the
+plan's review sees such a change first. Candidate 4 moves a phase edge of
+the sequencer and is not tried either.

@@ -23,22 +23,7 @@ proc crossed::read_text {path} {
 proc crossed::read_rows {paths} {
     set rows {}
     foreach path $paths {
-        set table ""
-        set entries {}
-        foreach line [concat [split [read_text $path] "\n"] {[[end]]}] {
-            set line [string trim $line]
-            if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?$} $line -> name]} {
-                if {$table eq "spec"} {
-                    lappend entries $current
-                }
-                set table $name
-                set current {}
-            } elseif {$table eq "spec"
-                      && [regexp {^(name|figure|stretch)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-                dict set current $key $value
-            }
-        }
-        foreach entry $entries {
+        foreach entry [measure::spec_tables $path {name figure stretch}] {
             if {![dict exists $entry name] || ![dict exists $entry figure]} {
                 error "crossed: a row in $path has no name or no figure"
             }

@@ -17,23 +17,13 @@ namespace eval loopmm {}
 # Returns {min max} of the [[spec]] table named ROW in a TOML file. Both
 # limits must be there.
 proc loopmm::read_window {path row} {
-    set table ""
-    set current {}
-    set found {}
-    foreach line [concat [split [measure::read_text $path limits] "\n"] {[[end]]}] {
-        set line [string trim $line]
-        if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?$} $line -> name]} {
-            if {$table eq "spec" && [dict exists $current name] && [dict get $current name] eq $row} {
-                if {$found ne ""} {
-                    error "loopmm: row $row appears twice in $path"
-                }
-                set found $current
+    set found ""
+    foreach table [measure::spec_tables $path {name min max}] {
+        if {[dict exists $table name] && [dict get $table name] eq $row} {
+            if {$found ne ""} {
+                error "loopmm: row $row appears twice in $path"
             }
-            set table $name
-            set current {}
-        } elseif {$table eq "spec"
-                  && [regexp {^(name|min|max)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            dict set current $key $value
+            set found $table
         }
     }
     if {$found eq ""} {

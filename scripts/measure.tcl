@@ -21,6 +21,29 @@ proc measure::read_text {path what} {
     return $text
 }
 
+# Returns the [[spec]] tables of a signoff TOML file as a list of dicts that
+# hold the keys named in keys, each with its value unquoted and any comment
+# after it dropped. Keys that are not named, and other tables, are passed by.
+proc measure::spec_tables {path keys} {
+    set pattern "^([join $keys |])\\s*=\\s*\"?(\[^\"#\]*?)\"?\\s*(#.*)?\$"
+    set tables {}
+    set table ""
+    set current {}
+    foreach line [concat [split [measure::read_text $path file] "\n"] {[[end]]}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?$} $line -> name]} {
+            if {$table eq "spec"} {
+                lappend tables $current
+            }
+            set table $name
+            set current {}
+        } elseif {$table eq "spec" && [regexp $pattern $line -> key value]} {
+            dict set current $key $value
+        }
+    }
+    return $tables
+}
+
 # Reads a wrdata file written with wr_singlescale and wr_vecnames: one header
 # line of names, then rows of numbers with the time first and increasing.
 proc measure::read_table {path} {

@@ -17,7 +17,8 @@ check lm_window {loopmm::read_window [lm_case limits.toml] density_mismatch} {0.
 check lm_window_other_row {loopmm::read_window [lm_case limits.toml] density} {0.60 0.90}
 check_error lm_window_no_row {loopmm::read_window [lm_case limits.toml] power} "*no row power*"
 check_error lm_window_no_max {loopmm::read_window [lm_case no_max.toml] density_mismatch} "*no numeric max*"
-check_error lm_window_missing {loopmm::read_window [lm_case absent.toml] density_mismatch} "*no limits*"
+check_error lm_window_twice {loopmm::read_window [lm_case twice.toml] density_mismatch} "*appears twice*"
+check_error lm_window_missing {loopmm::read_window [lm_case absent.toml] density_mismatch} "*no file*"
 
 # ------------------------------------------------------------------------------
 # samples

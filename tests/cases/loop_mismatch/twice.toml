@@ -1,0 +1,9 @@
+[[spec]]
+name = "density_mismatch"
+min  = 0.70
+max  = 0.80
+
+[[spec]]
+name = "density_mismatch"
+min  = 0.60
+max  = 0.90
