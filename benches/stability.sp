@@ -88,8 +88,8 @@ Xrsp    vcm   l_sump lo hi vdd 0 tgate_sample
 Xrsm    vcm   l_sumn lo hi vdd 0 tgate_sample
 Xrip    l_outm l_inp lo hi vdd 0 tgate_sample
 Xrim    l_outp l_inm lo hi vdd 0 tgate_sample
-XCop    l_outp 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-XCom    l_outm 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCop    l_outp 0    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCom    l_outm 0    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Cwlp    l_outp 0    10f
 Cwlm    l_outm 0    10f
 Clcmpp  l_outp 0    30f
@@ -169,8 +169,8 @@ XT2ga   r_sump vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2gb   r_sump vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2ha   r_sumn vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 XT2hb   r_sumn vcm  sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-XCorp   r_outp 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
-XCorm   r_outm 0    sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1 m=1
+XCorp   r_outp 0    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCorm   r_outm 0    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 Cwrp    r_outp 0    40f
 Cwrm    r_outm 0    40f
 
@@ -205,9 +205,22 @@ Bcmlr   flr   0     V = v(nbias_ld) + 20*(0.5*(v(r_outp)+v(r_outm)) - v(vcm))
 Lcmlr   flr   cmfb_lr 1e9
 
 * A floating bank plate between two closed switches left the operating point
-* of the extracted OTA singular at ss_cold. 1 TOhm from every node to
-* ground fixes it and sits far below the 1 kHz start of the sweep.
+* of the extracted OTA singular at ss_cold. 1 TOhm from every node to ground
+* sits far below the 1 kHz start of the sweep.
 .option rshunt=1e12
+
+* With the replicas' switches as small as the product's, gmin and source
+* stepping still failed at some corners. A start near the operating point at
+* tt (common mode about 0.53 vdd, biases from the bias tree) lets them finish.
+* It sets only where Newton begins, not where it ends.
+.nodeset v(vcm)={0.53*vdd} v(iref)=0.73
++ v(nbias_ca)=0.73 v(pbias_ca)={vdd-0.67} v(ncas_ca)=1.21 v(pcas_ca)={vdd-1.07}
++ v(nbias_ld)=0.71 v(pbias_ld)={vdd-0.64} v(ncas_ld)=1.12 v(pcas_ld)={vdd-1.0}
++ v(nbias_cmp)=0.73
++ v(outp)={0.53*vdd} v(outm)={0.53*vdd} v(routp)={0.53*vdd} v(routm)={0.53*vdd}
++ v(r_outp)={0.53*vdd} v(r_outm)={0.53*vdd} v(l_outp)={0.53*vdd} v(l_outm)={0.53*vdd}
++ v(ld_outp)={0.53*vdd} v(ld_outm)={0.53*vdd}
++ v(cmfb_ca)=0.72 v(cmfb_ld)=0.70 v(cmfb_l)=0.70 v(cmfb_cr)=0.72 v(cmfb_lr)=0.70
 
 .control
 set num_threads=1
