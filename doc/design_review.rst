@@ -247,7 +247,7 @@ failing case, the fix, the cover and what that cover has shown.
        CMFB-driven sinks 44% of the variance and the lead's reset noise.
      - medium (stretch)
      - Sinks of L 3 tried on the schematic (2.19 mV against 2.47 mV), not
-       adopted; the lead's output load rose to 0.74 pF for its reset margin.
+       adopted; the lead's output load rose to 0.98 pF for its reset margin.
      - ``noise`` (stretch)
      - 2.37 mV at tt, 1.8 V, 105 C with the extracted core (estimate),
        printed unmet

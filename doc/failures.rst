@@ -196,9 +196,20 @@ the fix follow the symptom.
    The crossed-corner runs gave a lead reset-phase margin of 42.1 deg at ss,
    -40 C, 1.62 V with low MIM capacitance (42.3 deg at 105 C), against the
    plan's 45 deg, because the lower capacitance raised the crossover from
-   46.7 to 58 MHz. The lead's output load is now 0.74 pF per side (0.49 pF
+   46.7 to 58 MHz. The lead's output load went to 0.74 pF per side (0.49 pF
    before), which gave 47.8 deg there on the schematic and 46.6 deg in the
    crossed-corner run on the drawn core (*titanratesense crossed corners*).
+   It is 0.98 pF now (1.20).
+
+1.20 Lead reset margin with the smaller reset switches
+   The third offset redesign (1.19) made the lead's reset switches the
+   sampling switch (PMOS W 3 against W 8), whose series resistance sits in
+   the reset loop. The crossed-corner run then gave the lead reset loop 43.8
+   deg at ss, -40 C, 1.62 V with low MIM capacitance and 44.7 deg at 105 C,
+   under the plan's 45 deg. The lead's output load is now 0.98 pF per side
+   (W 22 L 22, from 0.74 pF), which gave 46.8 and 49.1 deg there and 49.3 deg
+   at ss_cold (``signoff sim ... stability``, extracted OTA). The offset and
+   loop figures of the third redesign were taken again with this load.
 
 1.19 Residual offset over its budget under mismatch
    Over 40 mismatch runs at ss_hot the offset at the comparator had a sigma
@@ -327,6 +338,17 @@ the fix follow the symptom.
    dummies) in the second offset redesign (1.19). The off switches load the
    loops with their junctions, so the printed margins carried the larger
    switches. Every replica switch now names the cell that the product uses.
+
+2.14 Stability operating point with the smaller replica switches
+   With the replicas' switches as small as the product's, the operating point
+   of ``stability`` failed at ss_cold, ff_cold and at ss, -40 C with low
+   resistors and capacitors: gmin and source stepping failed and the
+   transient fallback stopped with "timestep too small", after "singular
+   matrix" at the drains of a bank switch of the reset-loop replica. A larger
+   shunt (10 GOhm, then 1 GOhm) moved the failure from corner to corner. A
+   ``.nodeset`` near the operating point at tt, with the common mode at 0.53
+   vdd, now lets gmin stepping finish at all five corners and the six crossed
+   ones, with the shunt back at 1 TOhm.
 
 3. Sequencer
 ============
