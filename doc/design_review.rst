@@ -198,7 +198,7 @@ failing case, the fix, the cover and what that cover has shown.
      - ``offset_sigma`` (own row, 1.5 mV), ``density_mismatch``
      - sigma 2.73 mV at ss_hot before the redesigns and 2.04 mV after the
        second (schematic core), 1.86 mV at ss_cold and 1.95 mV at ss_hot
-       after the second on the extracted core (sign-off run), 1.51 and 1.32
+       after the second on the extracted core (sign-off run), 1.51 and 1.33
        mV after the third (extracted core, 40 runs at each corner); missed at
        ss_cold by 0.01 mV and listed in ``signoff/pending``
    * - 17

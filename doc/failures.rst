@@ -230,8 +230,9 @@ the fix follow the symptom.
    1.86 and 1.95 mV on the extracted core in the sign-off run. The third
    redesign, on the extracted core, took the dummies off the lead's reset
    switches (now the sampling switch, NMOS W 2 and PMOS W 3) and cut the
-   sense PMOS to 1 x 5 um: 1.51 mV at ss_cold and 1.32 mV at ss_hot. The row
-   is met at ss_hot and missed at ss_cold by 0.01 mV, so it stays in
+   sense PMOS to 1 x 5 um: 1.51 mV at ss_cold and 1.32 mV at ss_hot, and
+   1.51 and 1.33 mV with the larger lead load of 1.20. The row is met at
+   ss_hot and missed at ss_cold by 0.01 mV, so it stays in
    ``signoff/pending`` with that figure. At ss_cold the charge amplifier's
    null output (1.35 mV sigma) is nearly all of it: the input pair and the
    sense switch under the 0.2 V common-mode step, which only a change of

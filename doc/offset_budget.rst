@@ -870,20 +870,28 @@ The following table gives the measured sigmas.
      - 1.51
      - 1.32
      - 0.46
+   * - As above, lead output load 0.98 pF (from 0.74 pF) for the reset
+       margin (*titanratesense design failures*, 1.20)
+     - 1.51
+     - 1.33
+     - 0.47
 
-The third redesign is the present design. Its 40 samples at each corner ran
-with ``signoff sim signoff/titanratesense.toml front --corner ss_cold,ss_hot
---samples 40 -j 7`` on the extracted core with a schematic lead, comparator
-and electrode driver, seven runs at once on 8 cores, 92 s median elapsed
-time per run at ss_cold (84 to 153 s) and 75 s at ss_hot (61 to 106 s).
-The row is met at ss_hot and missed at ss_cold by 0.01 mV, inside the 11 %
-uncertainty of a 40-sample sigma but missed all the same. The tap rows over
-the same 80 runs hold b0 from 1.996 to 2.006 and b1 from -1.016 to -0.998.
+The last row is the present design. Its 40 samples at each corner ran with
+``signoff sim signoff/titanratesense.toml front --corner ss_cold,ss_hot
+--samples 40 -j 3`` on the extracted core with a schematic lead, comparator
+and electrode driver, beside other runs on the 8 cores; the row above ran
+the same way with ``-j 7`` (92 s median elapsed time per run at ss_cold, 84
+to 153 s, and 75 s at ss_hot, 61 to 106 s). The sigmas are 1.512 and 1.326
+mV (1.508 and 1.323 mV with the smaller load). The row is met at ss_hot and
+missed at ss_cold by 0.01 mV, inside the 11 % uncertainty of a 40-sample
+sigma but missed all the same. The tap rows over the same 80 runs hold b0
+from 1.987 to 2.004 and b1 from -1.016 to -0.993, and the offset lies from
+-3.86 to 3.80 mV.
 
 In those runs the charge amplifier's null output has a sigma of 1.35 mV at
-ss_cold and 0.63 mV at ss_hot, against 1.36 and 1.32 mV (bank a) and 1.32
-and 1.17 mV (bank b) at the comparator, and the bank half difference 0.34
-and 0.46 mV. At ss_cold nearly all of what is left therefore arises in the
+ss_cold and 0.63 mV at ss_hot, against 1.36 and 1.04 mV (bank a) and 1.32
+and 1.18 mV (bank b) at the comparator, and the bank half difference 0.34
+and 0.47 mV. At ss_cold nearly all of what is left therefore arises in the
 charge amplifier, where sections 2.1 and 4 put it in the input pair and the
 sense switch under the 0.2 V common-mode step, with Cf small at the MIM
 mismatch that the models draw. ``offset_mv`` is the worse bank of each run,
