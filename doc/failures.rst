@@ -238,6 +238,16 @@ the fix follow the symptom.
    sense switch under the 0.2 V common-mode step, which only a change of
    architecture removes (*titanratesense offset budget*, section 7).
 
+1.21 One loop mismatch sample below the density window
+   Of the 40 loop samples at ss_hot (``make loop-mismatch``,
+   *titanratesense loop mismatch record*), sample 21 gave 44 ones of 64
+   (0.6875) against the window's 0.70; the other 39 lie from 45 to 48. The
+   ten samples that the ``density_mismatch`` row takes are all met. The
+   ideal loop's own static error leaves one to two counts of room on the low
+   side (design review of the architecture, finding 22), and the offset
+   sigma of 1.3 to 1.5 mV (1.19) spends most of it. Not fixed: it goes with
+   the offset row, which stays in ``signoff/pending``.
+
 2. Benches and simulation
 =========================
 

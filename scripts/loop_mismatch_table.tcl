@@ -123,6 +123,27 @@ proc loopmm::records {samples count min max} {
     return [list $records $summary]
 }
 
+# Returns the time line and the exit status of the run from the file that
+# /usr/bin/time writes: an optional "Command exited with non-zero status N"
+# line, then one line of times. The status is 0 without the first line.
+proc loopmm::read_cpu {path} {
+    set lines {}
+    foreach line [split [string trim [measure::read_text $path cpu]] "\n"] {
+        if {[string trim $line] ne ""} {
+            lappend lines [string trim $line]
+        }
+    }
+    set status 0
+    if {[llength $lines] == 2
+        && [regexp {^Command exited with non-zero status ([0-9]+)$} [lindex $lines 0] -> status]} {
+        set lines [lrange $lines 1 end]
+    }
+    if {[llength $lines] != 1 || ![regexp {^[0-9.]+ s user and [0-9.]+ s system, [0-9.]+ s elapsed$} [lindex $lines 0]]} {
+        error "loopmm: unparsed time record in $path"
+    }
+    return [list [lindex $lines 0] $status]
+}
+
 # Returns the text of the record.
 proc loopmm::text {records summary row corner count min max cpu source} {
     set lines {}
@@ -155,7 +176,12 @@ proc loopmm::text {records summary row corner count min max cpu source} {
             [format %.4g [dict get $summary greatest]]."
     }
     lappend lines $line
-    lappend lines "CPU of the whole run: $cpu."
+    lassign $cpu times status
+    set line "CPU of the whole run: $times."
+    if {$status != 0} {
+        append line " ``signoff sim`` exited with status $status, as it does when a row is missed."
+    }
+    lappend lines $line
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -187,7 +213,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         lassign [loopmm::read_window $limits $row] min max
-        set cpu [string trim [measure::read_text $cpu_path cpu]]
+        set cpu [loopmm::read_cpu $cpu_path]
         lassign [loopmm::records [loopmm::read_samples $values $row $corner] $count $min $max] records summary
         set text [loopmm::text $records $summary $row $corner $count $min $max $cpu $values]
     } message]} {

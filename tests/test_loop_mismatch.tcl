@@ -60,10 +60,20 @@ check lm_reversed_first {lindex $lm_records 0} {1 0.75 48 met}
 check_error lm_records_outside {loopmm::records [loopmm::read_samples [lm_case outside.csv] density_mismatch ss_hot] 5 0.70 0.80} "*outside 1 to 5*"
 
 # ------------------------------------------------------------------------------
+# time record
+# ------------------------------------------------------------------------------
+check lm_cpu_plain {loopmm::read_cpu [lm_case cpu.txt]} {{100.0 s user and 2.0 s system, 20.0 s elapsed} 0}
+check lm_cpu_status {loopmm::read_cpu [lm_case cpu_status.txt]} {{29248.01 s user and 83.89 s system, 6159.24 s elapsed} 1}
+check_error lm_cpu_signal {loopmm::read_cpu [lm_case cpu_signal.txt]} "*unparsed time record*"
+check_error lm_cpu_garbled {loopmm::read_cpu [lm_case garbled.csv]} "*unparsed time record*"
+check_error lm_cpu_missing {loopmm::read_cpu [lm_case absent.txt]} "*no cpu*"
+
+# ------------------------------------------------------------------------------
 # text
 # ------------------------------------------------------------------------------
 lassign [loopmm::records $lm_samples 5 0.70 0.80] lm_records lm_summary
-set lm_text [loopmm::text $lm_records $lm_summary density_mismatch ss_hot 5 0.70 0.80 "100 s" values.csv]
+set lm_text [loopmm::text $lm_records $lm_summary density_mismatch ss_hot 5 0.70 0.80 {{100 s user} 1} values.csv]
 check lm_text_summary {regexp {Met in 2 of 5 samples, missed in 2, no figure in 1} $lm_text} 1
 check lm_text_extremes {regexp {from 0.6875 to 0.8125} $lm_text} 1
 check lm_text_absent_row {regexp {\* - 5\n     - none\n     - none\n     - no figure} $lm_text} 1
+check lm_text_status {regexp {exited with status 1} $lm_text} 1
