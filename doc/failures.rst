@@ -209,7 +209,11 @@ the fix follow the symptom.
    under the plan's 45 deg. The lead's output load is now 0.98 pF per side
    (W 22 L 22, from 0.74 pF), which gave 46.8 and 49.1 deg there and 49.3 deg
    at ss_cold (``signoff sim ... stability``, extracted OTA). The offset and
-   loop figures of the third redesign were taken again with this load.
+   loop figures of the third redesign were taken again with this load. The
+   cost is charge-amplifier settling, whose bench has the lead as its load:
+   192.2 ns at ss_hot on the extracted core against 176.0 ns with 0.74 pF
+   (``signoff sim signoff/chargeamp.toml settle --corner ss_hot``), within
+   the 250 ns row.
 
 1.19 Residual offset over its budget under mismatch
    Over 40 mismatch runs at ss_hot the offset at the comparator had a sigma

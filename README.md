@@ -148,7 +148,11 @@ of `signoff extract`.
 The 0.22 fF by which each first input exceeds the second is to the OTA's
 tail, which follows the input common mode. `tgate_sample` matches its schematic
 too (2 devices). The lead's reset switches are `tgate_sample` as well, so
-the lead that loads the `settle` bench has the drawn switch. On the extracted OTA at tt the tail
+the lead that loads the `settle` bench has the drawn switch. The lead's
+output load of 0.98 pF, which holds its reset margin (*titanratesense design
+failures*, 1.20), lengthens the settling at ss_hot from 176.0 ns (0.74 pF
+load with the present switches, `signoff sim signoff/chargeamp.toml settle
+--corner ss_hot`) to 192.2 ns. On the extracted OTA at tt the tail
 carries 50.4 uA against 50.3 uA in the schematic (operating point of the
 `ota` bench from `signoff sim`), and the fold sources 0.8% more than in the
 schematic. The rows of the configuration, in the following table, are met
@@ -157,7 +161,7 @@ at every corner.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `ota_gain` (dB) | 60 min | 70.2 | 69.5 | 63.8 | 71.4 | 70.2 |
-| `chargeamp_settling` (ns) | 250 max | 150.8 | 151.1 | 178.4 | 124.8 | 155.4 |
+| `chargeamp_settling` (ns) | 250 max | 161.8 | 163.7 | 192.2 | 133.3 | 165.2 |
 
 The planted layout fault `tap_via` (`tests/faults/tap_via.patch`, a missing
 via on the 2C tap) is caught by LVS. The figures of this section come from
@@ -187,13 +191,15 @@ flattened netlist that the co-simulation loads):
     make test
 
 Run the offset budget at ss_cold and ss_hot (one `front` run for each matched
-pair and corner, about 140 runs and several CPU hours, three at once;
+pair and corner, about 130 runs and several CPU hours, three at once;
 `CASES="cf ca_pair"` picks cases) into `build/offset_budget/`:
 
     make offset-budget
 
-Run 40 loop samples at ss_hot outside CI, for the spread of the density
-(about 13 CPU hours on the extracted core; not run yet):
+Run 40 loop samples at ss_hot outside CI, for the spread of the density, and
+write their counts of 64 into *titanratesense loop mismatch record* (the
+last run took 29,332 CPU seconds, eight at once beside other runs; 39 of 40
+met the window):
 
     make loop-mismatch
 
@@ -239,4 +245,4 @@ never runs it. The results of the last run are in the datasheet
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configurations (channel models and drawn core), locked limits and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make crossed` only |
-| `doc/` | phase timing, crossed corners, design review findings and design failures |
+| `doc/` | phase timing, crossed corners, offset budget, loop mismatch record, design review findings and design failures |
