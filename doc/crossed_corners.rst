@@ -162,7 +162,7 @@ no row of the specification judges.
 ---------
 
 The noise estimate is 1.65 to 2.63 mV rms against the stretch limit of
-1.2 mV, as it is at the locked corners (2.39 mV at tt, 1.8 V and 105 C). The
+1.2 mV, as it is at the locked corners (2.35 mV at tt, 1.8 V and 105 C in the sign-off run). The
 cause is the one given in the design failures (section 1.12). The charge
 amplifier term dominates, and the estimate is highest at 105 C and with low
 capacitors, where the noise gain of the charge amplifier grows as its MIM

@@ -97,7 +97,7 @@ describes), with the charge-amplifier core and both OTAs extracted. Rows that mi
      - Budget rebuilt on a 250 fF unit. The row stays stretch and is printed
        unmet if missed.
      - ``noise``
-     - estimate 2.39 mV at tt, 1.8 V, 105 C, printed unmet
+     - estimate 2.35 mV at tt, 1.8 V, 105 C (sign-off run, extracted core), printed unmet
    * - 9
      - Faults rerun their rows after the main run on shared cores, and a loop
        run costs 6 to 11 CPU minutes rather than 4.
@@ -186,8 +186,8 @@ failing case, the fix, the cover and what that cover has shown.
        measurement tests with a non-zero null output in each bank, both
        orders
      - both tap mismatch rows met in the sign-off run on the extracted core:
-       b0 1.996 to 2.004 and b1 -1.005 to -0.999 over 40 runs at ss_cold, b0
-       1.995 to 2.007 and b1 -1.007 to -1.002 over 40 runs at ss_hot
+       b0 1.995 to 2.004 and b1 -1.005 to -0.999 over 40 runs at ss_cold, b0
+       1.987 to 2.003 and b1 -1.016 to -0.993 over 40 runs at ss_hot
    * - 16
      - The residual offset at the comparator has a sigma of 3.1 mV at ss_cold
        and 3.2 mV at ss_hot against the density window's 2.4 to 3.4 mV, so
@@ -223,10 +223,12 @@ failing case, the fix, the cover and what that cover has shown.
        20 ns, the co-simulation's output delay of 25 ns keeps it in step, and
        the Newton tolerances of ``front`` and ``loop`` are 0.1 nA and 10 uV.
      - CPU times in the README, CI's own time
-     - ``front`` at tt 74 CPU s and ``loop`` at tt 817 CPU s on the extracted
-       core with a few other runs on 8 cores (263 s and 937 s before), with
-       half the time points and a third of the iterations; both over the
-       budgets of 30 s and 5 minutes, and the CI run took 77.5 minutes
+     - ``front`` at tt 187 CPU s and ``loop`` at tt 767 CPU s on the
+       extracted core in the sign-off run, beside other runs on 8 cores (263 s
+       and 937 s before on an idle machine), with half the time points and a
+       third of the iterations; both over the budgets of 30 s and 5 minutes,
+       and the CI run took 60.3 minutes with the loop mismatch record
+       running beside it for 36 of them
    * - 19
      - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
        at 105 C, about 90 mV of common-mode drift over the sense window.
@@ -249,7 +251,7 @@ failing case, the fix, the cover and what that cover has shown.
      - Sinks of L 3 tried on the schematic (2.19 mV against 2.47 mV), not
        adopted; the lead's output load rose to 0.98 pF for its reset margin.
      - ``noise`` (stretch)
-     - 2.37 mV at tt, 1.8 V, 105 C with the extracted core (estimate),
+     - 2.35 mV at tt, 1.8 V, 105 C with the extracted core (estimate, sign-off run),
        printed unmet
    * - 22
      - With an offset sigma of 1.5 mV, one of ten fixed seeds misses the
@@ -261,8 +263,9 @@ failing case, the fix, the cover and what that cover has shown.
        the drawn core's systematic offset is held to 0.2 mV.
      - ``density_mismatch``, ``offset_sigma``, ``make loop-mismatch``
      - met in all 10 runs at ss_hot, 0.703 to 0.750 (sign-off run,
-       extracted core); two runs sit one count from the limit, and the 40-run
-       record of ``make loop-mismatch`` is not made yet
+       extracted core), two of them one count from the limit; in the 40-run
+       record of ``make loop-mismatch`` 39 are met and one gives 44 of 64
+       (0.6875), with the offset sigma at 1.3 to 1.5 mV
    * - 23
      - Each finger of a multiplied device is extracted as a device, so an
        extracted OTA holds over 110 MOSFETs instead of 27 and a loop run
@@ -282,7 +285,7 @@ failing case, the fix, the cover and what that cover has shown.
        and the bias tree's netlist comes in through ``[spice] include``.
      - ``signoff run signoff/chargeamp.toml``
      - SIGNOFF PASS, with ``ota_gain`` 63.8 dB and ``chargeamp_settling``
-       178.4 ns at worst (ss_hot), extracted
+       192.2 ns at worst (ss_hot), extracted
    * - 25
      - A swapped centroid unit that keeps its own net is invisible to DRC,
        LVS and mismatch runs, and a wrong Cf moves no figure of the model.

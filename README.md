@@ -40,11 +40,8 @@ extracted layouts (capacitance only). The bias tree, the lead's switches and
 capacitors, the comparator, the electrode driver and the kit inverters of
 the phase drivers are schematics with estimated wire loads, which is why
 signoff labels the rows "on the schematic". The real-number model is not
-built. Rows that miss, and their figures, stand in `signoff/pending`. That
-run ended SIGNOFF FAIL for one reason only: the pending list still held
-`density_mismatch`, which the run met, and a pending row under which nothing
-fails is an error. The row has since been removed. The whole `.ci/run` has
-not been repeated after that change.
+built. That run ended SIGNOFF OPEN, and every row that failed in it stands in
+`signoff/pending` with its figure.
 
 The following table gives each row with its worst figure and corner.
 
@@ -52,25 +49,27 @@ The following table gives each row with its worst figure and corner.
 |---|---|---|---|
 | OTA DC gain (`ota_gain`) | 60 dB min | 63.8 dB | ss_hot |
 | OTA gain, input 0.3 V above vcm (own row) | 60 dB min | 63.9 dB | ss_hot |
-| Charge-amplifier phase margin | 55 deg min | 97.5 deg | ff_hot |
-| Lead phase margin | 55 deg min | 86.1 deg | ff_hot |
+| Charge-amplifier phase margin | 55 deg min | 99.2 deg | ff_hot |
+| Lead phase margin | 55 deg min | 86.6 deg | ff_hot |
 | CM error five periods after a 200 mV step | 5 mV max | 0.24 mV | ss_hot |
 | CM overshoot | 5 mV max | 0 mV | all |
-| Charge-amplifier settling, 0.5 V step, 0.1% | 250 ns max | 178.4 ns | ss_hot |
+| Charge-amplifier settling, 0.5 V step, 0.1% | 250 ns max | 192.5 ns | ss_hot |
 | Lead current tap b0 | 1.96 to 2.04 | 1.999 to 2.002 | ff_cold |
-| Lead previous tap b1, worse bank | -1.02 to -0.98 | -1.001 to -1.004 | tt |
-| Lead taps, 40 mismatch runs at ss_cold and ss_hot | as b0 and b1 | b0 1.995 to 2.007, b1 -1.007 to -0.999 | ss_hot |
-| Residual offset at the comparator, 40 mismatch runs | -20 to 20 mV | -4.14 to 3.25 mV | ss_hot |
-| Sigma of that offset (own row) | 1.5 mV max | 1.86 mV (ss_cold), 1.95 mV (ss_hot), missed | ss_hot |
+| Lead previous tap b1, worse bank | -1.02 to -0.98 | -1.001 to -1.005 | ff_hot |
+| Lead taps, 40 mismatch runs at ss_cold and ss_hot | as b0 and b1 | b0 1.987 to 2.004, b1 -1.016 to -0.993 | ss_hot |
+| Residual offset at the comparator, 40 mismatch runs | -20 to 20 mV | -3.86 to 3.80 mV | ss_cold |
+| Sigma of that offset (own row) | 1.5 mV max | 1.512 mV (ss_cold), missed; 1.326 mV (ss_hot) | ss_cold |
 | Loop density at tt, last 64 of 96 periods | 0.70 to 0.80 | 0.719 | tt |
-| Loop density, every corner | 0.70 to 0.80 | 0.719 to 0.734 | tt, ss_hot, ff_cold |
+| Loop density, every corner | 0.70 to 0.80 | 0.719 to 0.734 | tt, ss_hot, ff_cold, ff_hot |
 | Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | 0.703 to 0.750 | ss_hot |
 | Supply power at tt, 1.8 V | 0.75 mW max | 0.493 mW | tt |
-| Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.39 mV, missed | tt, 105 C |
+| Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.35 mV, missed | tt, 105 C |
 
 Two mismatch samples at ss_hot give 45 ones of 64 (0.703), one count from
-the limit. The offset that decides them is budgeted in
-*titanratesense offset budget*. A short discrete-time model of the ideal loop
+the limit, and over 40 samples (`make loop-mismatch`, *titanratesense loop
+mismatch record*) one gives 44 (0.6875), below it. The offset that decides
+them is budgeted in *titanratesense offset budget*, whose section 7 gives
+the three redesigns. A short discrete-time model of the ideal loop
 (the element, the `2 - z^-1` taps and the feedback timing, with no
 electronics), run outside the project, gave 0.72 to 0.73 for the same window,
 so the shortfall from the ideal 0.75 is the element's spring.
@@ -86,18 +85,17 @@ following table gives ngspice's own CPU time for one run on one thread, as
 | Run | Time points | Newton iterations | CPU s |
 |---|---|---|---|
 | `front` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 21,523 | 105,443 | 263 |
-| `front` at tt, sign-off run (extracted core, 8 runs or more at once) | 9,920 | 33,419 | 212 |
 | `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
-| `loop` at tt, sign-off run (extracted core, 8 runs or more at once) | 82,289 | 279,300 | 1,337 |
-| `front` at tt, this revision (extracted core, four other runs on 8 cores) | 9,920 | 33,419 | 74 |
-| `loop` at tt, this revision (extracted core, up to four other runs for its first 6 of 15 minutes) | 82,289 | 279,300 | 817 |
+| `front` at tt, sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 9,998 | 33,908 | 187 |
+| `loop` at tt, sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 82,329 | 280,176 | 767 |
 
 Points fell by half and iterations by two thirds, but the extracted core
-(128 MOSFETs, with each finger of a multiplied device a device of its own) makes each iteration dearer, so
-both runs stay over their budgets of 30 s and 5 minutes. The whole `.ci/run`
-of that run took 4,651 s (77.5 minutes) on 8 cores and 27,299 CPU
-seconds, with up to three other simulations on the machine during its first
-half hour. That is within the 120-minute limit but over the 45-minute target.
+(128 MOSFETs, with each finger of a multiplied device a device of its own)
+makes each iteration dearer, so both runs stay over their budgets of 30 s
+and 5 minutes. No run of this revision was timed on an idle machine. The
+whole `.ci/run` of the sign-off run took 3,619 s (60.3 minutes) on 8 cores,
+with the eight runs of `make loop-mismatch` beside it for its first 36
+minutes. That is within the 120-minute limit but over the 45-minute target.
 
 ## Drawn core
 
