@@ -228,7 +228,8 @@ failing case, the fix, the cover and what that cover has shown.
        and 937 s before on an idle machine), with half the time points and a
        third of the iterations; both over the budgets of 30 s and 5 minutes,
        and the CI run took 60.3 minutes with the loop mismatch record
-       running beside it for 36 of them
+       running beside it for 36 of them, and 45.2 minutes alone, over the
+       45-minute target
    * - 19
      - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
        at 105 C, about 90 mV of common-mode drift over the sense window.

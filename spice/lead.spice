@@ -34,7 +34,7 @@ Xrim    outp  inm   lead_rst lead_rst_b vdd vss tgate_sample
 * output load
 * ------------------------------------------------------------------------------
 * 0.98 pF per side holds the reset-phase margin above 45 deg, where the
-* feedback factor is close to 1, down to 46.7 deg at ss, -40 C with low MIM
+* feedback factor is close to 1, down to 46.8 deg at ss, -40 C with low MIM
 * capacitance (a crossed corner), with the reset switches' series resistance
 * in the loop. The signal loop then keeps more than 85 deg.
 XCop    outp  vss   sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1

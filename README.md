@@ -30,7 +30,7 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 ## Results
 
-Every figure below comes from one sign-off run (`signoff run
+Every figure below comes from the first of two sign-off runs (`signoff run
 signoff/titanratesense.toml`, inside `.ci/run` on a clean clone with an empty
 HOME) of a revision whose circuits, benches and configurations equal this
 one's, at the five locked corners: tt (1.8 V, 27 C), ss_cold
@@ -86,16 +86,22 @@ following table gives ngspice's own CPU time for one run on one thread, as
 |---|---|---|---|
 | `front` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 21,523 | 105,443 | 263 |
 | `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
-| `front` at tt, sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 9,998 | 33,908 | 187 |
-| `loop` at tt, sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 82,329 | 280,176 | 767 |
+| `front` at tt, first sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 9,998 | 33,908 | 187 |
+| `loop` at tt, first sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 82,329 | 280,176 | 767 |
+| `front` at tt, second sign-off run (the CI's own runs only) | 9,998 | 33,908 | 90 |
+| `loop` at tt, second sign-off run (the CI's own runs only) | 82,329 | 280,176 | 837 |
 
 Points fell by half and iterations by two thirds, but the extracted core
 (128 MOSFETs, with each finger of a multiplied device a device of its own)
 makes each iteration dearer, so both runs stay over their budgets of 30 s
-and 5 minutes. No run of this revision was timed on an idle machine. The
-whole `.ci/run` of the sign-off run took 3,619 s (60.3 minutes) on 8 cores,
-with the eight runs of `make loop-mismatch` beside it for its first 36
-minutes. That is within the 120-minute limit but over the 45-minute target.
+and 5 minutes. No run of this revision was timed alone on an idle machine.
+The whole `.ci/run` of the first sign-off run took 3,619 s (60.3 minutes) on
+8 cores, with the eight runs of `make loop-mismatch` beside it for its first
+36 minutes. A second whole `.ci/run`, on a clean clone of the revision
+before this one (which differs only in this README, one entry of the
+design review findings and a comment in `spice/lead.spice`), with nothing else on the machine, took 2,712 s (45.2
+minutes), exited 0 and gave the same figures. Both are within the 120-minute limit, and both are over
+the 45-minute target.
 
 ## Drawn core
 
