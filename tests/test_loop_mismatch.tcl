@@ -13,8 +13,9 @@ proc lm_case {name} {
 # ------------------------------------------------------------------------------
 # window
 # ------------------------------------------------------------------------------
-check lm_window {loopmm::read_window [lm_case limits.toml] density_mismatch} {0.70 0.80}
-check lm_window_other_row {loopmm::read_window [lm_case limits.toml] density} {0.60 0.90}
+check lm_window {loopmm::read_window [lm_case limits.toml] density_mismatch} {0.70 0.80 10}
+check lm_window_other_row {loopmm::read_window [lm_case limits.toml] density} {0.60 0.90 {}}
+check_error lm_window_bad_samples {loopmm::read_window [lm_case bad_samples.toml] density_mismatch} "*not a positive whole number*"
 check_error lm_window_no_row {loopmm::read_window [lm_case limits.toml] power} "*no row power*"
 check_error lm_window_no_max {loopmm::read_window [lm_case no_max.toml] density_mismatch} "*no numeric max*"
 check_error lm_window_twice {loopmm::read_window [lm_case twice.toml] density_mismatch} "*appears twice*"
@@ -72,8 +73,9 @@ check_error lm_cpu_missing {loopmm::read_cpu [lm_case absent.txt]} "*no cpu*"
 # text
 # ------------------------------------------------------------------------------
 lassign [loopmm::records $lm_samples 5 0.70 0.80] lm_records lm_summary
-set lm_text [loopmm::text $lm_records $lm_summary density_mismatch ss_hot 5 0.70 0.80 {{100 s user} 1} values.csv]
+set lm_text [loopmm::text $lm_records $lm_summary density_mismatch ss_hot 5 0.70 0.80 7 {{100 s user} 1} values.csv]
 check lm_text_summary {regexp {Met in 2 of 5 samples, missed in 2, no figure in 1} $lm_text} 1
 check lm_text_extremes {regexp {from 0.6875 to 0.8125} $lm_text} 1
 check lm_text_absent_row {regexp {\* - 5\n     - none\n     - none\n     - no figure} $lm_text} 1
 check lm_text_status {regexp {exited with status 1} $lm_text} 1
+check lm_text_row_samples {regexp {CI runs the row on 7 samples} $lm_text} 1

@@ -1,0 +1,5 @@
+[[spec]]
+name    = "density_mismatch"
+min     = 0.70
+max     = 0.80
+samples = ten
