@@ -97,9 +97,10 @@ makes each iteration dearer, so both runs stay over their budgets of 30 s
 and 5 minutes. No run of this revision was timed alone on an idle machine.
 The whole `.ci/run` of the first sign-off run took 3,619 s (60.3 minutes) on
 8 cores, with the eight runs of `make loop-mismatch` beside it for its first
-36 minutes. A second whole `.ci/run`, on a clean clone of the revision
-before this one (which differs only in this README, one entry of the
-design review findings and a comment in `spice/lead.spice`), with nothing else on the machine, took 2,712 s (45.2
+36 minutes. A second whole `.ci/run`, on a clean clone of revision 8b210c7
+(which differs from this one only in this README, one entry of the design
+review findings, a comment in `spice/lead.spice`, and the loop mismatch
+record's script, tests and one sentence of its text), with nothing else on the machine, took 2,712 s (45.2
 minutes), exited 0 and gave the same figures. Both are within the 120-minute limit, and both are over
 the 45-minute target.
 
