@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table model-runs model-records clean
 
 all: netlists logic layout
 
@@ -112,6 +112,34 @@ loop-mismatch: all
 	tclsh scripts/loop_mismatch_table.tcl $(BUILD)/loop_mismatch/run/spec/values.csv \
 	    signoff/titanratesense.limits.toml density_mismatch ss_hot $(LOOP_MM_SAMPLES) \
 	    $(BUILD)/loop_mismatch/cpu.txt doc/loop_mismatch.rst
+
+# ------------------------------------------------------------------------------
+# model records, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at tt and ss_hot leaves the parameters that it took from
+# its block runs, and the records reuse them: linearity and spectra at tt,
+# the offset sweep at 1.62 V. The offset sigmas are the offset_sigma figures
+# of the sign-off run named in the model document.
+MODEL_RUNS    := $(BUILD)/model_runs
+OFFSET_SIGMAS ?= ss_cold 1.512 ss_hot 1.326
+MODEL_JOBS    ?= 4
+
+model-runs: all
+	rm -rf $(MODEL_RUNS)
+	mkdir -p $(MODEL_RUNS)
+	for corner in tt ss_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(MODEL_RUNS)/$$corner \
+	        > $(MODEL_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	test -s $(MODEL_RUNS)/tt/spec/model/tt/model_parameters.txt
+	test -s $(MODEL_RUNS)/ss_hot/spec/model/ss_hot/model_parameters.txt
+
+model-records:
+	rm -rf $(BUILD)/model_records
+	/usr/bin/time -f 'cpu_s = %U user + %S system, %e s elapsed' -o $(BUILD)/model_records.cpu \
+	    tclsh scripts/model_records.tcl $(MODEL_RUNS)/tt/spec/model/tt \
+	    $(MODEL_RUNS)/ss_hot/spec/model/ss_hot "$(OFFSET_SIGMAS)" $(BUILD)/model_records $(MODEL_JOBS)
+	cat $(BUILD)/model_records.cpu
 
 # ------------------------------------------------------------------------------
 # crossed corners, outside CI
