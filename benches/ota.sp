@@ -59,6 +59,7 @@ save outp outm inp inm houtp houtm hinp hinm
 ac dec 20 1 1g
 let gain = db((v(outp) - v(outm)) / (v(inp) - v(inm)))
 let gainhi = db((v(houtp) - v(houtm)) / (v(hinp) - v(hinm)))
+wrdata ota_ac.dat gain 180/pi*cph((v(outp)-v(outm))/(v(inp)-v(inm)))
 let a0 = -1e30
 let a0hi = -1e30
 let funity = -1e30
