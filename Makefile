@@ -19,7 +19,8 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table \
+        plots plot-loop plot-offset plot-ota datasheet-table clean
 
 all: netlists logic layout
 
@@ -171,6 +172,40 @@ offset-budget: all
 	tclsh $(BUDGET) prepare
 	set -o pipefail; tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
 	tclsh $(BUDGET) report
+
+# ------------------------------------------------------------------------------
+# datasheet curves and table, outside CI (plots need gnuplot)
+# ------------------------------------------------------------------------------
+# RUN is a folder that holds the values.csv of a sign-off run and, in loop_tt,
+# the folder of its loop run at tt. VALUES and LOOP_RUN can be given apart,
+# and RUN_LABEL names the run in the pictures and the table.
+ifdef RUN
+VALUES   ?= $(RUN)/values.csv
+LOOP_RUN ?= $(RUN)/loop_tt
+endif
+VALUES      ?= $(BUILD)/signoff/titanratesense/spec/values.csv
+LOOP_RUN    ?= $(BUILD)/signoff/titanratesense.sim.loop/spec/loop/tt
+LOOP_VDD    ?= 1.8
+RUN_LABEL   ?= sign-off run
+OTA_CORNERS ?= tt,ss_hot
+OTA_LABEL   ?= revision $(shell git rev-parse --short HEAD)
+OTA_RUN     := $(BUILD)/signoff/titanratesense.sim.ota/spec/ota
+
+plots: plot-loop plot-offset plot-ota
+
+plot-loop:
+	tclsh scripts/plot_loop.tcl $(LOOP_RUN) $(LOOP_VDD) doc/loop_bitstream.png "$(RUN_LABEL)"
+
+plot-offset:
+	tclsh scripts/plot_offset.tcl $(VALUES) $(CONFIG) doc/offset_histogram.png "$(RUN_LABEL)"
+
+# The AC sweep takes seconds, so this target runs it.
+plot-ota: all
+	signoff sim $(CONFIG) ota --corner $(OTA_CORNERS) --samples 0
+	tclsh scripts/plot_ota.tcl $(OTA_RUN) $(OTA_CORNERS) doc/ota_gain_phase.png "$(OTA_LABEL)"
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(VALUES) $(CONFIG) "$(RUN_LABEL)" doc/datasheet_table.rst
 
 clean:
 	rm -rf $(BUILD)

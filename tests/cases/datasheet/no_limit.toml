@@ -1,0 +1,7 @@
+[[corner]]
+name = "tt"
+
+[[spec]]
+name   = "gain"
+figure = "ota.gain_db"
+unit   = "dB"
