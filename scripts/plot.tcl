@@ -285,7 +285,7 @@ proc plot::marks {options} {
         if {$axis eq "x"} {
             lappend lines "set arrow from $value, graph 0 to $value, graph 1 nohead dt 2 lc rgb \"#606060\""
             if {$label ne ""} {
-                lappend lines "set label [plot::quote $label] at $value, graph 0.95 offset 0.5,0 left"
+                lappend lines "set label [plot::quote $label] at $value, graph 0.06 offset 0.5,0 left"
             }
         } elseif {$axis eq "y"} {
             lappend lines "set arrow from graph 0, first $value to graph 1, first $value nohead dt 2 lc rgb \"#606060\""

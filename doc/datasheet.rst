@@ -1,0 +1,484 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  datasheet of the sense channel
+.. ------------------------------------------------------------------------------
+
+==========================
+titanratesense datasheet
+==========================
+
+1. Description
+==============
+
+titanratesense is a switched-capacitor readout and loop filter for the sense
+channel of an X/Y-axis rate gyroscope, built on SKY130 1.8 V devices and MIM
+capacitors. A charge amplifier with correlated double sampling (CDS) reads a
+differential capacitive sense element, a switched-capacitor lead stage
+realises ``2 - z^-1``, and a StrongARM comparator quantises the result. The
+decision returns as an electrostatic force on the same electrodes, so the
+element and the channel form a second-order electromechanical sigma-delta
+loop sampled at 1/32 of a 15 MHz master clock (468.75 kHz). The density of
+ones in the bitstream ``dout`` is the output.
+
+CDS is folded into the lead stage. The charge amplifier output is sampled
+once after its reset and once after the rotor step, the ``2`` tap is a charge
+transfer through ``2C``, and the ``-1`` tap dumps one of two ping-pong banks
+that hold the previous period's samples. The amplifier's offset, reset noise
+and 1/f noise cancel in both taps. The lead stage has input offset storage,
+and a preamplifier with output offset storage ahead of the StrongARM stores
+the lead and comparator offsets during hold. There is no trim.
+
+2. Block diagram
+================
+
+The signal path and the loop are shown below. Every switch is driven by a
+phase of ``phase_seq`` through a kit inverter that gives its complement, and
+the phases reach the charge amplifier, the banks, the lead and the
+comparator as well as the electrode driver.
+
+::
+
+       stator_p, stator_n through the sense switches
+   +---------+            +----------------+     +-------------------+
+   | sense   |----------->| chargeamp      |---->| CDS banks a and b |
+   | element |            | OTA, Cf, reset |     | before and after  |
+   +---------+            +----------------+     | samples, 2C tap   |
+        ^                                        +---------+---------+
+        | rotor, stator_p, stator_n (force)                |
+        |                                                  v
+   +----+-------------+     +-----------------+   +-------------------+
+   | electrode_driver |<-q--| comparator      |<--| lead  2 - z^-1    |
+   | sense, feedback, |     | preamplifier,   |   | OTA, Cos, CL      |
+   | hold switches    |     | StrongARM,      |   +-------------------+
+   +------------------+     | SR latch        |
+             ^              +--------+--------+
+             | phases                | q
+             |              +--------v--------+
+             +--------------| phase_seq       |<-- clk 15 MHz, rst_n
+                            | sky130_fd_sc_hd |--> dout, dout_valid
+                            +-----------------+
+
+   iref --> bias_tree --> OTA and preamplifier biases, vcm
+
+3. Pins
+=======
+
+3.1 Analog top
+--------------
+
+The analog top ``titanratesense`` is a SPICE subcircuit. Every phase input
+comes as a pair ``NAME`` and ``NAME_b`` from the kit inverters behind
+``phase_seq``, and a phase is high while its switch is closed. The following
+table gives its pins in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, ground
+   * - ``iref``
+     - input
+     - reference current of 10 uA into the pin, mirrored by ``bias_tree``
+   * - ``rotor``
+     - output
+     - rotor electrode, at vss or vdd in sense and feedback, at vcm in hold
+   * - ``stator_p``, ``stator_n``
+     - analog
+     - stator electrodes, on the charge-amplifier inputs while ``sense`` is
+       high, driven in feedback and hold
+   * - ``ca_rst``, ``ca_rst_b``
+     - input
+     - charge amplifier reset
+   * - ``lead_rst``, ``lead_rst_b``
+     - input
+     - lead reset and input offset storage
+   * - ``smp_bef_a``, ``smp_bef_b`` and complements
+     - input
+     - before-sample of bank a or b, top plate
+   * - ``smp_aft_a``, ``smp_aft_b`` and complements
+     - input
+     - after-sample of bank a or b, top plate
+   * - ``smp_bef_a_bot``, ``smp_bef_b_bot`` and complements
+     - input
+     - before-sample of bank a or b, bottom plate
+   * - ``smp_aft_a_bot``, ``smp_aft_b_bot`` and complements
+     - input
+     - after-sample of bank a or b, bottom plate
+   * - ``dump_a``, ``dump_b`` and complements
+     - input
+     - previous-period bank into the lead summing nodes
+   * - ``zero``, ``zero_b``
+     - input
+     - preamplifier offset storage
+   * - ``cmp_clk``, ``cmp_clk_b``
+     - input
+     - StrongARM evaluation
+   * - ``sense``, ``sense_b``
+     - input
+     - stators on the charge-amplifier inputs
+   * - ``fb``, ``fb_b``
+     - input
+     - feedback, ``q`` = 1 drives stator_n to vdd and otherwise stator_p
+   * - ``rotor_hi``, ``rotor_hi_b``, ``rotor_lo``, ``rotor_lo_b``
+     - input
+     - rotor at vdd (the sense step) or at vss
+   * - ``st_short``, ``st_short_b``
+     - input
+     - stators shorted together
+   * - ``st_vcm``, ``st_vcm_b``
+     - input
+     - stators and rotor at vcm
+   * - ``cmfb_rfsh``, ``cmfb_rfsh_b``
+     - input
+     - switched-capacitor CMFB refresh of both OTAs
+   * - ``q``, ``qb``
+     - output
+     - latched decision, ``q`` = 1 when the lead output is positive
+
+3.2 Phase sequencer
+-------------------
+
+``phase_seq`` is SystemVerilog, synthesised to sky130_fd_sc_hd cells. Every
+phase is a register output, or the AND of a rising-edge and a falling-edge
+register. The following table gives its ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - 15 MHz master clock
+   * - ``rst_n``
+     - input
+     - reset, asserted low at once and released through two flip-flops
+   * - ``q``
+     - input
+     - decision from ``titanratesense``
+   * - ``ca_rst``, ``lead_rst``, ``smp_bef_a``, ``smp_bef_b``,
+       ``smp_aft_a``, ``smp_aft_b``, ``smp_bef_a_bot``, ``smp_bef_b_bot``,
+       ``smp_aft_a_bot``, ``smp_aft_b_bot``, ``dump_a``, ``dump_b``,
+       ``zero``, ``cmp_clk``, ``sense``, ``fb``, ``rotor_lo``, ``rotor_hi``,
+       ``st_short``, ``st_vcm``, ``cmfb_rfsh``
+     - output
+     - phases, as in section 3.1, without complements
+   * - ``dout``
+     - output
+     - ``q`` registered at the start of clock 10 of each period
+   * - ``dout_valid``
+     - output
+     - high for one clock from the start of clock 10 of each period
+
+4. Phase timing
+===============
+
+A period is 32 master clocks (2.133 us). The following table summarises the
+sequence. The edge of every phase is given in *titanratesense phase timing*,
+section 1, and the reasons for the edges in its section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Clocks
+     - Phase
+     - Action
+   * - 0
+     - reset
+     - both amplifiers in reset, rotor at vss, stators on the charge
+       amplifier inputs
+   * - 1 to 8
+     - CDS
+     - before-samples at mid 1, rotor step and ``-1`` dump at mid 2,
+       after-samples at start 9
+   * - 9
+     - evaluation
+     - StrongARM evaluates, the latch holds ``q``
+   * - 10 to 17
+     - feedback
+     - one stator at vdd, rotor and other stator at vss, exactly 8 clocks
+   * - 18 to 31
+     - hold
+     - stators shorted, then all electrodes at vcm, both amplifiers in
+       reset, CMFB refresh, preamplifier offset storage to mid 31
+
+The sequencer's reset holds both banks at the reset output. With ``rst_n``
+released at 1 us in the benches, the first full period starts at 2.033 us.
+
+5. Electrical characteristics
+=============================
+
+Every row is simulated at the five locked corners, or at those its row
+names, which the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 105 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 105 C
+     - low
+
+The charge-amplifier core and both OTAs are simulated from their extracted
+layouts (capacitance only). The bias tree, the lead's switches and
+capacitors, the comparator, the electrode driver and the kit inverters are
+schematics with estimated wire loads. The real-number model, the logic bench
+and the flow of the sequencer are not built, so their rows read "not run".
+The table below is generated by ``make datasheet-table`` from the
+``values.csv`` of a sign-off run, here the third whole CI run of revision
+1361563 (``signoff run`` on a clean clone), which ended SIGNOFF OPEN.
+
+.. include:: datasheet_table.rst
+
+6. Offset and noise
+===================
+
+6.1 Offset
+----------
+
+The residual offset is taken at the comparator input with the mass clamped
+at null, after CDS and the preamplifier's offset storage. Its budget is
+given in *titanratesense offset budget*. Each matched pair was moved by one
+pair sigma in the ``front`` bench at ss_cold and ss_hot on the schematic
+(sections 1 and 2). The largest terms all come from charge that follows the
+0.2 V rise of the charge-amplifier inputs at the rotor step, or from the
+release of the reset switches (section 4). At ss_cold they are the
+sense-switch PMOS (1.88 mV), the charge-amplifier input pair (1.06 mV) and
+Cf (0.91 mV at the 2.8 % um MIM mismatch), and at ss_hot the lead OTA input
+reset dummy (1.31 mV) and the stator pull-up leakage (0.93 mV). The root sum
+of squares is 2.81 mV at ss_cold and 2.66 mV at ss_hot for the worse bank,
+with the MIM terms at 2.8 % um (section 3).
+
+The budget ran on the design before the redesigns. Three redesigns
+followed it (section 7), and the following table gives the sigma of
+``offset_mv`` over 40 fixed-seed mismatch runs at each step, as that section
+records it. The first two redesigns ran with the extracted OTA in a
+schematic core, and the rest on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Design
+     - ss_cold (mV)
+     - ss_hot (mV)
+   * - Before the redesigns
+     - not run
+     - 2.73
+   * - Smaller bank and lead switches
+     - not run
+     - 2.21
+   * - Sense PMOS 2 x 5 um, no dummies on the charge-amplifier reset
+     - 2.10
+     - 2.04
+   * - Same design, extracted core
+     - 1.86
+     - 1.95
+   * - Lead reset switches without dummies, sense PMOS 1 x 5 um
+     - 1.51
+     - 1.32
+   * - Lead output load 0.98 pF (present design)
+     - 1.51
+     - 1.33
+
+The third whole CI run of revision 1361563 gives the present design 1.512 mV
+at ss_cold and 1.326 mV at ss_hot against 1.5 mV, and its 80 samples lie
+from -3.86 to 3.80 mV against the 20 mV limit. In the runs of section 7 the
+charge amplifier's null output has a sigma of 1.35 mV at ss_cold, so nearly
+all that is left there arises in the charge amplifier. Only holding its
+inputs through the rotor step would remove it.
+
+6.2 Noise
+---------
+
+The noise row is a stretch row and an estimate, because ngspice has no
+periodic noise analysis. The ``noise`` bench holds each amplifier in the
+configuration it has when its output is sampled, integrates its ``.noise``
+from the CDS high-pass corner, and adds the kT/C terms that CDS does not
+cancel. The third whole CI run of revision 1361563 gives 2.35 mV rms at tt,
+1.8 V and 105 C on the extracted core, against 1.2 mV, so the row is missed.
+The charge amplifier dominates because it sees about 450 fF at each input
+against Cf of 80 fF, a noise gain of about 7 (*titanratesense design
+failures*, 1.12). In an earlier run on the extracted core the
+charge-amplifier term was 2.10 mV and the kT/C terms 0.92 mV of a 2.37 mV
+total. At the crossed corners the estimate is 1.65 to 2.63 mV
+(*titanratesense crossed corners*, section 4.1).
+
+7. Layout
+=========
+
+The charge-amplifier core ``chargeamp`` and its OTA ``ota_fc`` are drawn by
+Magic Tcl scripts on the kit's device generators (``make layout``). The
+sizes in the following table are the bounding boxes of the top cells over
+every layer, read with the KLayout Python module (``Cell.dbbox()`` through
+``$PYTHON_EXE``) from the GDS files that ``make layout`` writes from the
+layout scripts of revision 1361563.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Size
+     - Area
+   * - ``chargeamp``
+     - 164.8 x 230.4 um
+     - 0.0380 mm2
+   * - ``ota_fc``
+     - 46.95 x 121.25 um
+     - 0.0057 mm2
+
+Both cells are signed off in their own configuration of kind analog, with
+no DRC violation and an LVS match, as recorded in *titanratesense*, section
+Drawn core. The pictures below are made by ``make layout-png``.
+
+.. figure:: chargeamp_layout.png
+   :width: 60%
+
+   ``chargeamp``, drawn layout of revision 1361563. The OTA is placed at the
+   top, the MIM array of Cf, the ``2C`` tap and the eight bank units below
+   it, with the switches in rows above and below the array.
+
+.. figure:: ota_fc_layout.png
+   :width: 30%
+
+   ``ota_fc``, drawn layout of revision 1361563, mirrored about a vertical
+   axis, with the input pair in one common-centroid row.
+
+8. Typical curves
+=================
+
+The curves below are made by ``make plots`` (``scripts/plot_loop.tcl``,
+``scripts/plot_offset.tcl`` and ``scripts/plot_ota.tcl``, through gnuplot),
+each from the run that its caption names.
+
+8.1 Loop at typical
+-------------------
+
+.. figure:: loop_bitstream.png
+
+   Displacement x of the proof mass and the bitstream ``dout`` at each
+   ``dout_valid`` pulse, ``loop`` bench at tt (1.8 V, 27 C) with a static
+   force of half full scale applied at the reset release. Third whole CI run
+   of revision 1361563, extracted charge-amplifier core and OTAs, other cells
+   on the schematic. The density over the last 64 of 96 decisions, counted
+   from the dashed line, is 0.71875 (46 of 64). ngspice's own CPU time for
+   the run was 727 s.
+
+8.2 Offset spread
+-----------------
+
+.. figure:: offset_histogram.png
+
+   Residual offset at the comparator input (``front.offset_mv``) over 80
+   fixed-seed mismatch runs of the ``front`` bench, 40 at ss_cold and 40 at
+   ss_hot, in 0.5 mV bins. Third whole CI run of revision 1361563, extracted
+   charge-amplifier core and OTAs, other cells on the schematic. The sigma is
+   1.512 mV at ss_cold and 1.326 mV at ss_hot, as the ``offset_sigma`` row
+   reports it. The 20 mV limits lie far outside the plot and are not drawn.
+
+8.3 OTA gain and phase
+----------------------
+
+.. figure:: ota_gain_phase.png
+
+   Open-loop gain and phase of ``ota_fc`` with a 1 pF MIM load on each
+   output, ``ota``
+   bench at tt and ss_hot (``signoff sim signoff/titanratesense.toml ota
+   --corner tt,ss_hot --samples 0`` at revision 4e4252b), extracted
+   ``ota_fc`` with the bias tree on the schematic. The DC gain is 70.2 dB at
+   tt and 63.8 dB at ss_hot, and the bench gives unity gain at 62.9 MHz and
+   47.4 MHz. ``signoff sim`` took about 7 CPU seconds for both corners.
+
+8.4 Density against force
+-------------------------
+
+This curve is to come from the real-number model of the loop, which is not
+built. No figure is given for it.
+
+8.5 Noise spectrum around resonance
+-----------------------------------
+
+This curve is to come from the real-number model of the loop, over records
+of 2^16 samples around 16.2 kHz. The model is not built, and no figure is
+given for it.
+
+9. Known limits
+===============
+
+The following table lists what the third whole CI run of revision 1361563
+and the recorded runs leave unmet. Every binding row that is missed stands
+in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - State
+   * - ``offset_sigma``
+     - 1.512 mV at ss_cold against 1.5 mV (1.326 mV at ss_hot, met), on the
+       extracted core after three redesigns. Nearly all of it is the charge
+       amplifier's null output under the 0.2 V common-mode step, which only
+       a change of architecture removes. Of 40 loop samples at ss_hot, one
+       gives 44 of 64 (0.6875), below the density window
+       (*titanratesense loop mismatch record*).
+   * - ``noise`` (stretch)
+     - 2.35 mV rms at tt and 105 C against 1.2 mV, an estimate from
+       ``.noise`` plus kT/C (section 6.2).
+   * - CPU time of the benches
+     - ``front`` at tt took 90 CPU seconds and ``loop`` at tt 837 CPU
+       seconds in the second sign-off run, against targets of 30 s and
+       5 minutes. ``loop`` at tt took 727 CPU seconds in the third.
+   * - CI time
+     - The first two whole CI runs took 60.3 and 45.2 minutes on 8 cores,
+       within the 120-minute limit and over the 45-minute target. The time of
+       the third is not recorded here.
+   * - Model rows
+     - ``model_agreement`` and ``model_quantization_noise`` are not run,
+       because the real-number model of the loop is not built.
+   * - Sequencer rows
+     - the logic bench around the model, the Icarus reset test and the
+       OpenROAD flow of ``phase_seq`` are not built, so the five
+       ``sequencer_*`` rows are not run.
+   * - Planted faults
+     - the circuit fault that moves a figure of the model and the logic fault
+       are not written.
+   * - Schematic cells
+     - the lead, the comparator, the electrode driver, the bias tree and the
+       kit inverters are not drawn and are simulated as schematics with
+       estimated wire loads.

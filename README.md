@@ -222,6 +222,15 @@ Its configuration, `crossed/crossed.toml`, sits outside `signoff/` so that CI
 never runs it. The results of the last run are in the datasheet
 *titanratesense crossed corners*.
 
+Draw the datasheet curves and write its table of every row from a sign-off
+run, outside CI. `RUN` is a folder that holds the run's `values.csv` and, in
+`loop_tt`, its loop run at tt (or give `VALUES` and `LOOP_RUN` apart), and
+`RUN_LABEL` names the run. `plot-ota` runs the `ota` bench at tt and ss_hot
+itself (seconds):
+
+    make plots RUN=... RUN_LABEL="..."
+    make datasheet-table RUN=... RUN_LABEL="..."
+
 ## Required tools
 
 | Tool | Use |
@@ -235,6 +244,7 @@ never runs it. The results of the last run are in the datasheet
 | Magic 8.3 | drawn cells, from the kit's device generators |
 | KLayout Python module | layout picture (`make layout-png`, through `PYTHON_EXE`) |
 | Tcl 8.6 (`tclsh`) | measurement scripts and tests |
+| gnuplot 6 (Debian `gnuplot-nox`) | datasheet curves (`make plots`, outside CI) |
 | sky130A under `PDK_ROOT` | models, symbols, standard cells |
 
 ## Repository
@@ -250,4 +260,4 @@ never runs it. The results of the last run are in the datasheet
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configurations (channel models and drawn core), locked limits and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make crossed` only |
-| `doc/` | phase timing, crossed corners, offset budget, loop mismatch record, design review findings and design failures |
+| `doc/` | the [titanratesense datasheet](doc/datasheet.rst) with its generated table and curves, phase timing, crossed corners, offset budget, loop mismatch record, design review findings and design failures |
