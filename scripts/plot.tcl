@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # plot.tcl  small PNG plots through gnuplot
 # ------------------------------------------------------------------------------
-# Every procedure raises an error on an empty or garbled input and when
-# gnuplot fails or leaves no picture.
+# Ranges are {low high}, marks {x|y value label} dashed lines, and above the
+# series of an analog panel over the bits. Every procedure raises an error on
+# an empty or garbled input and when gnuplot fails or leaves no picture.
 
 namespace eval plot {
     variable width  640
@@ -15,8 +16,7 @@ namespace eval plot {
 # series and bins
 # ------------------------------------------------------------------------------
 
-# A series for plot::line: label, x values, y values, options axis (1 or 2),
-# style (lines, steps, points, impulses, boxes), color (#rrggbb) and dash (1 to 5).
+# label, xs, ys, options: one curve; options axis 1|2, style lines|steps|points|impulses|boxes, color #rrggbb, dash 1-5
 proc plot::series {label xs ys {options {}}} {
     if {[llength $xs] == 0 || [llength $xs] != [llength $ys]} {
         error "plot: series '$label' has [llength $xs] x and [llength $ys] y values"
@@ -40,8 +40,7 @@ proc plot::series {label xs ys {options {}}} {
     return $series
 }
 
-# Index of the bin of width that holds value; bins start on multiples of
-# width, and a value on an edge belongs to the bin above it.
+# value, width: index of the bin [index, index + 1) * width that holds value, an edge value going up
 proc plot::bin_index {value width} {
     plot::number $value "bin value"
     if {![string is double -strict $width] || $width <= 0} {
@@ -51,8 +50,7 @@ proc plot::bin_index {value width} {
     return [expr {entier(floor($value / double($width) + 1e-9))}]
 }
 
-# Counts of values in bins of width, as {left count} pairs from bin first to
-# bin last (default: the bins of the least and the greatest value).
+# values, width, first, last: {left count} of each bin from index first to last (default: all values' bins)
 proc plot::bins {values width {first ""} {last ""}} {
     if {[llength $values] == 0} {
         error "plot: no values to bin"
@@ -87,9 +85,7 @@ proc plot::bins {values width {first ""} {last ""}} {
 # plots
 # ------------------------------------------------------------------------------
 
-# Line plot of series (from plot::series) into path; options title, xlabel,
-# ylabel, y2label, logx (0 or 1), xrange, yrange, y2range ({low high}),
-# marks ({x|y value label} lines) and work (folder for the script and data).
+# path, series, options: line plot; options title xlabel ylabel y2label logx xrange yrange y2range marks work
 proc plot::line {path series {options {}}} {
     if {[llength $series] == 0} {
         error "plot: no series for $path"
@@ -104,9 +100,7 @@ proc plot::line {path series {options {}}} {
     plot::render $path $lines [plot::datasets $series data] $options
 }
 
-# Bitstream bits at times (each held until the next, the last until end) as
-# steps into path; options as plot::line, plus above (series for an analog
-# panel on top, sharing the time axis) and above_ylabel.
+# path, times, bits, end, options: 0/1 steps held to the next time; options as line, plus above and above_ylabel
 proc plot::bits {path times bits end {options {}}} {
     if {[llength $bits] == 0 || [llength $bits] != [llength $times]} {
         error "plot: [llength $bits] bits at [llength $times] times"
@@ -165,8 +159,7 @@ proc plot::bits {path times bits end {options {}}} {
     plot::render $path $lines [dict merge [plot::datasets $above above] [plot::datasets [list $stream] bits]] $options
 }
 
-# Histogram of groups ({label values} pairs, side by side in each bin) in
-# bins of width into path; options as plot::line, marks for limit lines.
+# path, groups, width, options: {label values} groups side by side in bins of width; options as line
 proc plot::histogram {path groups width {options {}}} {
     if {[llength $groups] == 0 || [llength $groups] % 2 != 0} {
         error "plot: groups must be label and values pairs"
@@ -341,8 +334,7 @@ proc plot::datasets {series prefix} {
 # gnuplot
 # ------------------------------------------------------------------------------
 
-# Writes the script and its data files into the work folder (option work,
-# default build/plots/NAME) and runs gnuplot there.
+# path, lines, datasets, options: writes the script and data files into work (build/plots/NAME), runs gnuplot
 proc plot::render {path lines datasets options} {
     set name [file rootname [file tail $path]]
     set work [file normalize [plot::option $options work [file join build plots $name]]]
