@@ -466,8 +466,9 @@ in the pending list of the sign-off configuration.
        5 minutes. ``loop`` at tt took 727 CPU seconds in the third.
    * - CI time
      - The first two whole CI runs took 60.3 and 45.2 minutes on 8 cores,
-       within the 120-minute limit and over the 45-minute target. The time of
-       the third is not recorded here.
+       within the 120-minute limit and over both the 45-minute target and the
+       specification's aim of 30 minutes. The time of the third is not
+       recorded here.
    * - Model rows
      - ``model_agreement`` and ``model_quantization_noise`` are not run,
        because the real-number model of the loop is not built.
