@@ -55,8 +55,9 @@ module model_tb #(
   // ---------------------------------------------------------------------------
   // Record
   // ---------------------------------------------------------------------------
-  // One line a decision: the registered bit, x in nm at that moment and the
-  // mean of x in nm since the decision before.
+  // One line a decision: the registered bit, x in nm at that moment, the
+  // mean of x in nm since the decision before, and the comparator's input
+  // level and noise draw in mV at the decision.
 
   integer record;
   integer decisions = 0;
@@ -72,8 +73,9 @@ module model_tb #(
 
   always @(posedge dout_valid) begin
     #1;
-    $fdisplay(record, "%0d %.6e %.6e", dout, loop.x * 1e9,
-              (loop.x_integral - last_integral) * 1e9 / ($realtime * 1e-9 - last_time));
+    $fdisplay(record, "%0d %.6e %.6e %.6e %.6e", dout, loop.x * 1e9,
+              (loop.x_integral - last_integral) * 1e9 / ($realtime * 1e-9 - last_time),
+              loop.decision.level * 1e3, loop.decision.noise * 1e3);
     last_time     = $realtime * 1e-9;
     last_integral = loop.x_integral;
     decisions = decisions + 1;

@@ -20,13 +20,17 @@ module comparator #(
   // period dumps, as the front-end bench measures it. Noise is one Gaussian
   // draw a decision, in microvolts because $dist_normal is integer.
 
+  // level is the input plus offset at the last decision, before the noise
   integer seed;
   real    offset;
   real    noise;
+  real    level;
 
   initial begin
-    seed = SEED;
-    q    = 1'b0;
+    seed  = SEED;
+    q     = 1'b0;
+    noise = 0.0;
+    level = 0.0;
   end
 
   // The input is read 1 ps after the clock so that a sample taken on the
@@ -35,7 +39,8 @@ module comparator #(
     #0.001;
     offset = dump_b ? OFFSET_B : OFFSET_A;
     noise  = (NOISE > 0.0) ? 1e-6 * $dist_normal(seed, 0, $rtoi(NOISE * 1e6)) : 0.0;
-    q      = (vin + offset + noise) > 0.0;
+    level  = vin + offset;
+    q      = (level + noise) > 0.0;
   end
 
 endmodule

@@ -107,9 +107,8 @@ proc model::printed {log} {
     return $figures
 }
 
-# Runs one deck in its own folder and returns its log. A non-zero exit or a
-# line that starts with "error" fails the run.
-proc model::run_deck {folder text} {
+# Starts one deck in its own folder and returns the channel of its run.
+proc model::start_deck {folder text} {
     variable spiceinit
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -118,10 +117,14 @@ proc model::run_deck {folder text} {
     set channel [open [file join $folder run.sp] w]
     puts $channel $text
     close $channel
+    return [open "|sh -c [list "cd '$folder' && ngspice -b run.sp > run.log 2>&1"]" r]
+}
 
-    set log [file join $folder run.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} problem]
-    set text [measure::read_text $log "simulator log"]
+# Waits for a deck started in folder and returns its log. A non-zero exit or
+# a line that starts with "error" fails the run.
+proc model::finish_deck {folder run} {
+    set status [catch {close $run} problem]
+    set text [measure::read_text [file join $folder run.log] "simulator log"]
     if {$status} {
         error "model: ngspice failed in $folder: $problem"
     }
@@ -131,6 +134,10 @@ proc model::run_deck {folder text} {
         }
     }
     return $text
+}
+
+proc model::run_deck {folder text} {
+    return [model::finish_deck $folder [model::start_deck $folder $text]]
 }
 
 # The named figures of a log, each of which must be there.
@@ -231,6 +238,27 @@ proc model::build {folder parameters} {
     return $image
 }
 
+# Runs the model testbench in Icarus with the parameters given as a dict and
+# returns the record's columns.
+proc model::icarus {folder parameters record} {
+    variable root
+    variable sources
+    file mkdir $folder
+    set image [file join $folder model_tb.vvp]
+    set command [list iverilog -g2012 -s model_tb -o $image]
+    dict for {name value} $parameters {
+        lappend command -Pmodel_tb.$name=$value
+    }
+    if {[catch {exec {*}$command {*}[lmap source $sources {file join $root $source}] 2>@1} problem]} {
+        error "model: Icarus compile failed: $problem"
+    }
+    file delete -force $record
+    if {[catch {exec vvp -n $image +record=$record > $record.log 2>@1} problem]} {
+        error "model: model run failed: $problem"
+    }
+    return [model::read_record $record]
+}
+
 # Runs an image for its periods and returns the record's columns.
 proc model::simulate {image record} {
     file delete -force $record
@@ -240,22 +268,33 @@ proc model::simulate {image record} {
     return [model::read_record $record]
 }
 
-# A record holds one line a decision: the bit, x in nm and the mean of x in
-# nm over the period before. Returns the three columns.
+# A record holds one line a decision: the bit, x in nm, the mean of x in nm
+# over the period before, and the comparator's input level and noise draw in
+# mV. Returns the five columns.
 proc model::read_record {path} {
     set bits {}
     set positions {}
     set means {}
+    set levels {}
+    set noises {}
     foreach line [split [string trim [measure::read_text $path "model record"]] "\n"] {
-        if {![regexp {^\s*([01])\s+(\S+)\s+(\S+)\s*$} $line -> bit position mean]
-                || ![string is double -strict $position] || ![string is double -strict $mean]} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5 || [lindex $fields 0] ni {0 1}} {
             error "model: $path has a garbled line: $line"
+        }
+        lassign $fields bit position mean level noise
+        foreach field [list $position $mean $level $noise] {
+            if {![string is double -strict $field]} {
+                error "model: $path has a garbled line: $line"
+            }
         }
         lappend bits $bit
         lappend positions $position
         lappend means $mean
+        lappend levels $level
+        lappend noises $noise
     }
-    return [list $bits $positions $means]
+    return [list $bits $positions $means $levels $noises]
 }
 
 # ------------------------------------------------------------------------------

@@ -13,31 +13,59 @@ namespace eval model {
     variable rate      [expr {15e6 / 32}]
 }
 
-# Runs one of the project's bench decks on signoff's header and cells.
-proc model::block {name} {
+# Starts one of the project's bench decks on signoff's header and cells, and
+# returns its folder and run.
+proc model::start_block {name} {
     global env
     variable root
     set folder [file join $env(SIGNOFF_DIR) $name]
     set text [model::deck [file join $root benches $name.sp] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    return [list $folder [model::run_deck $folder $text]]
+    return [list $folder [model::start_deck $folder $text]]
 }
 
-# Electronic over quantization noise near resonance, in dB. The two records
-# differ only in the comparator noise, so the in-band power that the noisy
-# one adds is electronic.
-proc model::noise_margin {quiet noisy} {
+proc model::block {name} {
+    lassign [model::start_block $name] folder run
+    return [list $folder [model::finish_deck $folder $run]]
+}
+
+# Electronic over quantization noise near resonance, in dB, from one record
+# with the comparator noise on. The comparator is linearised as y = K v + e,
+# with y = 2 bit - 1, v its input with the noise and K the least-squares gain.
+# The noise n enters beside the quantization error e, so both see the same
+# noise transfer and their in-band ratio at the input is the ratio at the
+# output: K^2 S_n / S_e around 16.2 kHz.
+proc model::noise_margin {bits levels noises} {
     variable rate
     variable band_low
     variable band_high
-    set quantization [model::band_power $quiet $rate $band_low $band_high]
-    set total [model::band_power $noisy $rate $band_low $band_high]
+    set product 0.0
+    set square 0.0
+    set inputs {}
+    foreach bit $bits level $levels noise $noises {
+        set input [expr {$level + $noise}]
+        lappend inputs $input
+        set product [expr {$product + (2 * $bit - 1) * $input}]
+        set square [expr {$square + $input * $input}]
+    }
+    if {$square <= 0} {
+        error "model: the comparator input is zero throughout"
+    }
+    set gain [expr {$product / $square}]
+    set errors {}
+    set electronic {}
+    foreach bit $bits input $inputs noise $noises {
+        lappend errors [expr {2 * $bit - 1 - $gain * $input}]
+        lappend electronic [expr {$gain * $noise}]
+    }
+    set quantization [model::band_power $errors $rate $band_low $band_high]
+    set noise_power [model::band_power $electronic $rate $band_low $band_high]
     if {$quantization <= 0} {
-        error "model: no quantization noise in the band"
+        error "model: no quantization error in the band"
     }
-    if {$total <= $quantization} {
-        error "model: the noisy record has no more in-band power than the quiet one"
+    if {$noise_power <= 0} {
+        error "model: no electronic noise in the band"
     }
-    return [expr {10.0 * log10(($total - $quantization) / $quantization)}]
+    return [expr {10.0 * log10($noise_power / $quantization)}]
 }
 
 proc model::bench {} {
@@ -45,28 +73,37 @@ proc model::bench {} {
     variable record_periods
     set vdd $env(SIGNOFF_VDD)
 
-    # block runs at this corner
+    # block runs at this corner, the two long ones side by side
     lassign [model::block ota] folder log
     set ota [model::require [model::printed $log] {gain_db} ota]
     lassign [model::block settle] folder log
     set settle [model::require [model::printed $log] {settle_ns} settle]
     lassign [model::block noise] folder log
     set noise [model::require [model::printed $log] {vn_mv} noise]
-    lassign [model::block front] folder log
-    measure::cosim_in_step [file join $folder run.log]
-    set front [front_figures [file join $folder front.dat] $vdd]
+    lassign [model::start_block loop] loop_folder loop_run
+    lassign [model::start_block front] front_folder front_run
+    # both are waited for before either failure is raised
+    set front_failed [catch {model::finish_deck $front_folder $front_run} front_problem]
+    set loop_failed [catch {model::finish_deck $loop_folder $loop_run} loop_problem]
+    if {$front_failed} {
+        error $front_problem
+    }
+    if {$loop_failed} {
+        error $loop_problem
+    }
+    measure::cosim_in_step [file join $front_folder run.log]
+    set front [front_figures [file join $front_folder front.dat] $vdd]
 
     # transistor loop
-    lassign [model::block loop] folder log
-    measure::cosim_in_step [file join $folder run.log]
-    set transistor [dict get [loop_figures [file join $folder loop.dat] $vdd] density]
+    measure::cosim_in_step [file join $loop_folder run.log]
+    set transistor [dict get [loop_figures [file join $loop_folder loop.dat] $vdd] density]
 
     # model on the same force, window and start
     set parameters [model::parameters $vdd $ota $settle $noise $front]
     model::write_parameters [file join $env(SIGNOFF_DIR) model_parameters.txt] $parameters
     set quiet [dict merge $parameters {NOISE 0.0 PERIODS 96}]
-    set image [model::build [file join $env(SIGNOFF_DIR) model_quiet] $quiet]
-    lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_quiet.dat]] bits
+    lassign [model::icarus [file join $env(SIGNOFF_DIR) model_quiet] $quiet \
+        [file join $env(SIGNOFF_DIR) model_quiet.dat]] bits
     set density [measure::density $bits 96 64]
 
     set figures [dict create \
@@ -82,15 +119,13 @@ proc model::bench {} {
         offset_bank_b_mv   [dict get $front offset_bank_b_mv] \
         noise_mv           [dict get $noise vn_mv]]
 
-    # long records for the stretch row, at typical only
+    # long record for the stretch row, at typical only
     if {$env(SIGNOFF_CORNER) eq "tt"} {
-        set long [dict merge $parameters [list NOISE 0.0 PERIODS $record_periods]]
-        set image [model::build [file join $env(SIGNOFF_DIR) model_long_quiet] $long]
-        lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_long_quiet.dat]] quiet_bits
-        dict set long NOISE [dict get $parameters NOISE]
-        set image [model::build [file join $env(SIGNOFF_DIR) model_long_noisy] $long]
-        lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_long_noisy.dat]] noisy_bits
-        dict set figures noise_margin_db [model::noise_margin $quiet_bits $noisy_bits]
+        set long [dict merge $parameters [list PERIODS $record_periods]]
+        set image [model::build [file join $env(SIGNOFF_DIR) model_long] $long]
+        lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_long.dat]] \
+            bits positions means levels noises
+        dict set figures noise_margin_db [model::noise_margin $bits $levels $noises]
     }
     return $figures
 }

@@ -139,16 +139,22 @@ check model_feedback_swapped_is_caught {
 
 set record [scratch model_record.dat]
 set channel [open $record w]
-puts $channel "1 0.5 0.1\n0 -1.25e+00 0.2\n1 3 -4e-1"
+puts $channel "1 0.5 0.1 2.5 -0.1\n0 -1.25e+00 0.2 -3 0.2\n1 3 -4e-1 1e-1 0"
 close $channel
 check model_record_bits {lindex [model::read_record $record] 0} {1 0 1}
 check model_record_positions {lindex [model::read_record $record] 1} {0.5 -1.25e+00 3}
 check model_record_means {lindex [model::read_record $record] 2} {0.1 0.2 -4e-1}
+check model_record_levels {lindex [model::read_record $record] 3} {2.5 -3 1e-1}
+check model_record_noises {lindex [model::read_record $record] 4} {-0.1 0.2 0}
 
 set channel [open $record w]
-puts $channel "1 0.5 0\n2 0.1 0"
+puts $channel "1 0.5 0 0 0\n2 0.1 0 0 0"
 close $channel
 check_error model_record_garbled {model::read_record $record} "*garbled*"
+set channel [open $record w]
+puts $channel "1 0.5 0 0"
+close $channel
+check_error model_record_short_line {model::read_record $record} "*garbled*"
 check_error model_record_missing {model::read_record [scratch no_such_record.dat]} "*no model record*"
 
 check model_printed {
@@ -208,15 +214,30 @@ check model_band_tone_outside {model::band_power [tone 8192 $rate 20000 0.3] $ra
 check_error model_band_short {model::band_power {1 0 1} $rate 16100 16300} "*too few*"
 check_error model_band_nyquist {model::band_power [tone 128 $rate 1000 1] $rate 16100 300000} "*does not fit*"
 
-# electronic power four times the quantization power gives 6.02 dB, and a
-# noisy record with less power than the quiet one must fail
-set quiet [tone 32768 $rate 16150 0.1]
-set noisy {}
-foreach value $quiet extra [tone 32768 $rate 16250 0.2] {
-    lappend noisy [expr {$value + $extra}]
+# The comparator linearised: with noise far above the signal the electronic
+# part dominates, with a small noise the quantization error does, and a
+# record without noise must fail. Inputs are a seeded pseudo-random sequence.
+expr {srand(11)}
+set levels {}
+set big {}
+set small {}
+for {set n 0} {$n < 8192} {incr n} {
+    lappend levels [expr {20.0 * (rand() - 0.5)}]
+    lappend big [expr {200.0 * (rand() - 0.5)}]
+    lappend small [expr {0.2 * (rand() - 0.5)}]
 }
-check model_noise_margin {model::noise_margin $quiet $noisy} 6.0206 0.05
-check_error model_noise_margin_swapped {model::noise_margin $noisy $quiet} "*no more in-band power*"
+proc signs {levels noises} {
+    lmap level $levels noise $noises {expr {$level + $noise > 0 ? 1 : 0}}
+}
+check model_noise_margin_large {
+    expr {[model::noise_margin [signs $levels $big] $levels $big] > 3.0}
+} 1
+check model_noise_margin_small {
+    expr {[model::noise_margin [signs $levels $small] $levels $small] < -20.0}
+} 1
+check_error model_noise_margin_none {
+    model::noise_margin [signs $levels [lrepeat 8192 0.0]] $levels [lrepeat 8192 0.0]
+} "*no electronic noise*"
 
 # ------------------------------------------------------------------------------
 # long records
