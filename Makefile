@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png flow test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
 
 all: netlists logic layout
 
@@ -81,6 +81,11 @@ $(BUILD)/cosim/phase_seq.so: $(BUILD)/cosim/phase_seq_flat.v rtl/phase_seq_cosim
 	    --top-module phase_seq_cosim phase_seq_flat.v ../../rtl/phase_seq_cosim.sv \
 	    > vlnggen.log 2>&1
 	mv $(BUILD)/cosim/phase_seq_flat.so $@
+
+# The stock OpenROAD flow on sky130hd, timed at the slow and the fast corner.
+# The script empties and fills $(BUILD)/flow and prints the three figures.
+flow:
+	tclsh scripts/flow_phase_seq.tcl
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

@@ -208,6 +208,14 @@ met the window):
 
     make loop-mismatch
 
+Place and route the sequencer with the stock OpenROAD flow on sky130hd, time
+the routed design at the slow and the fast corner, and print its violations
+and worst slacks (about 300 CPU seconds, under `build/flow/`; the results are
+in *titanratesense phase timing*, section 3). The `flow` bench of the sign-off
+configuration runs the same script:
+
+    make flow
+
 `.ci/run` builds everything, runs the tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
@@ -231,6 +239,7 @@ never runs it. The results of the last run are in the datasheet
 | Icarus Verilog 13 | sequencer testbench |
 | Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`) |
 | Yosys with `read_slang` | synthesis of `phase_seq` to sky130_fd_sc_hd |
+| OpenROAD-flow-scripts under `FLOW_HOME` | place and route of `phase_seq` (`make flow`) |
 | xschem | netlists of the leaf cells |
 | Magic 8.3 | drawn cells, from the kit's device generators |
 | KLayout Python module | layout picture (`make layout-png`, through `PYTHON_EXE`) |
@@ -246,6 +255,7 @@ never runs it. The results of the last run are in the datasheet
 | `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate_sample`) and their shared procedures |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
 | `benches/` | ngspice testbenches, the sense element and the channel wrapper |
+| `flow/` | OpenROAD flow settings, constraints and timing script of `phase_seq` |
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configurations (channel models and drawn core), locked limits and the pending list |
