@@ -127,3 +127,106 @@ edge, which is longer than the benches' 20 ns maximum time step, so no
 output falls inside an analog step already taken. The phases keep their
 order and their gaps, and the first full period starts at 2.033 us (its
 phases at 2.058 us) when reset is released at 1 us.
+
+3. Physical implementation
+==========================
+
+``phase_seq`` is placed and routed by the stock OpenROAD flow of the kit
+(OpenROAD-flow-scripts, platform sky130hd), from the RTL through Yosys with
+the slang front end. Synthesis maps to the typical library, and placement,
+clock tree synthesis and global routing repair timing at the slow and the
+fast corner together, with a hold margin of 0.25 ns. The falling-edge
+registers are mapped to rising-edge flip-flops behind clock inverters, which
+the clock tree builder keeps beside their registers. The tie cell is padded by
+one site on each side at every legalisation to keep it clear of the kit's
+npc.2 rule.
+
+The constraints hold the 15 MHz clock (66.667 ns) with an uncertainty of
+0.25 ns for setup and 0.10 ns for hold, and a 5 % derate on cells and nets,
+early and late. Port budgets count from the mean clock arrival at the
+registers once the tree is built. The following table gives the port
+constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Port
+     - Constraint
+     - Reason
+   * - ``q``
+     - input delay 0 to 33.3 ns
+     - set by the comparator latch, clocked at start 9 and read at start 10
+   * - ``rst_n``
+     - at most 10 ns from the port, no hold check
+     - asynchronous, and clears only the two-stage release synchroniser
+   * - phase outputs
+     - output delay 0 to 13.3 ns, 10 fF load
+     - kit buffers of the switch drivers
+   * - inputs and clock
+     - driven by ``sky130_fd_sc_hd__buf_2``
+     -
+
+The following table gives the floorplan and the cells of the routed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - die
+     - 67.3 um x 67.3 um (4,530 um2), core margin 2 um
+   * - core utilisation
+     - 49 % (1,917 um2 of cells in a 3,914 um2 core)
+   * - flip-flops
+     - 38
+   * - gates and inverters
+     - 63
+   * - buffers inserted at ports and for timing
+     - 35
+   * - clock tree cells
+     - 16 (6 buffers, 10 inverters)
+   * - tap cells
+     - 50
+   * - fill cells
+     - 374
+
+Every figure of this section comes from ``make flow`` on this revision, which
+runs ``scripts/flow_phase_seq.tcl``. The slacks are taken from the routed
+database (``6_final.odb``) with the parasitics that the flow extracts from
+the routed wires (OpenRCX, one nominal extraction for both corners). Each
+corner is timed in its own OpenROAD session with the committed constraints
+and a derate of 0.95 early and 1.05 late. The slow corner uses
+``sky130_fd_sc_hd__ss_100C_1v60`` and the fast corner
+``sky130_fd_sc_hd__ff_n40C_1v95``. The setup figure covers every late check
+(setup, recovery and the bound on ``rst_n``), and the hold figure every early
+check (hold and removal). The following table gives the worst slack at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Setup
+     - Hold
+     - Worst paths
+   * - slow
+     - 9.359 ns
+     - 0.934 ns
+     - setup on the ``rst_n`` bound, hold at ``cmfb_rfsh``
+   * - fast
+     - 9.718 ns
+     - 0.246 ns
+     - setup on the ``rst_n`` bound, hold at ``cmfb_rfsh``
+
+The worst register-to-port path has 17.8 ns of setup slack at the slow
+corner. The detailed router left no DRC violation, and check_antennas found
+no net in violation on the routed wires, so the bench prints
+``violations = 0``, ``setup_slack_ns = 9.359`` and ``hold_slack_ns = 0.246``.
+The run took 305 CPU seconds (285 s user and 20 s system) and 242 s elapsed,
+with the flow on two threads.
+
+The kit's DRC deck, LVS and a simulation of the routed netlist were not run
+on this block. The sign-off run judges only the three figures above.
