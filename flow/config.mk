@@ -26,6 +26,7 @@ export PHASE_SEQ_SDC      = $(SDC_FILE)
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
 # Hold is repaired with 0.25 ns in hand, because the flow's single nominal
 # extraction is not the one a later sign-off reads at the fast corner.
 export HOLD_SLACK_MARGIN  = 0.25
