@@ -34,13 +34,12 @@ proc run_sequencer_bench {name sources defines} {
 }
 
 set hd [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-run_sequencer_bench sequencer_rtl \
-    [list [file join $root rtl phase_seq.sv] [file join $root tests phase_seq_tb.sv]] {}
+set sequencer_tb [list [file join $root benches phase_table.sv] [file join $root tests phase_seq_tb.sv]]
+run_sequencer_bench sequencer_rtl [list [file join $root rtl phase_seq.sv] {*}$sequencer_tb] {}
 run_sequencer_bench sequencer_netlist \
     [list [file join $hd primitives.v] [file join $hd sky130_fd_sc_hd.v] \
-        [file join $root build synth phase_seq.v] [file join $root tests phase_seq_tb.sv]] \
+        [file join $root build synth phase_seq.v] {*}$sequencer_tb] \
     {-DFUNCTIONAL -DUNIT_DELAY=#1}
 
 # The flattened netlist that the co-simulation loads in Verilator
-run_sequencer_bench sequencer_cosim_model \
-    [list [file join $root build cosim phase_seq_flat.v] [file join $root tests phase_seq_tb.sv]] {}
+run_sequencer_bench sequencer_cosim_model [list [file join $root build cosim phase_seq_flat.v] {*}$sequencer_tb] {}
