@@ -19,7 +19,8 @@ PYTHON_EXE ?= python3
 LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table clean
+.PHONY: all netlists logic layout layout-png test signoff loop-tt front-tt loop-mismatch offset-budget crossed crossed-table \
+        model-runs model-records plots plot-loop plot-offset plot-ota datasheet-table clean
 
 all: netlists logic layout
 
@@ -114,6 +115,34 @@ loop-mismatch: all
 	    $(BUILD)/loop_mismatch/cpu.txt doc/loop_mismatch.rst
 
 # ------------------------------------------------------------------------------
+# model records, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at tt and ss_hot leaves the parameters that it took from
+# its block runs, and the records reuse them: linearity and spectra at tt,
+# the offset sweep at 1.62 V. The offset sigmas are the offset_sigma figures
+# of the sign-off run named in the model document.
+MODEL_RUNS    := $(BUILD)/model_runs
+OFFSET_SIGMAS ?= ss_cold 1.512 ss_hot 1.326
+MODEL_JOBS    ?= 4
+
+model-runs: all
+	rm -rf $(MODEL_RUNS)
+	mkdir -p $(MODEL_RUNS)
+	for corner in tt ss_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(MODEL_RUNS)/$$corner \
+	        > $(MODEL_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	test -s $(MODEL_RUNS)/tt/spec/model/tt/model_parameters.txt
+	test -s $(MODEL_RUNS)/ss_hot/spec/model/ss_hot/model_parameters.txt
+
+model-records:
+	rm -rf $(BUILD)/model_records
+	/usr/bin/time -f 'cpu_s = %U user + %S system, %e s elapsed' -o $(BUILD)/model_records.cpu \
+	    tclsh scripts/model_records.tcl $(MODEL_RUNS)/tt/spec/model/tt \
+	    $(MODEL_RUNS)/ss_hot/spec/model/ss_hot "$(OFFSET_SIGMAS)" $(BUILD)/model_records $(MODEL_JOBS)
+	cat $(BUILD)/model_records.cpu
+
+# ------------------------------------------------------------------------------
 # crossed corners, outside CI
 # ------------------------------------------------------------------------------
 CROSSED         := crossed/crossed.toml
@@ -171,6 +200,40 @@ offset-budget: all
 	tclsh $(BUDGET) prepare
 	set -o pipefail; tclsh $(BUDGET) jobs $(CASES) | xargs -P $(BUDGET_JOBS) -L 1 tclsh $(BUDGET) run
 	tclsh $(BUDGET) report
+
+# ------------------------------------------------------------------------------
+# datasheet curves and table, outside CI (plots need gnuplot)
+# ------------------------------------------------------------------------------
+# RUN is a folder that holds the values.csv of a sign-off run and, in loop_tt,
+# the folder of its loop run at tt. VALUES and LOOP_RUN can be given apart,
+# and RUN_LABEL names the run in the pictures and the table.
+ifdef RUN
+VALUES   ?= $(RUN)/values.csv
+LOOP_RUN ?= $(RUN)/loop_tt
+endif
+VALUES      ?= $(BUILD)/signoff/titanratesense/spec/values.csv
+LOOP_RUN    ?= $(BUILD)/signoff/titanratesense.sim.loop/spec/loop/tt
+LOOP_VDD    ?= 1.8
+RUN_LABEL   ?= sign-off run
+OTA_CORNERS ?= tt,ss_hot
+OTA_LABEL   ?= revision $(shell git rev-parse --short HEAD)
+OTA_RUN     := $(BUILD)/signoff/titanratesense.sim.ota/spec/ota
+
+plots: plot-loop plot-offset plot-ota
+
+plot-loop:
+	tclsh scripts/plot_loop.tcl $(LOOP_RUN) $(LOOP_VDD) doc/loop_bitstream.png "$(RUN_LABEL)"
+
+plot-offset:
+	tclsh scripts/plot_offset.tcl $(VALUES) $(CONFIG) doc/offset_histogram.png "$(RUN_LABEL)"
+
+# The AC sweep takes seconds, so this target runs it.
+plot-ota: all
+	signoff sim $(CONFIG) ota --corner $(OTA_CORNERS) --samples 0
+	tclsh scripts/plot_ota.tcl $(OTA_RUN) $(OTA_CORNERS) doc/ota_gain_phase.png "$(OTA_LABEL)"
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(VALUES) $(CONFIG) "$(RUN_LABEL)" doc/datasheet_table.rst
 
 clean:
 	rm -rf $(BUILD)
