@@ -97,6 +97,10 @@ other bank. The sequencer's reset holds ``ca_rst``, ``lead_rst``, ``zero``,
 ``st_vcm`` and all eight sample phases high, so both banks hold the reset
 output when the first period starts.
 
+``dout`` takes ``q`` at start 10, half a clock after the evaluation ends, and
+holds it until the next start 10. ``dout_valid`` is high from start 10 to
+start 11.
+
 2. Timing decisions
 ===================
 
@@ -127,3 +131,91 @@ edge, which is longer than the benches' 20 ns maximum time step, so no
 output falls inside an analog step already taken. The phases keep their
 order and their gaps, and the first full period starts at 2.033 us (its
 phases at 2.058 us) when reset is released at 1 us.
+
+3. Logic bench
+==============
+
+The logic bench (``logic``) runs the synthesised netlist in Icarus with the
+kit's functional cell models and one unit of delay per cell. The real-number
+loop model takes every phase and returns ``q``, with its default parameters
+(typical, half full-scale force). The bench runs 401 periods, asserts reset
+asynchronously in the feedback of a bank b period, releases it and runs 400
+more. Each reset is held for 6 clocks with the clock running. Every check
+that fails adds one to ``failures``.
+
+The checks made in every period are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 68 14
+
+   * - Check
+     - Rule
+     - Per period
+   * - Edges
+     - Every output, 10 ns after every clock edge, equals the table of
+       section 1 (``dout`` as above), and changes at most once, within those
+       10 ns
+     - 23
+   * - Pairs
+     - The phase pairs of the next table keep their rules, at the edges and,
+       for pairs that must never be high together, at every instant
+     - 34
+   * - Feedback
+     - ``fb`` turns on and off once, is high for 8 rising clock edges and
+       for 8.000 clocks
+     - 1
+   * - Banks
+     - One bank is sampled and the other dumped, bank a is sampled in
+       period 0 and the banks alternate
+     - 1
+
+In every reset, each output must hold its reset value at every edge, and all
+eight sample phases must stay high while neither bank dumps. The half period
+from the release to period 0 is checked against the reset values and the
+hold phases, with ``st_vcm`` high from reset through mid 18.
+
+The phase pairs and their rules are given in the following table. The
+before and after samples of a bank open together at mid 0, and the sample
+windows open while ``ca_rst`` is still high, which is intended, so those
+pairs are held to an order rather than kept apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rule
+     - Pairs
+   * - Never high together, and each turns on at least half a clock after
+       the other turns off
+     - ``sense`` and ``fb``, ``rotor_lo`` and ``rotor_hi``, ``cmp_clk``
+       with ``fb`` and ``zero``, ``sense`` with ``st_short`` and
+       ``st_vcm``, ``st_vcm`` with ``fb``, ``rotor_lo`` and ``rotor_hi``,
+       ``dump_X`` with each of the four sample phases of bank X
+   * - Never high together (the short follows the end of feedback on the
+       same edge, one gate later)
+     - ``st_short`` and ``fb``
+   * - The first turns on only after the second has been off for half a
+       clock
+     - ``ca_rst`` after each of the eight sample phases
+   * - The first turns off at least half a clock before the second
+     - ``ca_rst`` before ``smp_bef_X_bot``, and in each bank
+       ``smp_bef_X_bot``, ``smp_bef_X``, ``smp_aft_X_bot``, ``smp_aft_X``
+       in that order
+
+The reset test (``logic_reset_tb``) runs the same netlist and model. The
+netlist starts with every flop unknown and ``rst_n`` high. Reset is asserted
+with the clock running and ``q`` forced unknown, held for 6 clocks and
+released, then asserted again in the feedback of period 1. From the first
+clock edge after the first assertion to 128 clocks after the last release,
+every output must be 0 or 1 at every instant, and ``unknown_outputs`` counts
+the outputs that are not.
+
+Both come from ``signoff sim signoff/titanratesense.toml logic --corner tt
+--samples 0`` at revision 2c057cb, on the synthesised netlist with the
+real-number model. That run gave ``failures = 0`` over 47,400 checks and 801
+periods, with 577 of the 801 decisions high, and ``unknown_outputs = 0``, in
+12.6 CPU seconds. The planted fault that leaves bank b's after-sample top
+plate open in reset gave 7 failures, all in the reset and release checks,
+in ``signoff run signoff/titanratesense.toml --only faults`` on a copy of
+the same revision whose configuration held that fault alone.
