@@ -16,7 +16,7 @@ module logic_reset_tb;
   logic rst_n = 1'b1;
   wire  [OUTPUTS-1:0] phases;
 
-  sequenced_loop dut (.clk(clk), .rst_n(rst_n), .phases(phases));
+  phase_seq_bus #(.LOOP_MODEL(1'b1)) dut (.clk(clk), .rst_n(rst_n), .q_bench(1'b0), .outputs(phases));
 
   always #(HALF_NS) clk = ~clk;
 

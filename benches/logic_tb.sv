@@ -4,53 +4,6 @@
 
 `timescale 1ns/1ps
 
-// -----------------------------------------------------------------------------
-// Sequencer and loop model
-// -----------------------------------------------------------------------------
-
-module sequenced_loop (
-  input  logic                            clk,
-  input  logic                            rst_n,
-  output wire  [phase_table::OUTPUTS-1:0] phases
-);
-
-  import phase_table::*;
-
-  wire q;
-
-  phase_seq_bus sequencer (.clk(clk), .rst_n(rst_n), .q(q), .outputs(phases));
-
-  loop_model loop (
-    .ca_rst        (phases[CA_RST]),
-    .lead_rst      (phases[LEAD_RST]),
-    .smp_bef_a     (phases[SMP_BEF_A]),
-    .smp_bef_b     (phases[SMP_BEF_B]),
-    .smp_aft_a     (phases[SMP_AFT_A]),
-    .smp_aft_b     (phases[SMP_AFT_B]),
-    .smp_bef_a_bot (phases[SMP_BEF_A_BOT]),
-    .smp_bef_b_bot (phases[SMP_BEF_B_BOT]),
-    .smp_aft_a_bot (phases[SMP_AFT_A_BOT]),
-    .smp_aft_b_bot (phases[SMP_AFT_B_BOT]),
-    .dump_a        (phases[DUMP_A]),
-    .dump_b        (phases[DUMP_B]),
-    .zero          (phases[ZERO]),
-    .cmp_clk       (phases[CMP_CLK]),
-    .sense         (phases[SENSE]),
-    .fb            (phases[FB]),
-    .rotor_lo      (phases[ROTOR_LO]),
-    .rotor_hi      (phases[ROTOR_HI]),
-    .st_short      (phases[ST_SHORT]),
-    .st_vcm        (phases[ST_VCM]),
-    .cmfb_rfsh     (phases[CMFB_RFSH]),
-    .q             (q)
-  );
-
-endmodule
-
-// -----------------------------------------------------------------------------
-// Self-checking bench
-// -----------------------------------------------------------------------------
-
 module logic_tb;
 
   import phase_table::*;
@@ -67,7 +20,7 @@ module logic_tb;
   logic rst_n = 1'b0;
   wire  [OUTPUTS-1:0] phases;
 
-  sequenced_loop dut (.clk(clk), .rst_n(rst_n), .phases(phases));
+  phase_seq_bus #(.LOOP_MODEL(1'b1)) dut (.clk(clk), .rst_n(rst_n), .q_bench(1'b0), .outputs(phases));
 
   always #(HALF_NS) clk = ~clk;
 

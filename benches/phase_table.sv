@@ -104,43 +104,36 @@ endpackage
 // -----------------------------------------------------------------------------
 // Sequencer with its outputs on one bus
 // -----------------------------------------------------------------------------
+// With LOOP_MODEL set, the loop model takes the phases and drives q, and
+// q_bench is not used.
 
-module phase_seq_bus (
-  input  logic                               clk,
-  input  logic                               rst_n,
-  input  logic                               q,
-  output wire  [phase_table::OUTPUTS-1:0]    outputs
+module phase_seq_bus #(
+  parameter bit LOOP_MODEL = 1'b0
+) (
+  input  logic                            clk,
+  input  logic                            rst_n,
+  input  logic                            q_bench,
+  output wire  [phase_table::OUTPUTS-1:0] outputs
 );
 
-  import phase_table::*;
+  wire q;
+  wire ca_rst, lead_rst, smp_bef_a, smp_bef_b, smp_aft_a, smp_aft_b;
+  wire smp_bef_a_bot, smp_bef_b_bot, smp_aft_a_bot, smp_aft_b_bot, dump_a, dump_b;
+  wire zero, cmp_clk, sense, fb, rotor_lo, rotor_hi, st_short, st_vcm, cmfb_rfsh;
+  wire dout, dout_valid;
 
-  phase_seq sequencer (
-    .clk           (clk),
-    .rst_n         (rst_n),
-    .q             (q),
-    .ca_rst        (outputs[CA_RST]),
-    .lead_rst      (outputs[LEAD_RST]),
-    .smp_bef_a     (outputs[SMP_BEF_A]),
-    .smp_bef_b     (outputs[SMP_BEF_B]),
-    .smp_aft_a     (outputs[SMP_AFT_A]),
-    .smp_aft_b     (outputs[SMP_AFT_B]),
-    .smp_bef_a_bot (outputs[SMP_BEF_A_BOT]),
-    .smp_bef_b_bot (outputs[SMP_BEF_B_BOT]),
-    .smp_aft_a_bot (outputs[SMP_AFT_A_BOT]),
-    .smp_aft_b_bot (outputs[SMP_AFT_B_BOT]),
-    .dump_a        (outputs[DUMP_A]),
-    .dump_b        (outputs[DUMP_B]),
-    .zero          (outputs[ZERO]),
-    .cmp_clk       (outputs[CMP_CLK]),
-    .sense         (outputs[SENSE]),
-    .fb            (outputs[FB]),
-    .rotor_lo      (outputs[ROTOR_LO]),
-    .rotor_hi      (outputs[ROTOR_HI]),
-    .st_short      (outputs[ST_SHORT]),
-    .st_vcm        (outputs[ST_VCM]),
-    .cmfb_rfsh     (outputs[CMFB_RFSH]),
-    .dout          (outputs[DOUT]),
-    .dout_valid    (outputs[DOUT_VALID])
-  );
+  phase_seq sequencer (.*);
+
+  if (LOOP_MODEL) begin : closed
+    loop_model loop (.*);
+  end else begin : open
+    assign q = q_bench;
+  end
+
+  // bit i is the output whose index in phase_table is i
+  assign outputs = {dout_valid, dout, cmfb_rfsh, st_vcm, st_short, rotor_hi, rotor_lo, fb,
+                    sense, cmp_clk, zero, dump_b, dump_a, smp_aft_b_bot, smp_aft_a_bot,
+                    smp_bef_b_bot, smp_bef_a_bot, smp_aft_b, smp_aft_a, smp_bef_b, smp_bef_a,
+                    lead_rst, ca_rst};
 
 endmodule

@@ -22,7 +22,7 @@ module phase_seq_tb;
   logic q = 1'b0;
   logic [OUTPUTS-1:0] outputs;
 
-  phase_seq_bus dut (.clk(clk), .rst_n(rst_n), .q(q), .outputs(outputs));
+  phase_seq_bus dut (.clk(clk), .rst_n(rst_n), .q_bench(q), .outputs(outputs));
 
   always #(HALF_NS) clk = ~clk;
 
