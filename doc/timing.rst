@@ -212,10 +212,10 @@ every output must be 0 or 1 at every instant, and ``unknown_outputs`` counts
 the outputs that are not.
 
 Both come from ``signoff sim signoff/titanratesense.toml logic --corner tt
---samples 0`` at revision 2c057cb, on the synthesised netlist with the
+--samples 0`` at revision 5e804c0, on the synthesised netlist with the
 real-number model. That run gave ``failures = 0`` over 47,400 checks and 801
 periods, with 577 of the 801 decisions high, and ``unknown_outputs = 0``, in
-12.6 CPU seconds. The planted fault that leaves bank b's after-sample top
+13.3 CPU seconds. The planted fault that leaves bank b's after-sample top
 plate open in reset gave 7 failures, all in the reset and release checks,
 in ``signoff run signoff/titanratesense.toml --only faults`` on a copy of
 the same revision whose configuration held that fault alone.
