@@ -20,7 +20,7 @@ LEAVES   := tgate_sample ota_fc bias_tree comparator electrode_driver
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists logic layout layout-png flow test signoff loop-tt front-tt loop-mismatch offset-budget \
-        crossed crossed-table model-runs model-records plots plot-loop plot-offset plot-ota datasheet-table clean
+        crossed crossed-table model-runs model-records plot-model plots plot-loop plot-offset plot-ota datasheet-table clean
 
 all: netlists logic layout
 
@@ -127,8 +127,11 @@ loop-mismatch: all
 # the offset sweep at 1.62 V. The offset sigmas are the offset_sigma figures
 # of the sign-off run named in the model document.
 MODEL_RUNS    := $(BUILD)/model_runs
+MODEL_TT      ?= $(MODEL_RUNS)/tt/spec/model/tt
+MODEL_SLOW    ?= $(MODEL_RUNS)/ss_hot/spec/model/ss_hot
 OFFSET_SIGMAS ?= ss_cold 1.512 ss_hot 1.326
 MODEL_JOBS    ?= 4
+MODEL_LABEL   ?= the model bench runs of make model-runs
 
 model-runs: all
 	rm -rf $(MODEL_RUNS)
@@ -143,9 +146,13 @@ model-runs: all
 model-records:
 	rm -rf $(BUILD)/model_records
 	/usr/bin/time -f 'cpu_s = %U user + %S system, %e s elapsed' -o $(BUILD)/model_records.cpu \
-	    tclsh scripts/model_records.tcl $(MODEL_RUNS)/tt/spec/model/tt \
-	    $(MODEL_RUNS)/ss_hot/spec/model/ss_hot "$(OFFSET_SIGMAS)" $(BUILD)/model_records $(MODEL_JOBS)
+	    tclsh scripts/model_records.tcl $(MODEL_TT) $(MODEL_SLOW) "$(OFFSET_SIGMAS)" \
+	    $(BUILD)/model_records $(MODEL_JOBS) doc/model_records.rst "$(MODEL_LABEL)"
 	cat $(BUILD)/model_records.cpu
+
+# The model curves of the datasheet, from the records above.
+plot-model:
+	tclsh scripts/plot_model.tcl $(BUILD)/model_records doc "$(MODEL_LABEL)"
 
 # ------------------------------------------------------------------------------
 # crossed corners, outside CI

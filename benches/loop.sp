@@ -40,16 +40,19 @@ xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
 * ------------------------------------------------------------------------------
 * run and record
 * ------------------------------------------------------------------------------
-* 96 periods follow the first full one at 2.03 us; the run stops in period 97.
+* 96 periods follow the first full one at 2.03 us, and the run stops 0.5 us
+* after the 96th decision is registered (205.5 us).
 * Newton tolerances of 0.1 nA and 10 uV take 40% fewer iterations than the
-* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV.
-.option klu abstol=1e-10 vntol=1e-5
+* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. A
+* relative tolerance of 2e-3 takes 21% fewer again, with the same 96
+* decisions at tt.
+.option klu abstol=1e-10 vntol=1e-5 reltol=2e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(dout_valid) v(vdd) i(vsupply) v(x)
-tran 20n 210u 0 20n
+tran 20n 206u 0 20n
 
 let power = -v(vdd) * i(vsupply)
 let dout = v(dout)

@@ -119,14 +119,12 @@ proc model::bench {} {
         offset_bank_b_mv   [dict get $front offset_bank_b_mv] \
         noise_mv           [dict get $noise vn_mv]]
 
-    # long record for the stretch row, at typical only
-    if {$env(SIGNOFF_CORNER) eq "tt"} {
-        set long [dict merge $parameters [list PERIODS $record_periods]]
-        set image [model::build [file join $env(SIGNOFF_DIR) model_long] $long]
-        lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_long.dat]] \
-            bits positions means levels noises
-        dict set figures noise_margin_db [model::noise_margin $bits $levels $noises]
-    }
+    # long record for the stretch row
+    set long [dict merge $parameters [list PERIODS $record_periods]]
+    set image [model::build [file join $env(SIGNOFF_DIR) model_long] $long]
+    lassign [model::simulate $image [file join $env(SIGNOFF_DIR) model_long.dat]] \
+        bits positions means levels noises
+    dict set figures noise_margin_db [model::noise_margin $bits $levels $noises]
     return $figures
 }
 

@@ -268,3 +268,21 @@ set channel [open $parameters_file w]
 puts $channel "VDD 1.62"
 close $channel
 check_error model_parameters_short {model::read_parameters $parameters_file} "*gives no*"
+
+# ------------------------------------------------------------------------------
+# model curves
+# ------------------------------------------------------------------------------
+
+source [file join $root scripts plot_model.tcl]
+
+set table [scratch model_table.dat]
+set channel [open $table w]
+puts $channel "-0.9 0.06 0.05\n0.0 0.49 0.5\n0.9 0.96 0.95"
+close $channel
+check model_plot_columns {modelplot::columns $table 3} {{-0.9 0.0 0.9} {0.06 0.49 0.96} {0.05 0.5 0.95}}
+check_error model_plot_width {modelplot::columns $table 2} "*3 fields, not 2*"
+set channel [open $table w]
+puts $channel "1 2 3\n4 x 6"
+close $channel
+check_error model_plot_garbled {modelplot::columns $table 3} "*row 2*"
+check model_plot_decibels {modelplot::decibels {1e-3 0.0}} {-30.0 -300.0}
