@@ -7,6 +7,9 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pi 3.14159265358979
+    variable rate      [expr {15e6 / 32}]
+    variable band_low  16100.0
+    variable band_high 16300.0
 
     # sources of the model testbench, the sequencer first
     variable sources {
@@ -342,4 +345,44 @@ proc model::band_power {values rate low high} {
         set power [expr {$power + 2.0 * $square / ($count * $window_square)}]
     }
     return $power
+}
+
+# Electronic over quantization noise near resonance, in dB, from one record
+# with the comparator noise on. The comparator is linearised as y = K v + e,
+# with y = 2 bit - 1, v its input with the noise and K the least-squares gain.
+# The noise n enters beside the quantization error e, so both see the same
+# noise transfer and their in-band ratio at the input is the ratio at the
+# output: K^2 S_n / S_e around 16.2 kHz.
+proc model::noise_margin {bits levels noises} {
+    variable rate
+    variable band_low
+    variable band_high
+    set product 0.0
+    set square 0.0
+    set inputs {}
+    foreach bit $bits level $levels noise $noises {
+        set input [expr {$level + $noise}]
+        lappend inputs $input
+        set product [expr {$product + (2 * $bit - 1) * $input}]
+        set square [expr {$square + $input * $input}]
+    }
+    if {$square <= 0} {
+        error "model: the comparator input is zero throughout"
+    }
+    set gain [expr {$product / $square}]
+    set errors {}
+    set electronic {}
+    foreach bit $bits input $inputs noise $noises {
+        lappend errors [expr {2 * $bit - 1 - $gain * $input}]
+        lappend electronic [expr {$gain * $noise}]
+    }
+    set quantization [model::band_power $errors $rate $band_low $band_high]
+    set noise_power [model::band_power $electronic $rate $band_low $band_high]
+    if {$quantization <= 0} {
+        error "model: no quantization error in the band"
+    }
+    if {$noise_power <= 0} {
+        error "model: no electronic noise in the band"
+    }
+    return [expr {10.0 * log10($noise_power / $quantization)}]
 }

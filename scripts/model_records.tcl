@@ -8,10 +8,6 @@
 
 source [file join [file dirname [info script]] model.tcl]
 
-namespace eval model {
-    variable rate [expr {15e6 / 32}]
-}
-
 # ------------------------------------------------------------------------------
 # batches of model runs
 # ------------------------------------------------------------------------------
@@ -188,7 +184,7 @@ proc model::spectra {parameters folder jobs low high binning} {
         }
         lappend rows $row
     }
-    return [list $rows [lindex [dict get $results quiet] 0] [lindex [dict get $results noisy] 0]]
+    return [list $rows [dict get $results quiet] [dict get $results noisy]]
 }
 
 # ------------------------------------------------------------------------------
@@ -283,15 +279,17 @@ proc model::records {tt_run slow_run sigmas out jobs} {
     set mass 0.08e-9
     set stiffness [expr {$mass * pow(2.0 * 3.14159265358979 * 16.2e3, 2)}]
     set floor_rows {}
-    foreach name {quiet noisy} bits [list $quiet $noisy] {
+    foreach name {quiet noisy} columns [list $quiet $noisy] {
         # one-sided density of the bitstream in the band, to force through 2 F_FS
+        set bits [lindex $columns 0]
         set density [expr {[model::band_power $bits $rate 16100.0 16300.0] / 200.0}]
         set force [expr {2.0 * $full_scale * sqrt($density)}]
         lappend floor_rows [list $name [format %.3g $force] \
             [format %.3g [expr {$force / $mass}]] \
             [format %.3g [expr {1e9 * $force * 17.6 / $stiffness}]]]
     }
-    set margin [model::noise_margin $quiet $noisy]
+    lassign $noisy bits positions means levels noises
+    set margin [model::noise_margin $bits $levels $noises]
 
     return [dict create linearity $linearity_rows slope $slope intercept $intercept worst $worst \
         sweep $sweep_rows low $low high $high yield $yield_rows floor $floor_rows margin $margin \
