@@ -365,6 +365,31 @@ the fix follow the symptom.
    vdd, now lets gmin stepping finish at all five corners and the six crossed
    ones, with the shunt back at 1 TOhm.
 
+2.15 Planted bank fault that broke the layout
+   The first patch for the bank-unit fault drew the four units of bank a
+   10 um long in the unit procedure alone. The metal 4 stubs that reach each
+   top plate are placed from the 11 um unit, so they ended beyond the
+   shorter plates. Magic found 36 met4.2 spacing errors and LVS found the
+   bank a plates open, so the fault was a layout fault and not the design
+   slip it was meant to be. The patch now moves the top-plate pad with its
+   unit, and the patched tree passes DRC and LVS (``signoff run
+   signoff/chargeamp.toml --only drc,lvs``) with b1 of bank a at -0.915 in
+   ``front`` at tt.
+
+2.16 CI over its time target with the model bench
+   The model bench runs ``front`` and ``loop`` again at each corner, which
+   brings the sign-off run to 20 loop runs and 90 front runs. From the CPU
+   times of the third whole CI run that came to about 21,600 CPU seconds,
+   45 minutes of the 8 cores before any other check. In ``loop`` at tt a
+   relative tolerance of 2e-3 took 222,555 Newton iterations against
+   280,176, with the same 96 decisions, and in ``front`` at tt 104 CPU s
+   against 131 s, with b1 of bank a moved by 0.0016 and the offset by under
+   1 uV. Trapezoidal integration was kept, because gear took 277,981
+   iterations, and trtol 14 changed nothing. Both decks now run at 2e-3,
+   and the loop stops 0.5 us after its 96th decision instead of 4.5 us.
+   Listing the longest benches first in the configuration did not change the
+   order in which signoff starts them, which follows the rows.
+
 3. Sequencer
 ============
 
@@ -498,3 +523,20 @@ schematic.
    none. The lead's CL now carries the same 2.4 fF as an estimated wire load
    until the lead is drawn, and the sign-off run gives b0 = 1.999 to 2.002 and
    b1 = -1.001 to -1.004.
+
+5. Model
+========
+
+5.1 Noise margin from two records
+   The first measure of the stretch row took the electronic noise as the
+   in-band power that a record with comparator noise adds to one without,
+   and gave 75.7 dB at tt. The quiet loop is a limit cycle with no power
+   near 16.2 kHz (6e-16 against 2.3e-8 in the band), so the difference also
+   held the quantization noise that the comparator noise spreads into the
+   band. The figure now comes from the noisy record alone, with the
+   comparator linearised, and is -11.4 dB at tt.
+
+5.2 Model record read in quadratic time
+   Reading a record of 2^16 decisions took 6 minutes, because each field was
+   added to its column by copying the whole column. The columns are now
+   appended in place, and the read takes about 1 s.

@@ -99,3 +99,92 @@ the following table from them.
 The external force is ``(C0/g0) VDD^2 / 16`` at the corner's supply and
 starts at the sequencer's release, as in the ``loop`` bench. The bench writes
 its parameters to ``model_parameters.txt`` in its run folder.
+
+3. Agreement with the transistor loop
+=====================================
+
+The same bench runs the ``loop`` deck at its corner and the model with the
+same external force, the same start from rest at the sequencer's release and
+the same window (the last 64 of the first 96 decisions), and prints
+``density_error``, the absolute difference of the two densities, for
+``model_agreement``. The model runs without comparator noise here, because
+ngspice's devices are silent in transient and the transistor loop carries no
+noise either. The following table gives the figures of RUN_AGREEMENT.
+
+AGREEMENT_TABLE
+
+The model follows the transistor loop's displacement at each decision to
+within about 0.2 nm over the first 13 periods at tt, and the two bitstreams
+part at the first decision whose lead output lies within a few tenths of a
+millivolt of the threshold. From then on both stay in the same limit cycle
+of the mass, one count of 64 apart at most.
+
+4. Long records
+===============
+
+The records that are too long for CI are made by ``make model-records``
+from the parameters that the bench wrote at tt and at ss_hot. The linearity
+record and the spectra use tt, and the offset sweep the 1.62 V corner. They
+are given in the following section, which the record script writes.
+
+.. include:: model_records.rst
+
+The density against force has a slope of 0.43 rather than the ideal 0.5,
+because the loop holds the lead output, not the mean displacement, at null.
+The mean displacement then grows with the force, and the spring takes part
+of it, as the mean force balance test of section 5 shows. A half
+full-scale force therefore gives about 0.72, as the transistor loop does.
+
+The quiet record is a limit cycle with no power near 16.2 kHz. The noise
+margin is therefore taken from the noisy record alone, with the comparator
+linearised as ``y = K v + e`` by least squares. The comparator noise enters
+beside the quantization error, so both see the same noise transfer, and
+their ratio in the band at the comparator input is their ratio in the
+bitstream. The stretch row ``model_quantization_noise`` asks for the
+electronic noise to lie above the quantization noise there, and the model
+puts it about 11 dB below, so that row is missed. The bench prints the figure
+at every corner.
+
+5. Tests
+========
+
+The unit tests (``tests/test_model.tcl``, in ``make test``) run the model in
+Icarus against answers known without it. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test
+     - Known answer
+   * - Element ringing
+     - From a velocity step the element rings at 16.2 kHz within 40 Hz, and
+       the decay over ten cycles gives Q of 17.6 within 0.3.
+   * - Charge amplifier gain
+     - For 5 nm held, G equals ``VDD (1 - C0/Cnode) dC/dx / Cf / (1 +
+       Cnode/(A Cf))`` within 0.01 %. A copy of the model with Cf halved in
+       the output equation is caught.
+   * - Mean force balance
+     - Over 1024 periods with ideal blocks, the density equals
+       ``0.5 + 2 (F - k mean(x)) / F_fb`` within 0.003, at 0.125 and
+       -0.0625 of F_fb. A copy with the feedback stators swapped is caught.
+   * - Records and parameters
+     - The record and parameter readers, the block parameters from known
+       figures, the band power of a tone, the noise margin in its limiting
+       cases, the line fit, the normal distribution and the offset window,
+       each with garbled or missing input that must fail.
+
+6. Limits of the model
+======================
+
+The model lumps all electronic noise into one Gaussian draw at the
+comparator input for each decision, with the rms value of the ``noise``
+bench at its corner. In the circuit the charge amplifier's share reaches the
+comparator through both taps, so it is correlated from one period to the
+next, and the model leaves that out. The common mode vcm is taken as 0.55
+VDD and the OTA input capacitance as 25 fF, neither from a block run. Both
+only set the electrostatic forces of the sense phase and the gain G, which
+moves the density only through the offset, by about 0.0087 a millivolt at
+1.62 V. The force between two phase edges is held at its value after the
+first edge, and no switch charge or leakage reaches the element. The
+electrode voltages are ideal levels with no wiring delay.

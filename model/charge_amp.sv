@@ -4,7 +4,6 @@
 `timescale 1ns / 1ps
 
 module charge_amp #(
-  parameter real VDD          = 1.8,
   parameter real VCM          = 0.99,
   parameter real CF           = 80e-15,
   parameter real C0           = 60e-15,

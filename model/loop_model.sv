@@ -79,7 +79,7 @@ module loop_model #(
   );
 
   charge_amp #(
-    .VDD(VDD), .VCM(VCM), .CF(CF), .C0(C0), .G0(G0), .C_PARASITIC(C_PARASITIC),
+    .VCM(VCM), .CF(CF), .C0(C0), .G0(G0), .C_PARASITIC(C_PARASITIC),
     .C_INPUT(C_INPUT), .OTA_GAIN(OTA_GAIN), .SETTLE_ERROR(SETTLE_ERROR)
   ) amplifier (
     .ca_rst(ca_rst), .x(x), .v_rotor(v_rotor), .v_input(v_input), .vout(vca)

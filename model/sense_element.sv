@@ -31,7 +31,7 @@ module sense_element #(
   localparam real OMEGA0    = 2.0 * PI * F0;
   localparam real STIFFNESS = MASS * OMEGA0 * OMEGA0;
   localparam real DAMPING   = MASS * OMEGA0 / QUALITY;
-  localparam real SIGMA     = OMEGA0 / (2.0 * QUALITY);
+  localparam real SIGMA     = DAMPING / (2.0 * MASS);
   localparam real OMEGA_D   = OMEGA0 * $sqrt(1.0 - 1.0 / (4.0 * QUALITY * QUALITY));
 
   // gap forces, positive toward stator_p
@@ -71,8 +71,8 @@ module sense_element #(
     x          = 0.0;
     velocity   = 0.0;
     x_integral = 0.0;
-    net_force     = 0.0;
-    last_time = 0.0;
+    net_force  = 0.0;
+    last_time  = 0.0;
   end
 
   // Every phase edge arrives on tick, so x is current whenever a switch moves.

@@ -6,6 +6,12 @@ source [file join $root scripts model_bench.tcl]
 
 set model_cases [file join $cases model]
 
+proc model_write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
 # Compiles the listed sources of a copy of the project (tree) in Icarus with
 # parameter overrides and returns the lines that the run prints. A patch, if
 # given, is applied to the copy first.
@@ -138,22 +144,16 @@ check model_feedback_swapped_is_caught {
 # ------------------------------------------------------------------------------
 
 set record [scratch model_record.dat]
-set channel [open $record w]
-puts $channel "1 0.5 0.1 2.5 -0.1\n0 -1.25e+00 0.2 -3 0.2\n1 3 -4e-1 1e-1 0"
-close $channel
+model_write $record "1 0.5 0.1 2.5 -0.1\n0 -1.25e+00 0.2 -3 0.2\n1 3 -4e-1 1e-1 0"
 check model_record_bits {lindex [model::read_record $record] 0} {1 0 1}
 check model_record_positions {lindex [model::read_record $record] 1} {0.5 -1.25e+00 3}
 check model_record_means {lindex [model::read_record $record] 2} {0.1 0.2 -4e-1}
 check model_record_levels {lindex [model::read_record $record] 3} {2.5 -3 1e-1}
 check model_record_noises {lindex [model::read_record $record] 4} {-0.1 0.2 0}
 
-set channel [open $record w]
-puts $channel "1 0.5 0 0 0\n2 0.1 0 0 0"
-close $channel
+model_write $record "1 0.5 0 0 0\n2 0.1 0 0 0"
 check_error model_record_garbled {model::read_record $record} "*garbled*"
-set channel [open $record w]
-puts $channel "1 0.5 0 0"
-close $channel
+model_write $record "1 0.5 0 0"
 check_error model_record_short_line {model::read_record $record} "*garbled*"
 check_error model_record_missing {model::read_record [scratch no_such_record.dat]} "*no model record*"
 
@@ -260,13 +260,9 @@ check_error model_window_zero_outside {model::window_range {-1 0.75 0.0 0.9 1 0.
 set parameters_file [scratch model_parameters.txt]
 model::write_parameters $parameters_file {VDD 1.62 VCM 0.891 F_EXTERNAL 2.4e-9 OTA_GAIN 1500 SETTLE_ERROR 1e-7 B0 2.0 B1_A -1.0 B1_B -1.01 OFFSET_A 1e-4 OFFSET_B -2e-4 NOISE 0.002}
 check model_parameters_round_trip {dict get [model::read_parameters $parameters_file] B1_B} -1.01
-set channel [open $parameters_file w]
-puts $channel "VDD 1.62\nB0 two"
-close $channel
+model_write $parameters_file "VDD 1.62\nB0 two"
 check_error model_parameters_garbled {model::read_parameters $parameters_file} "*garbled*"
-set channel [open $parameters_file w]
-puts $channel "VDD 1.62"
-close $channel
+model_write $parameters_file "VDD 1.62"
 check_error model_parameters_short {model::read_parameters $parameters_file} "*gives no*"
 
 # ------------------------------------------------------------------------------
@@ -276,13 +272,9 @@ check_error model_parameters_short {model::read_parameters $parameters_file} "*g
 source [file join $root scripts plot_model.tcl]
 
 set table [scratch model_table.dat]
-set channel [open $table w]
-puts $channel "-0.9 0.06 0.05\n0.0 0.49 0.5\n0.9 0.96 0.95"
-close $channel
+model_write $table "-0.9 0.06 0.05\n0.0 0.49 0.5\n0.9 0.96 0.95"
 check model_plot_columns {modelplot::columns $table 3} {{-0.9 0.0 0.9} {0.06 0.49 0.96} {0.05 0.5 0.95}}
 check_error model_plot_width {modelplot::columns $table 2} "*3 fields, not 2*"
-set channel [open $table w]
-puts $channel "1 2 3\n4 x 6"
-close $channel
+model_write $table "1 2 3\n4 x 6"
 check_error model_plot_garbled {modelplot::columns $table 3} "*row 2*"
 check model_plot_decibels {modelplot::decibels {1e-3 0.0}} {-30.0 -300.0}

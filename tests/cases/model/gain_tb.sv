@@ -8,7 +8,7 @@ module gain_tb;
   real  x = 0.0, v_rotor = 0.0, v_input, vout;
   logic ca_rst = 1'b1;
 
-  charge_amp #(.VDD(1.8), .VCM(0.99), .OTA_GAIN(1000.0), .SETTLE_ERROR(0.0)) amplifier (
+  charge_amp #(.VCM(0.99), .OTA_GAIN(1000.0), .SETTLE_ERROR(0.0)) amplifier (
     .ca_rst(ca_rst), .x(x), .v_rotor(v_rotor), .v_input(v_input), .vout(vout)
   );
 
