@@ -54,10 +54,10 @@ xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
 * run and record
 * ------------------------------------------------------------------------------
 * Newton tolerances of 0.1 nA and 10 uV take 40% fewer iterations than the
-* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. A
-* relative tolerance of 2e-3 then cut the CPU time at tt by 20% and moved
-* b1 of bank a by 0.0016 and the offset by under 1 uV.
-.option klu abstol=1e-10 vntol=1e-5 reltol=2e-3
+* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. The
+* relative tolerance stays at 1e-3, because 2e-3 moved b1 of single mismatch
+* runs by up to 0.025 and their offset by up to 0.8 mV.
+.option klu abstol=1e-10 vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

@@ -382,13 +382,21 @@ the fix follow the symptom.
    times of the third whole CI run that came to about 21,600 CPU seconds,
    45 minutes of the 8 cores before any other check. In ``loop`` at tt a
    relative tolerance of 2e-3 took 222,555 Newton iterations against
-   280,176, with the same 96 decisions, and in ``front`` at tt 104 CPU s
-   against 131 s, with b1 of bank a moved by 0.0016 and the offset by under
-   1 uV. Trapezoidal integration was kept, because gear took 277,981
-   iterations, and trtol 14 changed nothing. Both decks now run at 2e-3,
-   and the loop stops 0.5 us after its 96th decision instead of 4.5 us.
-   Listing the longest benches first in the configuration did not change the
-   order in which signoff starts them, which follows the rows.
+   280,176, and in the sign-off run of revision ca16cab every loop density
+   (five corners, ten mismatch runs) was the same count of 64 as before.
+   Gear integration took 277,981 iterations and trtol 14 changed nothing.
+   In ``front`` the same tolerance took 20% fewer iterations at tt, but in
+   that sign-off run it moved b1 of single mismatch runs by up to 0.025 and
+   their offset by up to 0.8 mV against the same seeds at 1e-3, so that
+   b1 reached -1.0191 against -1.02 and the offset sigma at ss_cold fell
+   from 1.512 to 1.49993 mV without any change of circuit. ``front`` stays
+   at 1e-3, ``loop`` runs at 2e-3 and stops 0.5 us after its 96th decision
+   instead of 4.5 us. The CPU time of a run also moved with the machine:
+   ``front`` took 86 CPU s on average in that run with 20% fewer
+   iterations, against 82 s in the third CI run. Listing the longest
+   benches first in the configuration did not change the order in which
+   signoff starts them, which follows the rows, so the five model runs
+   start last.
 
 3. Sequencer
 ============

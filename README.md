@@ -216,6 +216,19 @@ configuration runs the same script:
 
     make flow
 
+Run the model bench at tt and ss_hot (about 20 CPU minutes a corner, both at
+once, under `build/model_runs/`), then write the long model records into
+*titanratesense loop model*, section 4 (linearity, density against offset
+with its yield, and the noise floor around resonance; about 25 CPU minutes,
+`MODEL_JOBS` builds at once), and draw the model's curves:
+
+    make model-runs
+    make model-records MODEL_LABEL="..."
+    make plot-model MODEL_LABEL="..."
+
+`MODEL_TT` and `MODEL_SLOW` can name the run folders of other model bench
+runs, and `OFFSET_SIGMAS` gives the measured offset sigmas for the yield.
+
 `.ci/run` builds everything, runs the tests, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`.
 
@@ -245,8 +258,8 @@ itself (seconds):
 |---|---|
 | `signoff` | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE `d_cosim` | every bench |
-| Icarus Verilog 13 | sequencer testbench |
-| Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`) |
+| Icarus Verilog 13 | sequencer testbench, logic bench and reset test, model unit tests |
+| Verilator 5 and a C++ compiler | co-simulated sequencer (built by `ngspice vlnggen`), the model bench's long record and the model records |
 | Yosys with `read_slang` | synthesis of `phase_seq` to sky130_fd_sc_hd |
 | OpenROAD-flow-scripts under `FLOW_HOME` | place and route of `phase_seq` (`make flow`) |
 | xschem | netlists of the leaf cells |
@@ -264,10 +277,11 @@ itself (seconds):
 | `spice/` | SPICE levels: `chargeamp`, `lead`, `titanratesense` (analog top), `phase_drive` (kit inverters and the co-simulation bridges) |
 | `layout/` | Magic Tcl scripts of the drawn cells (`ota_fc`, and `chargeamp` with `tgate_sample`) and their shared procedures |
 | `rtl/` | `phase_seq.sv` and its co-simulation wrapper |
-| `benches/` | ngspice testbenches, the sense element and the channel wrapper |
+| `model/` | real-number SystemVerilog model of the loop, one module a block |
+| `benches/` | ngspice testbenches, the sense element and the channel wrapper, the model's and the logic bench's SystemVerilog testbenches |
 | `flow/` | OpenROAD flow settings, constraints and timing script of `phase_seq` |
 | `scripts/` | synthesis script and the measurement scripts that the benches call |
 | `tests/` | unit tests, test cases and planted faults |
 | `signoff/` | sign-off configurations (channel models and drawn core), locked limits and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make crossed` only |
-| `doc/` | the [titanratesense datasheet](doc/datasheet.rst) with its generated table and curves, phase timing, crossed corners, offset budget, loop mismatch record, design review findings and design failures |
+| `doc/` | the [titanratesense datasheet](doc/datasheet.rst) with its generated table and curves, phase timing, loop model, crossed corners, offset budget, loop mismatch record, design review findings and design failures |
