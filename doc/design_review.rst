@@ -39,7 +39,10 @@ describes), with the charge-amplifier core and both OTAs extracted. Rows that mi
        1.62 V.
      - ``density_mismatch``, ``offset``
      - ``offset`` met in all 80 mismatch runs at 1.62 V, from -4.14 to 3.25
-       mV; ``density_mismatch`` met in all 10 runs, 0.703 to 0.750
+       mV; ``density_mismatch`` met in all 10 runs, 0.703 to 0.750; the
+       model's offset sweep at 1.62 V keeps the density in the window from
+       -1.75 to +6.0 mV, 87.6 to 90.7% of parts at the measured sigmas
+       (*titanratesense loop model*, section 4)
    * - 2
      - The rotor step lifts the charge-amplifier input common mode by about
        0.2 V, which costs 12% of front-end gain and, through Cf mismatch and
@@ -106,8 +109,11 @@ describes), with the charge-amplifier core and both OTAs extracted. Rows that mi
        stays inside the co-simulation, and the loop run's CPU time is recorded.
      - CI timing
      - one ``loop`` run at tt cost 22 CPU minutes and one ``front`` run 212
-       CPU seconds in the sign-off run, both over the plan's budgets, and the
-       whole CI run took 77.5 minutes (finding 18)
+       CPU seconds in the first sign-off run, both over the plan's budgets;
+       with the model bench the sign-off run of revision ca16cab took 58.1
+       minutes, and its faults (``lead_ratio``, ``bank_unit`` on
+       ``lead_previous_tap``, ``bank_b_reset`` on the logic bench) 286 s
+       after the main run (finding 18)
    * - 10
      - MIM mismatch gives 0.34 to 0.40% ratio sigma at 200 fF, and below about
        150 fF a unit the 2% coefficient rows fail at 3 sigma.
@@ -228,8 +234,12 @@ failing case, the fix, the cover and what that cover has shown.
        and 937 s before on an idle machine), with half the time points and a
        third of the iterations; both over the budgets of 30 s and 5 minutes,
        and the CI run took 60.3 minutes with the loop mismatch record
-       running beside it for 36 of them, and 45.2 minutes alone, over the
-       45-minute target
+       running beside it for 36 of them, and 45.2 and 42.9 minutes alone;
+       with the model bench's five extra ``front`` and ``loop`` runs the
+       sign-off run alone took 58.1 minutes (revision ca16cab), over the
+       45-minute target, and the loop at a relative tolerance of 2e-3 took
+       a fifth fewer iterations with the same decisions (*titanratesense
+       design failures*, 2.16)
    * - 19
      - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
        at 105 C, about 90 mV of common-mode drift over the sense window.
@@ -294,5 +304,8 @@ failing case, the fix, the cover and what that cover has shown.
      - The layout fault is a unit wired to the wrong net or a missing via,
        which LVS catches. The model's circuit fault is left to the model.
      - the ``[[fault]]`` entries
-     - ``tap_via`` (a missing via on the 2C tap) is caught by LVS; the model's
-       circuit fault waits for the model and stands in ``signoff/pending``
+     - ``tap_via`` (a missing via on the 2C tap) is caught by LVS;
+       ``bank_unit`` (bank a's units 10 um long in layout and schematic,
+       DRC and LVS clean) moves the model's B1_A from -1.003 to -0.915 at tt
+       and is caught by ``lead_previous_tap`` (sign-off run of revision
+       ca16cab)

@@ -109,9 +109,47 @@ the same window (the last 64 of the first 96 decisions), and prints
 ``density_error``, the absolute difference of the two densities, for
 ``model_agreement``. The model runs without comparator noise here, because
 ngspice's devices are silent in transient and the transistor loop carries no
-noise either. The following table gives the figures of RUN_AGREEMENT.
+noise either. The following table gives the figures of the sign-off run
+(``signoff run signoff/titanratesense.toml``) of revision ca16cab, on the
+extracted core.
 
-AGREEMENT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - Transistor loop
+     - Model
+     - ``density_error``
+   * - tt
+     - 0.71875 (46 of 64)
+     - 0.734375 (47)
+     - 0.015625
+   * - ss_cold
+     - 0.734375 (47)
+     - 0.734375 (47)
+     - 0
+   * - ss_hot
+     - 0.71875 (46)
+     - 0.734375 (47)
+     - 0.015625
+   * - ff_cold
+     - 0.71875 (46)
+     - 0.734375 (47)
+     - 0.015625
+   * - ff_hot
+     - 0.71875 (46)
+     - 0.734375 (47)
+     - 0.015625
+
+The row's limit is 0.04, and every corner is within one count of 64. The
+same run gave ``noise_margin_db`` from -14.0 to -10.9 dB over the five
+corners (-12.8 dB at tt), and a model bench run took 700 to 890 CPU seconds
+of ngspice for its ``front`` and ``loop`` decks and about 60 s for the rest,
+with the ``front`` and ``loop`` decks run side by side. Its ``front`` deck
+ran at a relative tolerance of 2e-3 in that run, which *titanratesense
+design failures*, 2.16, explains; the model's figures in the run of revision
+00ae5ec, at the default tolerance, were the same counts at every corner.
 
 The model follows the transistor loop's displacement at each decision to
 within about 0.2 nm over the first 13 periods at tt, and the two bitstreams

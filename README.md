@@ -30,18 +30,24 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 ## Results
 
-Every figure below comes from the first of two sign-off runs (`signoff run
-signoff/titanratesense.toml`, inside `.ci/run` on a clean clone with an empty
-HOME) of a revision whose circuits, benches and configurations equal this
-one's, at the five locked corners: tt (1.8 V, 27 C), ss_cold
-and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and
-105 C). The charge-amplifier core and both OTAs are simulated from their
-extracted layouts (capacitance only). The bias tree, the lead's switches and
-capacitors, the comparator, the electrode driver and the kit inverters of
-the phase drivers are schematics with estimated wire loads, which is why
-signoff labels the rows "on the schematic". The real-number model is not
-built. That run ended SIGNOFF OPEN, and every row that failed in it stands in
-`signoff/pending` with its figure.
+The figures below come from sign-off runs (`signoff run
+signoff/titanratesense.toml`) at the five locked corners: tt (1.8 V, 27 C),
+ss_cold and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V,
+-40 C and 105 C). The charge-amplifier core and both OTAs are simulated from
+their extracted layouts (capacitance only). The bias tree, the lead's
+switches and capacitors, the comparator, the electrode driver and the kit
+inverters of the phase drivers are schematics with estimated wire loads,
+which is why signoff labels the rows "on the schematic". Rows from the
+`front` bench and the short benches come from the third whole CI run of
+revision 1361563, whose `front` deck and circuits equal this revision's. The
+loop, model, logic and flow rows come from the sign-off run of revision
+ca16cab, whose loop deck equals this revision's (its loop densities and
+power equal those of the earlier run to the count). The first run ended
+SIGNOFF OPEN with only `offset_sigma` failing. The second ended SIGNOFF FAIL
+only because its `front` deck, at a looser tolerance since reverted, met
+`offset_sigma` by 0.00007 mV, so that the row's pending entry had nothing
+under it (*titanratesense design failures*, 2.16). The datasheet's table
+gives every row at every corner.
 
 The following table gives each row with its worst figure and corner.
 
@@ -64,15 +70,34 @@ The following table gives each row with its worst figure and corner.
 | Loop density, 10 mismatch runs at ss_hot | 0.70 to 0.80 | 0.703 to 0.750 | ss_hot |
 | Supply power at tt, 1.8 V | 0.75 mW max | 0.493 mW | tt |
 | Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.35 mV, missed | tt, 105 C |
+| Model density against the transistor loop (`model_agreement`) | 0.04 max | 0 to 0.0156 | tt, ss_hot, ff_cold, ff_hot |
+| Electronic over quantization noise near 16.2 kHz, model (stretch) | 0 dB min | -12.8 dB, missed | tt |
+| Sequencer bench around the model, failures | 0 max | 0 | no corner |
+| Unknown outputs after reset, Icarus | 0 max | 0 | no corner |
+| Violations after routing | 0 max | 0 | no corner |
+| Worst setup slack, slow and fast, 5% derate | 0 ns min | 9.359 ns | slow |
+| Worst hold slack, slow and fast, 5% derate | 0 ns min | 0.246 ns | fast |
 
 Two mismatch samples at ss_hot give 45 ones of 64 (0.703), one count from
 the limit, and over 40 samples (`make loop-mismatch`, *titanratesense loop
 mismatch record*) one gives 44 (0.6875), below it. The offset that decides
 them is budgeted in *titanratesense offset budget*, whose section 7 gives
-the three redesigns. A short discrete-time model of the ideal loop
-(the element, the `2 - z^-1` taps and the feedback timing, with no
-electronics), run outside the project, gave 0.72 to 0.73 for the same window,
-so the shortfall from the ideal 0.75 is the element's spring.
+the three redesigns. The real-number model (*titanratesense loop model*)
+gives 0.72 for a half full-scale force too, and its density against force
+has a slope of 0.43 against the ideal 0.5, because the spring takes part of
+the force at the mean displacement. Its offset sweep at 1.62 V keeps the
+96-period density in the window from -1.75 to +6.0 mV, which puts 87.6% (at
+the ss_cold sigma) and 90.7% (ss_hot) of parts inside, against 39 of 40 in
+the transistor record.
+
+Four planted faults are caught in the sign-off runs, each a patch that the
+run applies to a copy: `lead_ratio` (the lead's CL drawn 11.5 um long, fails
+`lead_current_tap`), `bank_unit` (bank a's units drawn 10 um long in layout
+and schematic alike, DRC and LVS clean, moves the model's B1_A from -1.003 to
+-0.915 at tt and fails `lead_previous_tap`), `bank_b_reset` (reset leaves
+bank b's after-sample top plate open, fails `sequencer_bench`) and, in the
+drawn core's configuration, `tap_via` (a missing via on the 2C tap, fails
+LVS).
 
 ## Run time
 
@@ -86,23 +111,27 @@ following table gives ngspice's own CPU time for one run on one thread, as
 |---|---|---|---|
 | `front` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 21,523 | 105,443 | 263 |
 | `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
-| `front` at tt, first sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 9,998 | 33,908 | 187 |
-| `loop` at tt, first sign-off run of this revision (extracted core, beside other runs on the 8 cores) | 82,329 | 280,176 | 767 |
-| `front` at tt, second sign-off run (the CI's own runs only) | 9,998 | 33,908 | 90 |
-| `loop` at tt, second sign-off run (the CI's own runs only) | 82,329 | 280,176 | 837 |
+| `front` at tt, third whole CI run of revision 1361563 (extracted core, eight runs at once) | 9,998 | 33,908 | 67 |
+| `loop` at tt, same run, relative tolerance 1e-3 | 82,329 | 280,176 | 727 |
+| `loop` at tt, sign-off run of revision ca16cab, relative tolerance 2e-3 | 64,200 | 222,555 | 744 |
+| `model` at each corner, same run: its `front` and `loop` side by side | | | 700 to 890 |
 
-Points fell by half and iterations by two thirds, but the extracted core
-(128 MOSFETs, with each finger of a multiplied device a device of its own)
-makes each iteration dearer, so both runs stay over their budgets of 30 s
-and 5 minutes. No run of this revision was timed alone on an idle machine.
-The whole `.ci/run` of the first sign-off run took 3,619 s (60.3 minutes) on
-8 cores, with the eight runs of `make loop-mismatch` beside it for its first
-36 minutes. A second whole `.ci/run`, on a clean clone of revision 8b210c7
-(which differs from this one only in this README, one entry of the design
-review findings, a comment in `spice/lead.spice`, and the loop mismatch
-record's script, tests and one sentence of its text), with nothing else on the machine, took 2,712 s (45.2
-minutes), exited 0 and gave the same figures. Both are within the 120-minute limit, and both are over
-the 45-minute target.
+The loop deck now runs at a relative tolerance of 2e-3, which took a fifth
+fewer iterations with the same decisions in every loop run, but the machine
+ran more slowly in that run, so its CPU seconds did not fall (*titanratesense
+design failures*, 2.16). Both decks stay over their budgets of 30 s and 5
+minutes. The extracted core (128 MOSFETs, with each finger of a multiplied
+device a device of its own) makes each iteration dearer, and three quarters
+of the time goes into loading the devices.
+
+The model bench adds five runs of each deck. The sign-off run of revision
+ca16cab took 3,486 s (58.1 minutes) on 8 cores with nothing else on the
+machine, 23,124 CPU seconds in all, and its five model runs started last,
+because signoff starts the runs in the order of the rows, so a whole
+`.ci/run` with the model bench is over the 45-minute target. The earlier
+whole runs took 60.3 minutes (first, with the
+loop mismatch record beside it), 45.2 minutes (second) and 42.9 minutes
+(third, revision 1361563), all before the model bench.
 
 ## Drawn core
 
