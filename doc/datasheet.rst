@@ -362,7 +362,13 @@ layout scripts of revision 1361563.
      - 46.95 x 121.25 um
      - 0.0057 mm2
 
-Both cells are signed off in their own configuration of kind analog, with
+The sequencer ``phase_seq`` is placed and routed by the kit's stock
+OpenROAD flow on a die of 67.3 x 67.3 um at 49 % utilisation, with 38
+flip-flops, no violation after routing and 9.359 ns of setup and 0.246 ns
+of hold slack at worst over the slow and the fast corner with a 5 % derate
+(``make flow``, *titanratesense phase timing*, section 3).
+
+Both drawn analog cells are signed off in their own configuration of kind analog, with
 no DRC violation and an LVS match, as recorded in *titanratesense*, section
 Drawn core. The pictures below are made by ``make layout-png``.
 
@@ -383,8 +389,9 @@ Drawn core. The pictures below are made by ``make layout-png``.
 =================
 
 The curves below are made by ``make plots`` (``scripts/plot_loop.tcl``,
-``scripts/plot_offset.tcl`` and ``scripts/plot_ota.tcl``, through gnuplot),
-each from the run that its caption names.
+``scripts/plot_offset.tcl`` and ``scripts/plot_ota.tcl``) and ``make
+plot-model`` (``scripts/plot_model.tcl``), through gnuplot, each from the run
+that its caption names.
 
 8.1 Loop at typical
 -------------------
