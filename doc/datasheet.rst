@@ -315,7 +315,8 @@ schematic core, and the rest on the extracted core.
      - 1.51
      - 1.33
 
-The third whole CI run of revision 1361563 gives the present design 1.512 mV
+The third whole CI run of revision 1361563, and the whole CI run of revision
+85ecfed with the same figures, give the present design 1.512 mV
 at ss_cold and 1.326 mV at ss_hot against 1.5 mV, and its 80 samples lie
 from -3.86 to 3.80 mV against the 20 mV limit. In the runs of section 7 the
 charge amplifier's null output has a sigma of 1.35 mV at ss_cold, so nearly
@@ -329,7 +330,7 @@ The noise row is a stretch row and an estimate, because ngspice has no
 periodic noise analysis. The ``noise`` bench holds each amplifier in the
 configuration it has when its output is sampled, integrates its ``.noise``
 from the CDS high-pass corner, and adds the kT/C terms that CDS does not
-cancel. The third whole CI run of revision 1361563 gives 2.35 mV rms at tt,
+cancel. The whole CI runs of revisions 1361563 and 85ecfed give 2.35 mV rms at tt,
 1.8 V and 105 C on the extracted core, against 1.2 mV, so the row is missed.
 The charge amplifier dominates because it sees about 450 fF at each input
 against Cf of 80 fF, a noise gain of about 7 (*titanratesense design
@@ -483,16 +484,15 @@ the sign-off configuration.
      - 2.35 mV rms at tt and 105 C against 1.2 mV, an estimate from
        ``.noise`` plus kT/C (section 6.2).
    * - CPU time of the benches
-     - ``front`` at tt took 67 CPU seconds and ``loop`` at tt 727 CPU
-       seconds in the third whole CI run of revision 1361563, and ``loop``
-       744 s in the sign-off run of revision ca16cab, against targets of
-       30 s and 5 minutes.
+     - In the whole CI run of revision 85ecfed, ``front`` took 109 CPU
+       seconds at tt (82 to 109 s on average over the mismatch runs of the
+       last two CI runs) and ``loop`` 625 s at tt and 611 to 859 s over its
+       15 runs, against targets of 30 s and 5 minutes.
    * - CI time
-     - Whole CI runs took 60.3, 45.2 and 42.9 minutes on 8 cores before the
-       model bench, and the sign-off run alone took 58.1 minutes with it
-       (revision ca16cab), over the 45-minute target and the specification's
-       aim of 30 minutes, within the 120-minute limit. The README records
-       the last whole run.
+     - The whole CI run of revision 85ecfed, with the model bench, took
+       61.8 minutes on 8 cores, within the 120-minute limit and over the
+       45-minute target and the specification's aim of 30 minutes. Earlier
+       runs without the model bench took 60.3, 45.2 and 42.9 minutes.
    * - ``model_quantization_noise`` (stretch)
      - In the model the electronic noise lies 11 to 13 dB below the
        quantization noise within 100 Hz of 16.2 kHz at tt, so the row is

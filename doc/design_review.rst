@@ -110,9 +110,9 @@ describes), with the charge-amplifier core and both OTAs extracted. Rows that mi
      - CI timing
      - one ``loop`` run at tt cost 22 CPU minutes and one ``front`` run 212
        CPU seconds in the first sign-off run, both over the plan's budgets;
-       with the model bench the sign-off run of revision ca16cab took 58.1
+       with the model bench the whole CI run of revision 85ecfed took 61.8
        minutes, and its faults (``lead_ratio``, ``bank_unit`` on
-       ``lead_previous_tap``, ``bank_b_reset`` on the logic bench) 286 s
+       ``lead_previous_tap``, ``bank_b_reset`` on the logic bench) 257 s
        after the main run (finding 18)
    * - 10
      - MIM mismatch gives 0.34 to 0.40% ratio sigma at 200 fF, and below about
@@ -236,10 +236,11 @@ failing case, the fix, the cover and what that cover has shown.
        and the CI run took 60.3 minutes with the loop mismatch record
        running beside it for 36 of them, and 45.2 and 42.9 minutes alone;
        with the model bench's five extra ``front`` and ``loop`` runs the
-       sign-off run alone took 58.1 minutes (revision ca16cab), over the
-       45-minute target, and the loop at a relative tolerance of 2e-3 took
-       a fifth fewer iterations with the same decisions (*titanratesense
-       design failures*, 2.16)
+       whole CI run took 61.8 minutes (revision 85ecfed), over the 45-minute
+       target, with ``front`` at 109 CPU s at tt on a slower machine, and
+       the loop at a relative tolerance of 2e-3 took a fifth fewer
+       iterations with the same decisions (*titanratesense design
+       failures*, 2.16)
    * - 19
      - The stator pull-ups leaked 17 nA each into the charge-amplifier inputs
        at 105 C, about 90 mV of common-mode drift over the sense window.
@@ -307,5 +308,5 @@ failing case, the fix, the cover and what that cover has shown.
      - ``tap_via`` (a missing via on the 2C tap) is caught by LVS;
        ``bank_unit`` (bank a's units 10 um long in layout and schematic,
        DRC and LVS clean) moves the model's B1_A from -1.003 to -0.915 at tt
-       and is caught by ``lead_previous_tap`` (sign-off run of revision
-       ca16cab)
+       and is caught by ``lead_previous_tap`` (whole CI run of revision
+       85ecfed)

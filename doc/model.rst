@@ -110,8 +110,7 @@ the same window (the last 64 of the first 96 decisions), and prints
 ``model_agreement``. The model runs without comparator noise here, because
 ngspice's devices are silent in transient and the transistor loop carries no
 noise either. The following table gives the figures of the sign-off run
-(``signoff run signoff/titanratesense.toml``) of revision ca16cab, on the
-extracted core.
+inside the whole ``.ci/run`` of revision 85ecfed, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -143,13 +142,10 @@ extracted core.
      - 0.015625
 
 The row's limit is 0.04, and every corner is within one count of 64. The
-same run gave ``noise_margin_db`` from -14.0 to -10.9 dB over the five
-corners (-12.8 dB at tt), and a model bench run took 700 to 890 CPU seconds
-of ngspice for its ``front`` and ``loop`` decks and about 60 s for the rest,
-with the ``front`` and ``loop`` decks run side by side. Its ``front`` deck
-ran at a relative tolerance of 2e-3 in that run, which *titanratesense
-design failures*, 2.16, explains; the model's figures in the run of revision
-00ae5ec, at the default tolerance, were the same counts at every corner.
+same run gave ``noise_margin_db`` from -13.5 to -11.4 dB over the five
+corners (-11.4 dB at tt). At each corner the bench's ``front`` deck took 123
+to 164 CPU seconds and its ``loop`` deck 587 to 742, run side by side, and
+the model's runs and Verilator build about 40 s more.
 
 The model follows the transistor loop's displacement at each decision to
 within about 0.2 nm over the first 13 periods at tt, and the two bitstreams

@@ -37,17 +37,15 @@ ss_cold and ss_hot (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V,
 their extracted layouts (capacitance only). The bias tree, the lead's
 switches and capacitors, the comparator, the electrode driver and the kit
 inverters of the phase drivers are schematics with estimated wire loads,
-which is why signoff labels the rows "on the schematic". Rows from the
-`front` bench and the short benches come from the third whole CI run of
-revision 1361563, whose `front` deck and circuits equal this revision's. The
-loop, model, logic and flow rows come from the sign-off run of revision
-ca16cab, whose loop deck equals this revision's (its loop densities and
-power equal those of the earlier run to the count). The first run ended
-SIGNOFF OPEN with only `offset_sigma` failing. The second ended SIGNOFF FAIL
-only because its `front` deck, at a looser tolerance since reverted, met
-`offset_sigma` by 0.00007 mV, so that the row's pending entry had nothing
-under it (*titanratesense design failures*, 2.16). The datasheet's table
-gives every row at every corner.
+which is why signoff labels the rows "on the schematic". Every figure comes
+from the sign-off run inside the whole `.ci/run` of revision 85ecfed (a
+clean clone with ../shared beside it and an empty HOME), whose circuits,
+benches, model and configurations equal this revision's. It ended SIGNOFF
+OPEN with only `offset_sigma` failing, and the drawn core's configuration
+ended SIGNOFF PASS. Its rows of the `front` bench and the short benches are
+the same figures as in the third whole CI run of revision 1361563, and its
+loop densities the same counts of 64. The datasheet's table gives every row
+at every corner.
 
 The following table gives each row with its worst figure and corner.
 
@@ -71,7 +69,7 @@ The following table gives each row with its worst figure and corner.
 | Supply power at tt, 1.8 V | 0.75 mW max | 0.493 mW | tt |
 | Noise at the comparator input (stretch, estimate) | 1.2 mV max | 2.35 mV, missed | tt, 105 C |
 | Model density against the transistor loop (`model_agreement`) | 0.04 max | 0 to 0.0156 | tt, ss_hot, ff_cold, ff_hot |
-| Electronic over quantization noise near 16.2 kHz, model (stretch) | 0 dB min | -12.8 dB, missed | tt |
+| Electronic over quantization noise near 16.2 kHz, model (stretch) | 0 dB min | -11.4 dB, missed | tt |
 | Sequencer bench around the model, failures | 0 max | 0 | no corner |
 | Unknown outputs after reset, Icarus | 0 max | 0 | no corner |
 | Violations after routing | 0 max | 0 | no corner |
@@ -90,7 +88,7 @@ the force at the mean displacement. Its offset sweep at 1.62 V keeps the
 the ss_cold sigma) and 90.7% (ss_hot) of parts inside, against 39 of 40 in
 the transistor record.
 
-Four planted faults are caught in the sign-off runs, each a patch that the
+Four planted faults are caught in that run, each a patch that the
 run applies to a copy: `lead_ratio` (the lead's CL drawn 11.5 um long, fails
 `lead_current_tap`), `bank_unit` (bank a's units drawn 10 um long in layout
 and schematic alike, DRC and LVS clean, moves the model's B1_A from -1.003 to
@@ -113,25 +111,30 @@ following table gives ngspice's own CPU time for one run on one thread, as
 | `loop` at tt, first build (schematic, Icarus, 2 ns step, idle machine) | 177,844 | 506,813 | 937 |
 | `front` at tt, third whole CI run of revision 1361563 (extracted core, eight runs at once) | 9,998 | 33,908 | 67 |
 | `loop` at tt, same run, relative tolerance 1e-3 | 82,329 | 280,176 | 727 |
-| `loop` at tt, sign-off run of revision ca16cab, relative tolerance 2e-3 | 64,200 | 222,555 | 744 |
-| `model` at each corner, same run: its `front` and `loop` side by side | | | 700 to 890 |
+| `front` at tt, whole CI run of revision 85ecfed (eight runs at once) | 9,998 | 33,908 | 109 |
+| `loop` at tt, same run, relative tolerance 2e-3, stopped at 206 us | 62,976 | 218,351 | 625 |
+| `model` at each corner, same run: its `front` and its `loop` | | | 123 to 164 and 587 to 742 |
 
 The loop deck now runs at a relative tolerance of 2e-3, which took a fifth
-fewer iterations with the same decisions in every loop run, but the machine
-ran more slowly in that run, so its CPU seconds did not fall (*titanratesense
-design failures*, 2.16). Both decks stay over their budgets of 30 s and 5
+fewer iterations with the same decisions in every loop run. The machine ran
+more slowly in the last run than in the third: the same `front` deck took
+109 CPU s at tt against 67 s, and 109 s against 82 s on average over its 85
+runs (*titanratesense design failures*, 2.16). Both decks stay over their budgets of 30 s and 5
 minutes. The extracted core (128 MOSFETs, with each finger of a multiplied
 device a device of its own) makes each iteration dearer, and three quarters
 of the time goes into loading the devices.
 
-The model bench adds five runs of each deck. The sign-off run of revision
-ca16cab took 3,486 s (58.1 minutes) on 8 cores with nothing else on the
-machine, 23,124 CPU seconds in all, and its five model runs started last,
-because signoff starts the runs in the order of the rows, so a whole
-`.ci/run` with the model bench is over the 45-minute target. The earlier
-whole runs took 60.3 minutes (first, with the
-loop mismatch record beside it), 45.2 minutes (second) and 42.9 minutes
-(third, revision 1361563), all before the model bench.
+The model bench adds five runs of each deck, and its five runs start last,
+because signoff starts the runs in the order of the rows. The whole
+`.ci/run` of revision 85ecfed on a clean clone, with nothing else on the
+machine, exited 0 in 3,705 s (61.8 minutes) on 8 cores, of which the
+channel's specification check took 3,376 s and its three faults 257 s. That
+is within the 120-minute limit and over the 45-minute target, which is not
+met: on this machine the loop and front runs cost about 2.3 and 3.6 times
+their CPU budgets of 5 minutes and 30 s. The earlier whole runs took 60.3
+minutes (first, with the loop mismatch record beside it), 45.2 minutes
+(second) and 42.9 minutes (third, revision 1361563), all before the model
+bench.
 
 ## Drawn core
 
