@@ -4,17 +4,9 @@
 # Usage: tclsh scripts/flow_phase_seq.tcl, with FLOW_HOME and PDK_ROOT set.
 # Work goes to build/flow. Any failure exits 1 before a figure is printed.
 
-namespace eval flow {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc flow::read_text {path what} {
-    if {![file readable $path]} {
-        error "flow: no $what $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval flow {}
 
 # ------------------------------------------------------------------------------
 # timing reports
@@ -23,7 +15,7 @@ proc flow::read_text {path what} {
 # Slacks of every path in a report_checks report, in ns. Each path must end
 # in exactly one slack line whose tag agrees with its sign.
 proc flow::path_slacks {path} {
-    set text [flow::read_text $path "timing report"]
+    set text [measure::read_text $path "timing report"]
     set starts [regexp -all -line {^Startpoint: } $text]
     set slacks {}
     foreach line [split $text "\n"] {
@@ -71,9 +63,9 @@ proc flow::worst_slack {paths} {
 # Violations left by the detailed router: the records of its DRC report,
 # which must equal the last count in its log before routing completed.
 proc flow::drc_count {report log} {
-    set text [flow::read_text $report "DRC report"]
+    set text [measure::read_text $report "DRC report"]
     set records [regexp -all -line {^violation type: \S} $text]
-    set routing [flow::read_text $log "routing log"]
+    set routing [measure::read_text $log "routing log"]
     set done [string first {DRT-0198] Complete detail routing.} $routing]
     if {$done < 0} {
         error "flow: detailed routing did not complete in $log"
@@ -96,7 +88,7 @@ proc flow::drc_count {report log} {
 # Nets with an antenna violation, from the last check_antennas in a log.
 proc flow::antenna_count {log} {
     set counts [regexp -all -inline -line {ANT-0002\] Found (\S+) net violations\.$} \
-        [flow::read_text $log "routing log"]]
+        [measure::read_text $log "routing log"]]
     if {![llength $counts]} {
         error "flow: no antenna check in $log"
     }

@@ -4,6 +4,8 @@
 # Prints failures and unknown_outputs, or exits 1 with no figure when either
 # run does not compile, stops with an error or leaves no tally line.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval logic_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -30,16 +32,6 @@ proc logic_bench::tally {text name} {
     return [lindex $values 0]
 }
 
-proc logic_bench::read_log {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Compiles TOP from the sources into the scratch folder, runs it and returns
 # the count of its NAME line. The run's output is kept in TOP.log.
 proc logic_bench::simulate {scratch top sources defines name} {
@@ -52,7 +44,7 @@ proc logic_bench::simulate {scratch top sources defines name} {
     if {[catch {exec vvp -n $image >& $log}]} {
         error "$top stopped with an error, see $log"
     }
-    return [tally [read_log $log] $name]
+    return [tally [measure::read_text $log file] $name]
 }
 
 proc logic_bench::main {} {
@@ -86,7 +78,7 @@ proc logic_bench::main {} {
 
     # failed checks for the run log, the tallies last
     foreach top {logic_tb logic_reset_tb} {
-        foreach line [split [read_log [file join $scratch $top.log]] "\n"] {
+        foreach line [split [measure::read_text [file join $scratch $top.log] file] "\n"] {
             if {[string match "FAIL *" $line] || [string match "* checks over *" $line]} {
                 puts "$top: $line"
             }

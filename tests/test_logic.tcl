@@ -8,7 +8,7 @@ set logic_cases [file join $cases logic]
 
 proc logic_log {name} {
     global logic_cases
-    return [logic_bench::read_log [file join $logic_cases $name]]
+    return [measure::read_text [file join $logic_cases $name] file]
 }
 
 # ------------------------------------------------------------------------------
