@@ -130,7 +130,10 @@ because signoff starts the runs in the order of the rows. The whole
 machine, exited 0 in 3,705 s (61.8 minutes) on 8 cores, of which the
 channel's specification check took 3,376 s and its three faults 257 s. That
 is within the 120-minute limit and over the 45-minute target, which is not
-met: on this machine the loop and front runs cost about 2.3 and 3.6 times
+met. A second whole `.ci/run`, on a clean clone of revision 7c9ecb4 (which
+differs from 85ecfed only in documents and in how the flow and logic bench
+scripts read their reports), exited 0 in 3,451 s (57.5 minutes) with every
+figure the same, `front` at tt taking 113 CPU s and `loop` at tt 671 s: on this machine the loop and front runs cost about 2.3 and 3.6 times
 their CPU budgets of 5 minutes and 30 s. The earlier whole runs took 60.3
 minutes (first, with the loop mismatch record beside it), 45.2 minutes
 (second) and 42.9 minutes (third, revision 1361563), all before the model
