@@ -7,6 +7,7 @@
 # from the row lines of signoff, so nothing is judged here.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] readers.tcl]
 
 namespace eval crossed {}
 
@@ -23,7 +24,7 @@ proc crossed::read_text {path} {
 proc crossed::read_rows {paths} {
     set rows {}
     foreach path $paths {
-        foreach entry [measure::spec_tables $path {name figure stretch}] {
+        foreach entry [readers::spec_tables $path {name figure stretch}] {
             if {![dict exists $entry name] || ![dict exists $entry figure]} {
                 error "crossed: a row in $path has no name or no figure"
             }

@@ -9,6 +9,7 @@
 # which must be the project's root.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] readers.tcl]
 
 namespace eval datasheet {
     variable keys {name figure min max unit samples statistic corners at stretch about}
@@ -21,7 +22,7 @@ namespace eval datasheet {
 # A configuration's files, each after the files it includes.
 proc datasheet::files {config root} {
     set files {}
-    foreach top [measure::toml_tables $config "" {include}] {
+    foreach top [readers::toml_tables $config "" {include}] {
         if {[dict exists $top include]} {
             foreach include [dict get $top include] {
                 lappend files {*}[datasheet::files [file join $root $include] $root]
@@ -38,7 +39,7 @@ proc datasheet::rows {config root} {
     set rows {}
     set names {}
     foreach file [datasheet::files $config $root] {
-        foreach row [measure::spec_tables $file $keys] {
+        foreach row [readers::spec_tables $file $keys] {
             foreach key {name figure} {
                 if {![dict exists $row $key]} {
                     error "datasheet: a row of $file has no $key"
@@ -65,7 +66,7 @@ proc datasheet::rows {config root} {
 proc datasheet::corners {config root} {
     set corners {}
     foreach file [datasheet::files $config $root] {
-        foreach corner [measure::toml_tables $file corner {name}] {
+        foreach corner [readers::toml_tables $file corner {name}] {
             if {![dict exists $corner name]} {
                 error "datasheet: a corner of $file has no name"
             }
@@ -82,7 +83,7 @@ proc datasheet::corners {config root} {
 proc datasheet::layout_cells {config root} {
     set cells {}
     foreach file [datasheet::files $config $root] {
-        foreach cell [measure::toml_tables $file cell {name layout}] {
+        foreach cell [readers::toml_tables $file cell {name layout}] {
             if {[dict exists $cell name] && [dict exists $cell layout]} {
                 lappend cells [string tolower [dict get $cell name]]
             }
@@ -96,7 +97,7 @@ proc datasheet::layout_cells {config root} {
 proc datasheet::bench_cells {config root} {
     set benches {}
     foreach file [datasheet::files $config $root] {
-        foreach bench [measure::toml_tables $file bench {name deck}] {
+        foreach bench [readers::toml_tables $file bench {name deck}] {
             if {![dict exists $bench name]} {
                 error "datasheet: a bench of $file has no name"
             }
@@ -314,7 +315,7 @@ proc datasheet::netlist {row records bench_cells layout_cells schematic} {
 
 # Text of the generated file.
 proc datasheet::table {values config root label {schematic 0}} {
-    set records [measure::read_values $values]
+    set records [readers::read_values $values]
     set rows [datasheet::rows $config $root]
     set corners [datasheet::corners $config $root]
     set layout_cells [datasheet::layout_cells $config $root]

@@ -11,6 +11,7 @@
 # listed as such and counts as a miss.
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] readers.tcl]
 
 namespace eval loopmm {}
 
@@ -19,7 +20,7 @@ namespace eval loopmm {}
 # row takes in a sign-off run, is empty where the row has none.
 proc loopmm::read_window {path row} {
     set found ""
-    foreach table [measure::spec_tables $path {name min max samples}] {
+    foreach table [readers::spec_tables $path {name min max samples}] {
         if {[dict exists $table name] && [dict get $table name] eq $row} {
             if {$found ne ""} {
                 error "loopmm: row $row appears twice in $path"

@@ -7,6 +7,7 @@
 # front.offset_mv over mismatch samples without a statistic, and the sigma of
 # each corner comes from the row that takes its sigma.
 
+source [file join [file dirname [info script]] readers.tcl]
 source [file join [file dirname [info script]] datasheet_table.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 
@@ -98,7 +99,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set root [pwd]
         set corners [datasheet::corners $config $root]
         lassign [offsetplot::rows $config $root $offsetplot::figure] sample_row sigma_row
-        set records [measure::read_values $values]
+        set records [readers::read_values $values]
         set samples [offsetplot::samples $records $sample_row $corners]
         set sigmas [offsetplot::statistic $records $sigma_row $corners]
         set title "residual offset at the comparator input, $offsetplot::figure"

@@ -2,6 +2,7 @@
 # test_datasheet_table.tcl  specification table of the datasheet
 # ------------------------------------------------------------------------------
 
+source [file join $root scripts readers.tcl]
 source [file join $root scripts datasheet_table.tcl]
 
 set ds_root [file join $cases datasheet]
@@ -40,16 +41,16 @@ check_error ds_array_two_lines {datasheet::rows [ds_case array.toml] $ds_root} "
 check_error ds_row_no_limit {datasheet::rows [ds_case no_limit.toml] $ds_root} "*has no limit*"
 check_error ds_config_missing {datasheet::rows [ds_case absent.toml] $ds_root} "*no file*"
 
-check ds_values_count {llength [measure::read_values [ds_case values.csv]]} 11
-check ds_values_quoted {dict get [lindex [measure::read_values [ds_case values.csv]] 6] where} {slow, sigma of 3 samples}
-check ds_values_unit {dict get [lindex [measure::read_values [ds_case values.csv]] 5] unit} {mV rms}
-check ds_csv_doubled_quote {measure::csv_fields {a,"b ""c"", d",}} {a {b "c", d} {}}
-check_error ds_values_garbled {measure::read_values [ds_case garbled.csv]} "*line 3 is garbled*"
-check_error ds_values_quote {measure::read_values [ds_case quote.csv]} "*line 3 is garbled*"
-check_error ds_values_nan {measure::read_values [ds_case nan.csv]} "*'nan', not a number*"
-check_error ds_values_twice {measure::read_values [ds_case twice.csv]} "*gain at tt twice*"
-check_error ds_values_no_header {measure::read_values [ds_case no_header.csv]} "*header*"
-check_error ds_values_missing {measure::read_values [ds_case absent.csv]} "*no values*"
+check ds_values_count {llength [readers::read_values [ds_case values.csv]]} 11
+check ds_values_quoted {dict get [lindex [readers::read_values [ds_case values.csv]] 6] where} {slow, sigma of 3 samples}
+check ds_values_unit {dict get [lindex [readers::read_values [ds_case values.csv]] 5] unit} {mV rms}
+check ds_csv_doubled_quote {readers::csv_fields {a,"b ""c"", d",}} {a {b "c", d} {}}
+check_error ds_values_garbled {readers::read_values [ds_case garbled.csv]} "*line 3 is garbled*"
+check_error ds_values_quote {readers::read_values [ds_case quote.csv]} "*line 3 is garbled*"
+check_error ds_values_nan {readers::read_values [ds_case nan.csv]} "*'nan', not a number*"
+check_error ds_values_twice {readers::read_values [ds_case twice.csv]} "*gain at tt twice*"
+check_error ds_values_no_header {readers::read_values [ds_case no_header.csv]} "*header*"
+check_error ds_values_missing {readers::read_values [ds_case absent.csv]} "*no values*"
 
 # ------------------------------------------------------------------------------
 # places and worst values

@@ -2,6 +2,7 @@
 # test_plot.tcl  data preparation of the datasheet curves
 # ------------------------------------------------------------------------------
 
+source [file join $root scripts readers.tcl]
 source [file join $root scripts plot_loop.tcl]
 source [file join $root scripts plot_offset.tcl]
 source [file join $root scripts plot_ota.tcl]
@@ -79,7 +80,7 @@ check pl_offset_rows {offsetplot::rows [pl_case config.toml] [pl_case ""] front.
 check_error pl_offset_rows_twice {offsetplot::rows [pl_case twice.toml] [pl_case ""] front.offset_mv} "*not one of each*"
 check_error pl_offset_rows_none {offsetplot::rows [pl_case config.toml] [pl_case ""] front.b0} "*not one of each*"
 
-set pl_records [measure::read_values [pl_case values.csv]]
+set pl_records [readers::read_values [pl_case values.csv]]
 set pl_samples [offsetplot::samples $pl_records offset $pl_corners]
 check pl_offset_cold {dict get $pl_samples cold} {1.25 1.4 -2.0}
 check pl_offset_hot {dict get $pl_samples hot} {0.5 -0.75}
@@ -89,9 +90,9 @@ check pl_offset_sigma_hot {dict get $pl_sigmas hot} 0.88
 check pl_offset_groups {offsetplot::groups $pl_samples $pl_sigmas mV} \
     {{cold, 3 samples, sigma 1.9 mV} {1.25 1.4 -2.0} {hot, 2 samples, sigma 0.88 mV} {0.5 -0.75}}
 check pl_offset_groups_no_sigma {lindex [offsetplot::groups $pl_samples {} mV] 0} {cold, 3 samples, sigma not run}
-check_error pl_offset_no_samples {offsetplot::samples [measure::read_values [pl_case no_samples.csv]] offset $pl_corners} "*no samples*"
-check_error pl_offset_garbled {measure::read_values [pl_case garbled.csv]} "*garbled*"
-check_error pl_offset_missing {measure::read_values [pl_case absent.csv]} "*no values*"
+check_error pl_offset_no_samples {offsetplot::samples [readers::read_values [pl_case no_samples.csv]] offset $pl_corners} "*no samples*"
+check_error pl_offset_garbled {readers::read_values [pl_case garbled.csv]} "*garbled*"
+check_error pl_offset_missing {readers::read_values [pl_case absent.csv]} "*no values*"
 
 # ------------------------------------------------------------------------------
 # OTA gain and phase

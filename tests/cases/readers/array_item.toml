@@ -1,0 +1,3 @@
+[[spec]]
+name    = "gain"
+corners = ["tt", slow]
