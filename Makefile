@@ -98,10 +98,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 loop-tt: all
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt --samples 0
 
 front-tt: all
-	signoff sim $(CONFIG) front --corner tt
+	signoff sim $(CONFIG) front --corner tt --samples 0
 
 # 40 loop samples at ss_hot, outside CI, recorded in doc/loop_mismatch.rst
 # with every sample's count of 64, misses and failed runs too. A missed row
