@@ -277,11 +277,18 @@ pair sigma in the ``front`` bench at ss_cold and ss_hot on the schematic
 (sections 1 and 2). The largest terms all come from charge that follows the
 0.2 V rise of the charge-amplifier inputs at the rotor step, or from the
 release of the reset switches (section 4). At ss_cold they are the
-sense-switch PMOS (1.88 mV), the charge-amplifier input pair (1.06 mV) and
-Cf (0.91 mV at the 2.8 % um MIM mismatch), and at ss_hot the lead OTA input
-reset dummy (1.31 mV) and the stator pull-up leakage (0.93 mV). The root sum
-of squares is 2.81 mV at ss_cold and 2.66 mV at ss_hot for the worse bank,
-with the MIM terms at 2.8 % um (section 3).
+sense-switch PMOS (1.88 mV) and the charge-amplifier input pair (1.06 mV),
+and at ss_hot the lead OTA input reset dummy (1.31 mV) and the stator
+pull-up leakage (0.93 mV).
+
+The design is judged with the MIM mismatch that every bench simulates, the
+0.47 % um of the kit's continuous models, at which Cf gives 0.15 mV. With it
+the root sum of squares for the worse bank is 2.66 mV at ss_cold and 2.51 mV
+at ss_hot (section 3). The 2.8 % um of the kit's older library subcircuit,
+which the benches do not use, is kept as a sensitivity line (section 3.1).
+At that figure Cf alone gives 0.91 mV, and the offset sigma of the present
+design would rise from 1.512 to 1.74 mV at ss_cold and from 1.326 to 1.57 mV
+at ss_hot, as computed from the budget's MIM terms and not simulated.
 
 The budget ran on the design before the redesigns. Three redesigns
 followed it (section 7), and the following table gives the sigma of
@@ -342,26 +349,124 @@ total. At the crossed corners the estimate is 1.65 to 2.63 mV
 7. Layout
 =========
 
+7.1 Drawn core
+--------------
+
 The charge-amplifier core ``chargeamp`` and its OTA ``ota_fc`` are drawn by
-Magic Tcl scripts on the kit's device generators (``make layout``). The
-sizes in the following table are the bounding boxes of the top cells over
-every layer, read with the KLayout Python module (``Cell.dbbox()`` through
-``$PYTHON_EXE``) from the GDS files that ``make layout`` writes from the
-layout scripts of revision 1361563.
+Magic Tcl scripts on the kit's device generators (``make layout`` writes
+``build/layout/NAME.mag`` and ``.gds``). The script of the core also draws
+``tgate_sample``, which is used for every switch of the core including the
+two reset gates, and holds its sizes and those of the MIM units.
+
+The OTA is mirrored about a vertical axis, with the M1, foldm and outm side
+on the left. The input pair is one common-centroid row (dummy, M1 M1 M2 M2
+M2 M2 M1 M1, dummy), and its buses and collectors are placed so that a turn
+of 180 degrees about the row centre maps inp to inm. The tail is twenty
+fingers of W 1, the unit of the nbias diode in the bias tree, and the other
+multiplied devices are a few wide fingers.
+
+The core places the OTA as a subcell. Cf, the ``2C`` tap and the eight bank
+units form one array of two rows under the OTA, the m side on the left. The
+tap and each bank have their centroid on the array centre, the two Cf units
+sit side by side on the axis between dummies of their own size, and 24
+dummy units ring the array. The switches of the upper row and the reset
+gates lie above the array and those of the lower row below it, each a slice
+of PMOS over NMOS between horizontal tracks. Each summing node stays on its
+own half between vss shields, and the inputs, Cf and their routes are mirror
+images of each other outside the input pair.
+
+7.2 Checks and extracted figures
+--------------------------------
+
+Both drawn cells are signed off in their own configuration of kind analog,
+``signoff/chargeamp.toml``, which includes the locked limits of the drawn
+core. The following table gives its results from ``signoff run
+signoff/chargeamp.toml`` in the whole CI run of revision 85ecfed, which ended
+SIGNOFF PASS. The sizes are the bounding boxes of the top cells over every
+layer, read with the KLayout Python module from the GDS files of revision
+1361563, and the wiring capacitances are summed from the netlists of
+``signoff extract`` (capacitance only).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 34 33 33
 
-   * - Cell
-     - Size
-     - Area
-   * - ``chargeamp``
-     - 164.8 x 230.4 um
-     - 0.0380 mm2
-   * - ``ota_fc``
-     - 46.95 x 121.25 um
-     - 0.0057 mm2
+   * - Item
+     - ``ota_fc``
+     - ``chargeamp``
+   * - Size
+     - 46.95 x 121.25 um (0.0057 mm2)
+     - 164.8 x 230.4 um (0.0380 mm2)
+   * - DRC (kit's KLayout deck and Magic)
+     - no violation
+     - no violation
+   * - LVS (parallel devices merged)
+     - 33 devices, 14 ports
+     - 115 devices, 38 ports
+   * - Extracted devices
+     - 60 MOSFETs, 4 MIM capacitors
+     - 128 MOSFETs, 18 MIM capacitors, 28 shorted dummy units
+   * - Wiring capacitance, whole cell
+     - 714 fF
+     - 1940 fF
+   * - Wiring capacitance, inputs (inp and inm, cap and cam)
+     - 7.44 and 7.22 fF
+     - 29.54 and 29.32 fF
+   * - Of which to vss
+     - 2.349 and 2.351 fF
+     - 14.59 and 14.62 fF
+
+The 0.22 fF by which each first input exceeds the second is to the OTA's
+tail, which follows the input common mode. ``tgate_sample`` matches its
+schematic too (2 devices). The rows of the configuration are given in the
+following table, on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 11 11 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``ota_gain`` (dB)
+     - 60 min
+     - 70.2
+     - 69.5
+     - 63.8
+     - 71.4
+     - 70.2
+   * - ``chargeamp_settling`` (ns)
+     - 250 max
+     - 161.8
+     - 163.7
+     - 192.2
+     - 133.3
+     - 165.2
+
+The lead that loads the ``settle`` bench has the drawn switch, because the
+lead's reset switches are ``tgate_sample`` as well. Its output load of
+0.98 pF, which holds its reset margin (*titanratesense design failures*,
+1.20), lengthens the settling at ss_hot from 176.0 ns with 0.74 pF
+(``signoff sim signoff/chargeamp.toml settle --corner ss_hot``) to 192.2 ns.
+On the extracted OTA at tt the tail carries 50.4 uA against 50.3 uA in the
+schematic (operating point of the ``ota`` bench from ``signoff sim``), and
+the fold sources carry 0.8 % more than in the schematic.
+
+The models configuration takes the extracted ``chargeamp`` (``parasitics =
+"c"``) in place of the schematic that the benches include, and the extracted
+``ota_fc`` for the lead's OTA. The lead is not drawn, so its CL carries the
+2.4 fF that the top-plate contact of a drawn 250 fF unit adds (as extracted
+on the core's units), which keeps b0 and b1 at the centre of their limits.
+Without mismatch, ``front`` in the whole CI run of revision 85ecfed gives an
+offset of -0.07 to -0.12 mV at the five corners, the systematic offset of
+the drawn core, within its 0.2 mV budget.
+
+7.3 Sequencer
+-------------
 
 The sequencer ``phase_seq`` is placed and routed by the kit's stock
 OpenROAD flow on a die of 67.3 x 67.3 um at 49 % utilisation, with 38
@@ -369,9 +474,11 @@ flip-flops, no violation after routing and 9.359 ns of setup and 0.246 ns
 of hold slack at worst over the slow and the fast corner with a 5 % derate
 (``make flow``, *titanratesense phase timing*, section 3).
 
-Both drawn analog cells are signed off in their own configuration of kind analog, with
-no DRC violation and an LVS match, as recorded in *titanratesense*, section
-Drawn core. The pictures below are made by ``make layout-png``.
+7.4 Pictures
+------------
+
+The pictures below are made by ``make layout-png``
+(``scripts/layout_png.py``).
 
 .. figure:: chargeamp_layout.png
    :width: 60%
@@ -460,8 +567,150 @@ that its caption names.
    to acceleration and 0.011 nm/rtHz to displacement at resonance, and the
    electronic noise lies 11.4 dB below the quantization noise there.
 
-9. Known limits
+9. Verification
 ===============
+
+9.1 Sign-off
+------------
+
+``.ci/run`` builds the netlists, the sequencer and the drawn cells from
+source, runs the unit tests (``make test``) and runs ``signoff run`` on each
+configuration in ``signoff/``. The models configuration
+(``signoff/titanratesense.toml``) holds every row of the specification, and
+the analog configuration of the drawn core holds its DRC, LVS and extracted
+rows (section 7.2). Each bench runs at the five locked corners of section 5,
+or at those its row names, with fixed-seed mismatch samples at 1.62 V where
+matching matters: 40 ``front`` runs at ss_cold and at ss_hot, and 10 ``loop``
+runs at ss_hot. The ``model`` bench takes the model's parameters from block
+runs at the same corner and compares its density with the transistor loop.
+The logic bench and the flow script are command benches that no corner
+bears on.
+
+9.2 Planted faults
+------------------
+
+Each planted fault is a patch that the sign-off run applies to a copy of the
+tree, and the check named must then fail. The following table gives the
+four faults, all of which were caught in the whole CI run of revision
+85ecfed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 56 26
+
+   * - Fault
+     - Slip
+     - Check that fails
+   * - ``lead_ratio``
+     - the lead's CL drawn 11.5 um long
+     - ``lead_current_tap``
+   * - ``bank_unit``
+     - bank a's units drawn 10 um long in layout and schematic alike, DRC
+       and LVS clean, which moves the model's B1_A from -1.003 to -0.915 at
+       tt
+     - ``lead_previous_tap``
+   * - ``bank_b_reset``
+     - reset leaves bank b's after-sample top plate open
+     - ``sequencer_bench``
+   * - ``tap_via``
+     - a missing via on the ``2C`` tap of the drawn core
+     - LVS of ``chargeamp``
+
+9.3 Records outside CI
+----------------------
+
+Runs too long for CI are make targets whose results are written into their
+own documents, misses included. Of 40 loop samples at ss_hot, 39 meet the
+density window and one gives 44 of 64 (*titanratesense loop mismatch
+record*). The model's offset sweep at 1.62 V keeps the 96-period density in
+the window from -1.75 to +6.0 mV, which puts 87.6 % (at the ss_cold sigma)
+and 90.7 % (at the ss_hot sigma) of parts inside (*titanratesense loop
+model*, section 4). The crossed corners and the offset budget have documents
+of their own (*titanratesense crossed corners*, *titanratesense offset
+budget*).
+
+9.4 CI run time
+---------------
+
+The following table gives every whole ``.ci/run`` whose time was recorded,
+oldest first, with the CPU time of one ``front`` and one ``loop`` run at tt as
+``rusage`` reports it. Every run was made on the same machine with 8 cores.
+Its speed moved from run to run, so that the same ``front`` deck took 67 CPU
+s at tt in the run of revision 1361563 and 109 s in that of revision 85ecfed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 10 10 14 14
+
+   * - Revision
+     - Design and load
+     - Minutes
+     - CPU minutes
+     - ``front`` at tt (CPU s)
+     - ``loop`` at tt (CPU min)
+   * - not recorded
+     - first build, schematic cells, Icarus co-simulation at a 2 ns step
+     - 117
+     - 787
+     - not recorded
+     - 22
+   * - not recorded
+     - extracted core, Verilator co-simulation at a 20 ns step, up to three
+       other simulations in the first half hour
+     - 77.5
+     - 455
+     - 212
+     - 22.3
+   * - not recorded
+     - third offset redesign, the eight runs of ``make loop-mismatch`` beside
+       it for its first 36 minutes
+     - 60.3
+     - not recorded
+     - 187
+     - 12.8
+   * - 8b210c7
+     - same circuits, nothing else on the machine
+     - 45.2
+     - not recorded
+     - 90
+     - 14.0
+   * - 1361563
+     - same circuits, nothing else on the machine
+     - 42.9
+     - not recorded
+     - 67
+     - 12.1
+   * - 85ecfed
+     - model bench added (five more ``front`` and ``loop`` runs), ``loop`` at
+       a relative tolerance of 2e-3, nothing else on the machine
+     - 61.8
+     - not recorded
+     - 109
+     - 10.4
+   * - 7c9ecb4
+     - same circuits and benches as 85ecfed
+     - 57.5
+     - not recorded
+     - 113
+     - 11.2
+   * - be06ed6
+     - same circuits and benches as 7c9ecb4
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+
+Every run is within the 120-minute limit, and only the run of revision
+1361563 is within the 45-minute target. No run meets the specification's aim
+of 30 minutes. In the run of revision 85ecfed the specification check of the
+channel took 3,376 s and its three faults 257 s. Its five ``model`` runs
+started last, because signoff starts the runs in the order of the rows. The
+locked rows now list the longest benches first, and no whole CI run has been
+timed with that order yet. Every ``front`` and ``loop`` figure is over the
+budgets of 30 CPU s and 5 CPU minutes.
+
+10. Known limits
+================
 
 The following table lists what the sign-off runs and the recorded runs
 leave unmet. Every binding row that is missed stands in the pending list of
@@ -487,12 +736,12 @@ the sign-off configuration.
      - In the whole CI run of revision 85ecfed, ``front`` took 109 CPU
        seconds at tt (82 to 109 s on average over the mismatch runs of the
        last two CI runs) and ``loop`` 625 s at tt and 611 to 859 s over its
-       15 runs, against targets of 30 s and 5 minutes.
+       15 runs, against targets of 30 s and 5 minutes (section 9.4).
    * - CI time
-     - The whole CI run of revision 85ecfed, with the model bench, took
-       61.8 minutes on 8 cores, within the 120-minute limit and over the
-       45-minute target and the specification's aim of 30 minutes. Earlier
-       runs without the model bench took 60.3, 45.2 and 42.9 minutes.
+     - The whole CI runs with the model bench took 61.8 minutes (revision
+       85ecfed) and 57.5 minutes (revision 7c9ecb4) on 8 cores, within the
+       120-minute limit and over the 45-minute target and the
+       specification's aim of 30 minutes (section 9.4).
    * - ``model_quantization_noise`` (stretch)
      - In the model the electronic noise lies 11 to 13 dB below the
        quantization noise within 100 Hz of 16.2 kHz at tt, so the row is
