@@ -14,8 +14,9 @@ through it by hand and with short discrete-time loop models. A second reading of
 the plan against the specification added findings 12 to 14. The following table
 gives each failing case, its severity, the fix and the bench, row or run that
 covers it. The last column says what that run has shown, from the sign-off
-run of the present circuits at the five corners (the one the README
-describes), with the charge-amplifier core and both OTAs extracted. Rows that miss stand in ``signoff/pending``.
+run of the present circuits at the five corners (the one *titanratesense*,
+section Results, describes), with the charge-amplifier core and both OTAs
+extracted. Rows that miss stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +200,7 @@ failing case, the fix, the cover and what that cover has shown.
        and 3.2 mV at ss_hot against the density window's 2.4 to 3.4 mV, so
        ``density_mismatch`` misses in 2 of 10 samples.
      - high
-     - Offset budget by source (``doc/offset_budget.rst``), then the largest
+     - Offset budget by source (*titanratesense offset budget*), then the largest
        terms redesigned, with no trim and no chopper.
      - ``offset_sigma`` (own row, 1.5 mV), ``density_mismatch``
      - sigma 2.73 mV at ss_hot before the redesigns and 2.04 mV after the
@@ -228,7 +229,8 @@ failing case, the fix, the cover and what that cover has shown.
        edges that change no phase cost no analog point, the maximum step is
        20 ns, the co-simulation's output delay of 25 ns keeps it in step, and
        the Newton tolerances of ``front`` and ``loop`` are 0.1 nA and 10 uV.
-     - CPU times in the README, CI's own time
+     - CPU times in *titanratesense datasheet*, section 9.4, CI's own
+       time
      - ``front`` at tt 187 CPU s and ``loop`` at tt 767 CPU s on the
        extracted core in the sign-off run, beside other runs on 8 cores (263 s
        and 937 s before on an idle machine), with half the time points and a
@@ -310,3 +312,46 @@ failing case, the fix, the cover and what that cover has shown.
        DRC and LVS clean) moves the model's B1_A from -1.003 to -0.915 at tt
        and is caught by ``lead_previous_tap`` (whole CI run of revision
        85ecfed)
+
+3. Findings on the release candidate
+====================================
+
+The drawn core, the model, the logic and the flow were read from their
+netlists and benches and from the records of a sign-off run on a clean clone.
+The following table gives each failing case or decision, the fix, the cover
+and what that cover has shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Shown so far
+   * - 30
+     - The MIM mismatch that the kit's continuous models draw, 0.47 % um
+       from the kit's CBCM data (``sw_mm_cmim``), is a sixth of the 2.8 % um
+       of the older library subcircuit on which the plan's Cf floor rested.
+     - decision
+     - The design is judged with the MIM mismatch that every bench
+       simulates. The offset budget keeps the 2.8 % um figure as a
+       sensitivity line.
+     - ``offset_sigma``, the sensitivity line of *titanratesense offset
+       budget*, section 3.1
+     - ``offset_sigma`` 1.512 mV at ss_cold, missed, and 1.326 mV at ss_hot
+       (whole CI run of revision 85ecfed, extracted core); at 2.8 % um it
+       would be about 1.74 and 1.57 mV, computed from the budget's MIM
+       terms and not simulated
+   * - 31
+     - signoff starts the runs in the order of the rows, so the twenty
+       longest runs (``loop`` and ``model``) started after the 85 ``front``
+       runs and left a tail on fewer than 8 cores.
+     - medium
+     - The locked rows list the longest benches first.
+     - CI's own time
+     - not yet shown: no whole CI run has been timed with the new order; the
+       last timed one, of revision 7c9ecb4, took 57.5 minutes with the
+       ``model`` runs last (*titanratesense datasheet*, section 9.4)

@@ -39,8 +39,16 @@ the fix follow the symptom.
 1.6 CMFB refresh injection
    Charge from the NMOS refresh switches at the CMFB node raised the output
    common mode by about 19 mV at the end of each refresh, so it settled 20 to
-   25 mV above vcm. Half-size dummies on the CMFB and hold sides bring it to
-   within -10 to 0 mV.
+   25 mV above vcm. Half-size dummies were added on the CMFB and hold sides.
+   This note first said that they bring the settled common mode to within
+   -10 to 0 mV of vcm, which is wrong. The clean-clone CI run of revision
+   be06ed6 measured the settled common mode of the ``cmfb`` bench's twin
+   against vcm (``cmfb.cm_offset_mv``) at -29.7 mV at tt, -39.5 mV at
+   ss_cold, -25.6 mV at ss_hot, -33.8 mV at ff_cold and -17.9 mV at ff_hot,
+   so the output settles 18 to 40 mV below vcm. The bench took its error
+   against an undisturbed twin, which sees the same injection, so
+   ``cm_settling`` read 0.20 to 0.24 mV and did not show the offset. The
+   circuit fix and the error against vcm follow in a later note.
 
 1.7 Previous-period tap 3% high
    The ``front`` bench at tt gave b1 = -1.030 against -1.02. The bank
@@ -218,8 +226,8 @@ the fix follow the symptom.
 1.19 Residual offset over its budget under mismatch
    Over 40 mismatch runs at ss_hot the offset at the comparator had a sigma
    of 2.73 mV (extracted OTA, schematic core), against the 1.5 mV of the
-   density window's room. The budget by source (``doc/offset_budget.rst``)
-   put the largest terms in the charge that switches leave on the
+   density window's room. The budget by source (*titanratesense offset
+   budget*) put the largest terms in the charge that switches leave on the
    high-impedance nodes: the lead's offset-storage switches, the banks'
    summing-node switches, the PMOS of the sense switches (8 x 5 um, whose
    channel in moderate inversion follows the 0.2 V common-mode step at the
@@ -321,11 +329,16 @@ the fix follow the symptom.
 
 2.10 MIM mismatch of the simulated models
    The Cf floor of 0.85 mV sigma in the architecture rests on the 2.8 % um
-   of the kit's library MIM model. The continuous models that every bench
-   simulates draw 0.47 % um, so the mismatch runs carry a Cf term of only
-   0.15 mV and do not show that floor. The offset budget gives its totals
-   with both figures. Not resolved: which figure the design must meet is
-   open.
+   of the kit's older library subcircuit for the MIM capacitor. The
+   continuous models that every bench simulates draw sigma(C)/C = 0.47 % /
+   sqrt(W L in um2) per capacitor (``sw_mm_cmim``, from the kit's CBCM
+   data), so the mismatch runs carry a Cf term of only 0.15 mV and do not
+   show that floor. The design is judged with the MIM mismatch that every
+   bench simulates. The 2.8 % / sqrt(W L) of the library subcircuit, which
+   the benches do not use, is kept as a sensitivity line in *titanratesense
+   offset budget*, section 3.1. At that figure the offset sigma of the
+   present design would be about 1.74 mV at ss_cold and 1.57 mV at ss_hot,
+   as computed there from the budget's MIM terms.
 
 2.11 Co-simulation step-backs inside the measured periods
    Both ``front`` runs with the stator hold switch PMOS moved by one sigma at

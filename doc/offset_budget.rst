@@ -65,9 +65,12 @@ root of the multiplier as well.
      - library model of the kit's ngspice folder; the continuous model
        draws 0.47 % um / sqrt((W + 0.245) (L + 0.245)), six times less
 
-The MIM terms in the tables use the 2.8 % figure, as the architecture's
-budget does. The mismatch runs of the sign-off configuration draw the
-continuous model's 0.47 %, so section 3 gives the totals both ways.
+The runs moved each MIM capacitor by the 2.8 % um of the library model, as
+the architecture's budget does, and the MIM rows of section 2 give those
+figures. The design is judged with the 0.47 % um that the continuous model
+draws in every bench (*titanratesense design failures*, 2.10). Section 3
+gives the totals both ways, and section 3.1 keeps the 2.8 % figure as a
+sensitivity line.
 
 2. Sensitivities
 ================
@@ -573,9 +576,9 @@ following table and are left out of the totals.
 =========
 
 The root sums of squares over all pairs of sections 2.1 to 2.3 are given in
-the following table, with the MIM terms at 2.8 % um (the figure that the
-architecture budgets with) and scaled to the 0.47 % um that the mismatch runs
-draw. The measured sigmas are those of 40 fixed-seed mismatch runs at 1.62 V
+the following table, with the MIM terms at 2.8 % um as the runs applied them
+and scaled to the 0.47 % um that the mismatch runs draw, on which the design
+is judged. The measured sigmas are those of 40 fixed-seed mismatch runs at 1.62 V
 (design review of the architecture, finding 16). A sigma from 40 samples is
 uncertain by about 11 %.
 
@@ -642,6 +645,64 @@ uncertainty of the 40-sample figure.
 With Cf at 2.8 % um, Cf alone is 0.91 mV at ss_cold and 0.88 mV at ss_hot,
 in line with the 0.86 and 0.83 mV measured earlier. In the mismatch runs it is
 0.15 mV, so the Cf floor of the architecture is not what those runs contain.
+
+3.1 MIM sensitivity line
+------------------------
+
+The line below gives the offset that would follow if every budgeted MIM
+capacitor had the 2.8 % um of the library model instead of the 0.47 % um
+that the benches simulate. It was computed from the recorded figures of this
+document and the whole CI run of revision 85ecfed, and no simulation was run
+for it.
+
+The MIM terms are those of Cf, the ``2C`` tap, Cos, CL and the preamplifier's
+storage capacitor (sections 2.1 and 2.2). Each was first taken to the 0.47 %
+um that the runs draw, by the ratio of the continuous model's sigma, 0.47 %
+um / sqrt((W + 0.245) (L + 0.245)), to the sigma the run applied, 2.8 % um /
+sqrt(W L). For these square units (W of 6.15, 11, 19, 11 and 12 um) the
+ratio is 0.161 to 0.166, so Cf gives 0.147 mV at ss_cold. The variance of
+those terms was then scaled by (2.8 / 0.47)^2, and the difference added to
+the variance of each total: sigma_2.8^2 = sigma^2 + ((2.8 / 0.47)^2 - 1)
+m^2, where m is the root sum of squares of the MIM terms at 0.47 % um. The
+following table gives the line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (sigma, mV)
+     - ss_cold
+     - ss_hot
+   * - MIM terms at 0.47 % um, m
+     - 0.147
+     - 0.142
+   * - MIM terms scaled to 2.8 % um
+     - 0.88
+     - 0.85
+   * - Budget, worse bank (bank b), MIM at 0.47 % um
+     - 2.66
+     - 2.51
+   * - Budget, worse bank, MIM scaled to 2.8 % um
+     - 2.80
+     - 2.65
+   * - Present design, ``offset_sigma`` over 40 runs (whole CI run of
+       revision 85ecfed)
+     - 1.512
+     - 1.326
+   * - Present design, MIM scaled to 2.8 % um
+     - 1.74
+     - 1.57
+
+The scaled budget agrees with the 2.8 % columns of the table above within
+0.01 mV. The scaled terms are about 4 % smaller than those the runs applied,
+because the continuous model takes its area with the 0.245 um width offset
+of the ss corners. The line for the present design assumes that its MIM
+terms equal the budget's. The redesigns of section 7 changed switches and
+the lead's output load, not the budgeted capacitors, and the 0.2 V
+common-mode step across Cf remains. MIM capacitors that the budget did not
+run (the OTAs' CMFB capacitors and the lead's output load) are not in the
+line. At 2.8 % um the ``offset_sigma`` row of 1.5 mV would be missed at both
+corners.
 
 4. Largest terms
 ================
@@ -763,7 +824,7 @@ ss_hot, inside the 1.0 mV goal. Notes on them follow.
    amplifier, or with the compensation capacitors that the design review
    removed (finding 12 of the design review findings). Their mismatch cost
    8.7 mV sigma at 2.8 % um, but about 1.4 mV at the 0.47 % um of the
-   simulated models, so the choice turns on which MIM figure holds. Without
+   simulated models, on which the design is judged (section 3.1). Without
    the rise, a smaller sense-switch PMOS or a sense switch driven further
    past threshold lowers the largest term on its own.
 2. The dummies of the reset gates on these three nodes would become NMOS
