@@ -632,11 +632,14 @@ budget*).
 9.4 CI run time
 ---------------
 
-The following table gives every whole ``.ci/run`` whose time was recorded,
-oldest first, with the CPU time of one ``front`` and one ``loop`` run at tt as
-``rusage`` reports it. Every run was made on the same machine with 8 cores.
-Its speed moved from run to run, so that the same ``front`` deck took 67 CPU
-s at tt in the run of revision 1361563 and 109 s in that of revision 85ecfed.
+The following table gives every whole ``.ci/run`` that the project records,
+oldest first, with the CPU time of one ``front`` and one ``loop`` run at tt
+as ``rusage`` reports it. Every run had the 8 cores of the build machine,
+and the table gives the other work that ran beside it where that was
+recorded. The CPU time of one deck moved from run to run even on an idle
+machine: the same ``front`` deck took 67 CPU s at tt in the run of revision
+1361563 and 109 s in that of revision 85ecfed, both with nothing else on the
+machine.
 
 .. list-table::
    :header-rows: 1
