@@ -578,9 +578,9 @@ following table and are left out of the totals.
 The root sums of squares over all pairs of sections 2.1 to 2.3 are given in
 the following table, with the MIM terms at 2.8 % um as the runs applied them
 and scaled to the 0.47 % um that the mismatch runs draw, on which the design
-is judged. The measured sigmas are those of 40 fixed-seed mismatch runs at 1.62 V
-(design review of the architecture, finding 16). A sigma from 40 samples is
-uncertain by about 11 %.
+is judged. The measured sigmas are those of 40 fixed-seed mismatch runs at
+1.62 V (design review of the architecture, finding 16). A sigma from 40
+samples is uncertain by about 11 %.
 
 .. list-table::
    :header-rows: 1
