@@ -78,7 +78,10 @@ extracted. Rows that miss stand in ``signoff/pending``.
      - At least 0.7 of the error corrected per refresh, without ringing, and the
        bench steps the common mode just after a refresh.
      - ``cm_settling``, ``cm_ringing``
-     - 0.24 mV or less after five periods, no overshoot
+     - 0.24 mV or less after five periods and no overshoot, both against an
+       undisturbed twin; against vcm the settled common mode lies 18 to 40
+       mV low (whole CI run of revision be06ed6, *titanratesense design
+       failures*, 1.6)
    * - 6
      - With the mass clamped at null the coefficients are 0/0, the first period
        dumps a bank never loaded, and one bank is never checked.
