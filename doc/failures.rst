@@ -48,7 +48,7 @@ the fix follow the symptom.
    so the output settles 18 to 40 mV below vcm. The bench took its error
    against an undisturbed twin, which sees the same injection, so
    ``cm_settling`` read 0.20 to 0.24 mV and did not show the offset. The
-   circuit fix and the error against vcm follow in a later note.
+   circuit fix and the error against vcm follow in note 1.22.
 
 1.7 Previous-period tap 3% high
    The ``front`` bench at tt gave b1 = -1.030 against -1.02. The bank
@@ -259,6 +259,73 @@ the fix follow the symptom.
    side (design review of the architecture, finding 22), and the offset
    sigma of 1.3 to 1.5 mV (1.19) spends most of it. Not fixed: it goes with
    the offset row, which stays in ``signoff/pending``.
+
+1.22 Output common mode below vcm on the drawn core
+   The ``cmfb`` bench now takes its error against vcm, with one charge
+   amplifier and no twin. On the extracted core (``signoff sim
+   signoff/titanratesense.toml cmfb --corner CORNER --samples 0``) the
+   output common mode five periods after the step lies -28.8 mV (tt),
+   -38.4 mV (ss_cold), -24.5 mV (ss_hot), -31.5 mV (ff_cold) and -17.7 mV
+   (ff_hot) from vcm, and it falls below vcm by 27.1 to 39.6 mV on its way.
+   Both CM rows miss.
+
+   The SC CMFB settles with the sinks' gate (cmfb) where their current
+   balances the fold, and stores nbias against vcm on Cs, so the output
+   lands at vcm plus (cmfb - nbias), less the charge that the refresh
+   switches leave on Cc. Two causes were found. The drawn sinks are one
+   W 12 finger each, while the schematic and the nbias diode of the bias
+   tree use W 1 units. The wide finger carries more current per width at
+   the same gate voltage, so cmfb lies 13.6, 25.6, 12.8 and 12.1 mV below
+   nbias at tt, ss_cold, ss_hot and ff_cold (0.3 mV above at ff_hot), against
+   2 to 4 mV with the schematic's units. The rest, 5 to 18 mV, is charge from
+   the refresh transmission gates (NMOS W 2 and PMOS W 4 L 0.35) and the
+   hold switches (NMOS W 2 with W 1 dummies): the PMOS halves alone hold
+   about 6 fC of channel charge and open before the cmfb-side switch.
+
+   Three changes were run at the five corners on the schematic path, with
+   the extracted ``chargeamp`` and ``ota_fc`` of the ``cmfb`` run folders
+   replaced by their schematics in copies of the run decks (a throwaway
+   script outside the repository). Settled error against vcm, then the
+   excursion below vcm:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 12 12 12 12
+
+      * - Design (schematic path)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - 1. Sinks as twelve W 1 units, present switches
+        - -5.2 / 6.7
+        - 0.5 / 0
+        - -1.9 / 2.4
+        - -8.6 / 12.1
+        - -11.2 / 19.2
+      * - 2. As 1, PMOS halves of the refresh gates W 0.84 (from 4)
+        - 1.4 / 2.3
+        - 0.8 / 0
+        - 0.9 / 0.8
+        - 9.5 / 0.3
+        - 8.2 / 2.5
+      * - 3. As 1, every refresh gate NMOS W 0.42 and PMOS W 0.42, hold
+          switches W 0.84 with W 0.42 dummies
+        - 2.0 / 0
+        - 4.1 / 0
+        - 2.8 / 0
+        - 3.3 / 0
+        - 2.1 / 0.8
+
+   The third design meets both rows at every corner on the schematic, with
+   0.9 mV of room at ss_cold. It is not yet drawn: the sinks must become
+   twelve W 1 fingers each (rotated, about 2.6 x 16.6 um in place of the
+   W 12 finger) and the refresh row must be redrawn at the smaller widths,
+   and the core signed off again. Until then ``cm_settling`` and
+   ``cm_ringing`` stand in ``signoff/pending`` with the extracted figures
+   above. The drawn sinks also break the comment in the OTA's layout script,
+   which held that the unit's narrow-width current does not matter there.
 
 2. Benches and simulation
 =========================
