@@ -59,20 +59,26 @@ Lfls    fls  cmfbl_s 1e6
 .control
 set num_threads=1
 save outp_s outm_s vcm cmfb_s nbias_ca
-tran 1n 12.8u 0 2n
+tran 1n 14.2u 0 2n
 
-* step at 2010 ns, read five periods later at 12677 ns
+* The step lands at 2010 ns, 10 ns after a refresh ends. The common mode is
+* judged from the end of each refresh (start 30 + 10 ns) to the start of the
+* next (start 20), where both amplifiers are in use. Inside the refresh
+* window the CMFB capacitors are being switched while the charge amplifier
+* sits in reset and nothing samples its output.
 let cm = 1e3*(0.5*(v(outp_s) + v(outm_s)) - v(vcm))
 let bias = 1e3*(v(cmfb_s) - v(nbias_ca))
+let period = 2133.333n
+let span = 1456.667n
 let before = -1e30
 let lifted = -1e30
-let e5 = -1e30
-let emin = -1e30
+let late_max = -1e30
+let late_min = -1e30
 let cmfb_bias_mv = -1e30
 meas tran before find cm at=2000n
 meas tran lifted find cm at=3400n
-meas tran e5 find cm at=12677n
-meas tran emin min cm from=2060n to=12.8u
+meas tran late_max max cm from=12677n to=14133n
+meas tran late_min min cm from=12677n to=14133n
 meas tran cmfb_bias_mv find bias at=12677n
 if before = -1e30
   echo "error: common mode before the step not measured"
@@ -82,12 +88,12 @@ if lifted = -1e30
   echo "error: step not measured"
   quit 1
 end
-if e5 = -1e30
-  echo "error: error after five periods not measured"
+if late_max = -1e30
+  echo "error: common mode five periods after the step not measured"
   quit 1
 end
-if emin = -1e30
-  echo "error: overshoot not measured"
+if late_min = -1e30
+  echo "error: common mode five periods after the step not measured"
   quit 1
 end
 if cmfb_bias_mv = -1e30
@@ -100,15 +106,36 @@ if step_mv < 100
   quit 1
 end
 
+* lowest common mode outside the refresh windows of the six periods
+let emin = 1e30
+let k = 0
+while k < 6
+  let from = 2010n + k*period
+  let to = from + span
+  let low = 1e30
+  meas tran low min cm from=$&from to=$&to
+  if low = 1e30
+    echo "error: common mode in period $&k after the step not measured"
+    quit 1
+  end
+  if low < emin
+    let emin = low
+  end
+  let k = k + 1
+end
+
 * error and overshoot against vcm, the target
-let settled_mv = e5
-let error_mv = abs(e5)
+let error_mv = abs(late_max)
+if abs(late_min) > error_mv
+  let error_mv = abs(late_min)
+end
 let overshoot_mv = 0
 if emin < 0
   let overshoot_mv = -emin
 end
 echo "step_mv = $&step_mv"
-echo "settled_mv = $&settled_mv"
+echo "late_max_mv = $&late_max"
+echo "late_min_mv = $&late_min"
 echo "cmfb_bias_mv = $&cmfb_bias_mv"
 echo "error_mv = $&error_mv"
 echo "overshoot_mv = $&overshoot_mv"

@@ -18,7 +18,8 @@ set pair_l   0.75
 set pair_w   6
 
 set tail_y   -16.6
-set tail_nf  20
+set tail_nf  10
+set tail_w   2
 
 set fold_nf  4
 set fold_l   4
@@ -34,7 +35,9 @@ set output_x   [expr {$pcascode_x + [column 0 1 $pcascode_l 1]}]
 
 set cascode_x [expr {$output_x - 0.645}]
 set cascode_y 3.6
-set sink_y    -8.57
+set sink_y    -12.5
+set sink_x    17.82
+set sink_nf   6
 
 set strap_x   [expr {$pcascode_x + [ring_x 1 $pcascode_l] + $well_edge + 0.7}]
 set vdd_y     79.0
@@ -143,17 +146,17 @@ contact via2 [column 0 $pair_nf $pair_l 2] -$far_bus
 # ------------------------------------------------------------------------------
 # tail M3
 # ------------------------------------------------------------------------------
-# Twenty W 1 fingers, the unit of the nbias diode in the bias tree, so that
-# the narrow-width current of the unit cancels in the mirror. The row sits
+# Ten W 2 fingers, the unit of the nbias diode in the bias tree and of the
+# sinks, so that the narrow-width current of the unit cancels in the mirror. The row sits
 # below the sinks' cmfb line, with its gate contacts on the lower side only.
 # The generator then centres the ring on the row and its single contact row,
 # which lifts the diffusion 0.155 above the origin.
-device XM3 sky130_fd_pr__nfet_01v8 0 $tail_y [dict merge $ringed [list w 1 l 1 nf $tail_nf topc 0]]
+device XM3 sky130_fd_pr__nfet_01v8 0 $tail_y [dict merge $ringed [list w $tail_w l 1 nf $tail_nf topc 0]]
 set tail_row    [expr {$tail_y + 0.155}]
-set tail_pad    [expr {$tail_row - [pad_y 1 n]}]
+set tail_pad    [expr {$tail_row - [pad_y $tail_w n]}]
 set tail_ring_x [ring_x $tail_nf 1]
-set tail_top    [expr {$tail_y + 1.13}]
-set tail_bottom [expr {$tail_y - 1.13}]
+set tail_top    [expr {$tail_y + 0.63 + $tail_w / 2.0}]
+set tail_bottom [expr {$tail_y - 0.63 - $tail_w / 2.0}]
 
 # Drains on the odd columns, tied on metal 3 because cmfb crosses the row on
 # metal 2. The riser from the pair's centre column keeps its upper end, the
@@ -182,25 +185,37 @@ hwire m1 $tail_pad -$gate_end $gate_end 0.23
 # NMOS cascodes M8 M9 and sinks M10 M11
 # ------------------------------------------------------------------------------
 # The drains of M8 and M9 sit under the drains of the PMOS cascodes, so each
-# output runs straight down on metal 3. Each sink is one W 12 finger for the
-# schematic's twelve W 1 units; the CMFB sets its gate, so the unit's
-# narrow-width current does not matter there.
+# output runs straight down on metal 3. Each sink is six W 2 fingers, the
+# bias unit of the tail and of the nbias diode. The CMFB stores nbias as the
+# sinks' gate level, so a wider finger with its higher current per width
+# would move the output common mode (12 to 26 mV with one W 12 finger).
 set cascode_ring [ring_x 1 1]
+set sink_row     [expr {$sink_y + 0.155}]
+set sink_pad     [expr {$sink_row - [pad_y 2 n]}]
+set sink_top     [expr {$sink_y + 1.63}]
+set cmfb_drop    14.4
+set cmfb_line    -14.845
 foreach side {-1 1} name {M8 M9} sink {M10 M11} {
-    set x [expr {$side * $cascode_x}]
+    set x  [expr {$side * $cascode_x}]
+    set xs [expr {$side * $sink_x}]
     device X$name sky130_fd_pr__nfet_01v8 $x $cascode_y [dict merge $ringed {w 8 l 1 nf 1}]
-    device X$sink sky130_fd_pr__nfet_01v8 $x $sink_y [dict merge $ringed {w 12 l 1 nf 1}]
+    device X$sink sky130_fd_pr__nfet_01v8 $xs $sink_y [dict merge $ringed [list w 2 l 1 nf $sink_nf topc 0]]
 
     set outer [expr {$x + $side * 0.645}]
     set inner [expr {$x - $side * 0.645}]
 
-    # sink node
+    # sink node: drains on the odd columns, the outermost under the cascode
     contact via1 $inner [expr {$cascode_y - 3.0}]
-    contact via1 $inner [expr {$sink_y + 5.0}]
-    vwire m2 $inner [expr {$sink_y + 5.0}] [expr {$cascode_y - 3.0}]
+    vwire m2 $inner $sink_row [expr {$cascode_y - 3.0}]
+    hwire m2 $sink_row [column $xs $sink_nf 1 1] [column $xs $sink_nf 1 5]
+    for {set index 1} {$index < $sink_nf} {incr index 2} {
+        contact via1 [column $xs $sink_nf 1 $index] $sink_row
+    }
 
-    # sink source to the ring
-    rect m1 $outer [expr {$sink_y - 0.2}] [expr {$x + $side * $cascode_ring}] [expr {$sink_y + 0.2}]
+    # sources up to the ring
+    for {set index 0} {$index <= $sink_nf} {incr index 2} {
+        vwire m1 [column $xs $sink_nf 1 $index] $sink_row $sink_top 0.23
+    }
 
     # output
     stack $outer [expr {$cascode_y + 2.0}] m1 m3
@@ -209,12 +224,14 @@ foreach side {-1 1} name {M8 M9} sink {M10 M11} {
     contact via1 $x [expr {$cascode_y + [pad_y 8 n]}]
     vwire m2 $x [expr {$cascode_y + [pad_y 8 n]}] $ncas_y
 
-    # cmfb on the lower gate contacts
-    contact via1 $x [expr {$sink_y - [pad_y 12 n]}]
+    # cmfb on the gate contacts, down to the cmfb line
+    set ends [lsort -real [list [finger $xs $sink_nf 1 0] [finger $xs $sink_nf 1 [expr {$sink_nf - 1}]]]]
+    hwire m1 $sink_pad [expr {[lindex $ends 0] - 0.48}] [expr {[lindex $ends 1] + 0.48}] 0.23
+    contact via1 [expr {$side * $cmfb_drop}] $sink_pad
+    vwire m2 [expr {$side * $cmfb_drop}] $cmfb_line $sink_pad
 }
 hwire m2 $ncas_y -$cascode_x $cascode_x
-set cmfb_line [expr {$sink_y - [pad_y 12 n]}]
-hwire m2 $cmfb_line -$cascode_x $cascode_x
+hwire m2 $cmfb_line -$cmfb_drop $cmfb_drop
 
 # ------------------------------------------------------------------------------
 # fold sources M4 M5
@@ -315,7 +332,9 @@ foreach side {-1 1} {
 foreach side {-1 1} {
     vwire m1 [expr {$side * 1.2}] $tail_top -$pair_ring
     vwire m1 [expr {$side * 1.2}] $pair_ring 7.815
-    hwire m1 -14.2 [expr {$side * 1.2}] [expr {$side * ($cascode_x - $cascode_ring)}] 0.4
+    hwire m1 $sink_y [expr {$side * 1.2}] [expr {$side * ($sink_x - 4.3)}] 0.4
+    vwire m1 [expr {$side * ($cascode_x - $cascode_ring)}] [expr {$sink_y + 1.5}] [expr {$cascode_y - 4.6}] 0.4
+    vwire m1 [expr {$side * ($sink_x + [ring_x $sink_nf 1])}] $sink_y -7.8 0.4
 }
 
 # ------------------------------------------------------------------------------
@@ -342,26 +361,30 @@ set track_of [dict create vcm $vcm_track store $store_track out $out_track \
     hold $hold_track nbias $nbias_track cmfb $cmfb_track]
 
 foreach side {-1 1} tag {m p} orient {h 0} {
-    device XMDB$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 1.5}] $switch_y {w 1 l 0.15 nf 1 guard 0} $orient
-    device XMBC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 3.1}] $switch_y {w 2 l 0.15 nf 2 guard 0} $orient
-    device XMDC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 4.7}] $switch_y {w 1 l 0.15 nf 1 guard 0} $orient
+    device XMDB$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 1.5}] $switch_y {w 0.42 l 0.2 nf 1 guard 0} $orient
+    device XMBC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 3.1}] $switch_y {w 0.84 l 0.2 nf 2 guard 0} $orient
+    device XMDC$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 4.7}] $switch_y {w 0.42 l 0.2 nf 1 guard 0} $orient
     device XMIR$tag sky130_fd_pr__nfet_01v8_lvt [expr {$side * 6.5}] $switch_y {w 2 l 0.15 nf 2 guard 0} $orient
     device XMPP$tag sky130_fd_pr__pfet_01v8_lvt [expr {$side * 10.8}] $switch_y [dict merge $ringed {w 4 l 0.35 nf 2}] $orient
 
     # dummies: both sides of each shorted, gate to its line, the unused gate
     # contact widened for the metal 1 area rule
-    foreach x {1.5 4.7} line [list $rfsh_y $rfshb_y] pad {0.775 -0.775} {
-        rect m1 [expr {$side * ($x - 0.22)}] [expr {$switch_y + 0.15}] [expr {$side * ($x + 0.22)}] [expr {$switch_y + 0.35}]
+    foreach x {1.5 4.7} line [list $rfsh_y $rfshb_y] pad {0.485 -0.485} {
+        rect m1 [expr {$side * ($x - 0.245)}] [expr {$switch_y - 0.1}] [expr {$side * ($x + 0.245)}] [expr {$switch_y + 0.1}]
         vwire m1 [expr {$side * $x}] [expr {$switch_y + $pad}] $line 0.23
         hwire m1 [expr {$switch_y - $pad}] [expr {$side * ($x - 0.225)}] [expr {$side * ($x + 0.225)}] 0.23
     }
 
+    # MB and MC gates to their lines
+    vwire m1 [expr {$side * 2.855}] [expr {$switch_y - 0.695}] $rfshb_y 0.23
+    vwire m1 [expr {$side * 3.345}] [expr {$switch_y + 0.695}] $rfsh_y 0.23
+
     # sources and drains to their tracks
-    switch_column $side 1.28  hold  -0.2
-    switch_column $side 2.66  nbias -0.55
-    switch_column $side 3.1   hold   0.25
-    switch_column $side 3.54  cmfb  -0.55
-    switch_column $side 4.48  cmfb  -0.2
+    switch_column $side 1.255 hold   0
+    switch_column $side 2.61  nbias  0.2
+    switch_column $side 3.1   hold  -0.2
+    switch_column $side 3.59  cmfb   0.2
+    switch_column $side 4.455 cmfb   0
     switch_column $side 6.06  vcm   -0.55
     switch_column $side 6.5   store  0.25
     switch_column $side 6.94  out   -0.55
@@ -375,7 +398,7 @@ foreach side {-1 1} tag {m p} orient {h 0} {
         contact via2 $x [dict get $track_of $net]
     }
 
-    # PMOS gates: MI on cmfb_rfsh, MR on cmfb_rfsh_b, both from above. The
+    # PMOS gates: MI on the late refresh, MR on its complement, both from above. The
     # unused lower contacts are too small alone for the metal 1 area rule.
     foreach x {10.48 11.12} {
         set x [expr {$side * $x}]
@@ -408,13 +431,19 @@ hwire m3 $vcm_track   -10.26 10.26
 hwire m3 $nbias_track -2.76 2.76
 hwire m3 $cmfb_track  -5.02 5.02
 
-# gate lines
-hwire m1 $rfsh_y  -8.8 8.8 0.23
-hwire m1 $rfshb_y -8.2 8.2 0.23
+# Gate lines. The hold-side switches and their dummies take the refresh
+# phases on the centre segments, the top-plate switches the late phases on
+# the outer ones.
+hwire m1 $rfsh_y  -5.3 5.3 0.23
+hwire m1 $rfshb_y -5.3 5.3 0.23
+foreach side {-1 1} {
+    hwire m1 $rfsh_y  [expr {$side * 5.6}] [expr {$side * 8.8}] 0.23
+    hwire m1 $rfshb_y [expr {$side * 5.6}] [expr {$side * 8.2}] 0.23
+}
 
 # cmfb and nbias down from the core
-vwire m2 0 $cmfb_track $cmfb_line
-contact via2 0 $cmfb_track
+vwire m2 0.645 $cmfb_track $cmfb_line
+contact via2 0.645 $cmfb_track
 contact via1 -0.45 $tail_pad
 vwire m2 -0.45 $nbias_track $tail_pad 0.2
 contact via2 -0.45 $nbias_track
@@ -429,6 +458,88 @@ for {set x -6.5} {$x <= 6.5} {set x [expr {$x + 1.0}]} {
 }
 foreach side {-1 1} {
     vwire m1 [expr {$side * 1.2}] $switch_ring $tail_bottom
+}
+
+# ------------------------------------------------------------------------------
+# refresh delay
+# ------------------------------------------------------------------------------
+# The top-plate switches MR and MI take the refresh through two inverters on
+# each side, so the cmfb-side switches MC and MB always open first and the
+# top-plate charge never reaches Cc. Single fingers with the gate contact
+# below: A (rfsh in, late_b out) on the inner column, B (late_b in, late
+# out) on the outer one, NMOS below the shared n-well of the PMOS.
+set delay_a     13.7
+set delay_b     17.9
+set delay_ny    -20.4
+set delay_py    -16.6
+set late_y      -15.6
+set late_drop   9.9
+set late_b_jog  12.5
+set late_jog    19.2
+set n_row       [expr {$delay_ny + 0.155}]
+set p_row       [expr {$delay_py + 0.155}]
+set n_gate      [expr {$n_row - [pad_y 0.65 n]}]
+set p_gate      [expr {$p_row - [pad_y 1 p]}]
+set n_ring_top  [expr {$delay_ny + 0.63 + 0.325}]
+set p_ring_top  [expr {$delay_py + 0.675 + 0.5}]
+set n_ring_bot  [expr {$delay_ny - 0.63 - 0.325}]
+foreach side {-1 1} tag {m p} orient {h 0} {
+    foreach stage {A B} x [list $delay_a $delay_b] {
+        set x [expr {$side * $x}]
+        device XMI${stage}${tag}n sky130_fd_pr__nfet_01v8 $x $delay_ny \
+            [dict merge $ringed {w 0.65 l 0.15 nf 1 topc 0 viagl 60 viagr 60 viagt 60 viagb 60}] $orient
+        device XMI${stage}${tag}p sky130_fd_pr__pfet_01v8_hvt $x $delay_py \
+            [dict merge $ringed {w 1 l 0.15 nf 1 topc 0 viagl 60 viagr 60 viagt 60 viagb 60}] $orient
+
+        # sources up to the rings, drains out on metal 2
+        set source [expr {$x + $side * 0.22}]
+        set drain  [expr {$x - $side * 0.22}]
+        vwire m1 $source $n_row [expr {$n_ring_top + 0.4}] 0.23
+        vwire m1 $source $p_row [expr {$p_ring_top + 0.4}] 0.23
+        contact via1 $drain $n_row
+        contact via1 $drain $p_row
+    }
+    rect nwell [expr {$side * 12.6}] -18.1 [expr {$side * 19.0}] -15.1
+
+    # refresh in from the centre segment to both A gates
+    set a [expr {$side * $delay_a}]
+    stack [expr {$side * 5.0}] $rfsh_y m1 m3
+    route m3 0.3 [expr {$side * 5.0}] $rfsh_y $a $rfsh_y $a $p_gate
+    stack $a $n_gate m1 m3
+    stack $a $p_gate m1 m3
+
+    # late_b: A drains, B gates, the MR PMOS route
+    set drain_a [expr {$side * ($delay_a - 0.22)}]
+    set jog     [expr {$side * $late_b_jog}]
+    set b       [expr {$side * $delay_b}]
+    hwire m2 $n_row $jog $drain_a
+    hwire m2 $p_row $jog $drain_a
+    vwire m2 $jog -21.6 $p_row
+    hwire m2 -21.6 $jog $b
+    hwire m2 [expr {$switch_y + 3.4}] [expr {$side * 11.12}] $jog
+    contact via2 $b -21.6
+    vwire m3 $b -21.6 $p_gate
+    stack $b $n_gate m1 m3
+    stack $b $p_gate m1 m3
+
+    # late: B drains, over the top to the MI PMOS route
+    set drain_b [expr {$side * ($delay_b - 0.22)}]
+    set jog     [expr {$side * $late_jog}]
+    set drop    [expr {$side * $late_drop}]
+    hwire m2 $n_row $drain_b $jog
+    hwire m2 $p_row $drain_b $jog
+    vwire m2 $jog $n_row $late_y
+    contact via2 $jog $late_y
+    route m3 0.3 $jog $late_y $drop $late_y $drop $gate_y
+    contact via2 $drop $gate_y
+
+    # NMOS rings to the switch-row ring, PMOS rings to the vdd strap
+    route m1 0.23 [expr {$side * 6.9}] -22.3 [expr {$side * 6.9}] -21.2 [expr {$side * 12.45}] -21.2 \
+        [expr {$side * 12.45}] $delay_ny [expr {$side * 13.0}] $delay_ny
+    hwire m1 $delay_ny [expr {$side * 14.4}] [expr {$side * 17.2}] 0.23
+    hwire m1 $delay_py [expr {$side * 14.4}] [expr {$side * 17.2}] 0.23
+    hwire m1 $delay_py [expr {$side * 18.6}] [expr {$side * $strap_x}] 0.23
+    stack [expr {$side * $strap_x}] $delay_py m1 m3
 }
 
 # ------------------------------------------------------------------------------
@@ -471,10 +582,10 @@ set ports [list \
     inm         m2  $input_port -$pair_pad \
     outp        m3  $output_x -20.0 \
     outm        m3 -$output_x -20.0 \
-    cmfb        m2  0 -20.5 \
+    cmfb        m2  0.645 -20.5 \
     vcm         m3  0 $vcm_track \
-    cmfb_rfsh   m1 -8.5 $rfsh_y \
-    cmfb_rfsh_b m1 -7.9 $rfshb_y \
+    cmfb_rfsh   m1 -4.0 $rfsh_y \
+    cmfb_rfsh_b m1 -4.0 $rfshb_y \
     nbias       m2 -0.45 -21.0 \
     pbias       m2  0 69.8 \
     ncas        m2  0 $ncas_y \

@@ -22,7 +22,7 @@ C {opin.sym} -100 600 0 0 {name=p1010 lab=nbias_cmp}
 C {iopin.sym} -100 640 0 0 {name=p1011 lab=vdd}
 C {iopin.sym} -100 680 0 0 {name=p1012 lab=vss}
 T {Every bias is mirrored from the bench reference and there is no self-biased loop, so no start-up circuit is needed.} 200 60 0 0 0.25 0.25 {}
-T {Diodes are single bias units (nfet W 1 L 1 and pfet_lvt W 10 L 4 at 2.5 uA), the same fingers as the OTA sources.} 200 100 0 0 0.25 0.25 {}
+T {The nbias diodes are single OTA bias units (nfet W 2 L 1, 5 uA at the charge amplifier) and the PMOS units pfet_lvt W 10 L 4 at 2.5 uA, the same fingers as the OTA sources.} 200 100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN0
 W=1
 L=1
@@ -82,7 +82,7 @@ C {lab_pin.sym} 480 370 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 480 400 0 0 {name=l19 lab=vdd}
 T {unit diode} 420 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MP2
-W=10
+W=20
 L=4
 nf=1
 mult=1
@@ -99,9 +99,9 @@ C {lab_pin.sym} 740 430 0 0 {name=l22 lab=nbias_ca}
 C {lab_pin.sym} 700 400 0 0 {name=l23 lab=pbias_ca}
 C {lab_pin.sym} 740 370 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 740 400 0 0 {name=l25 lab=vdd}
-T {2.5 uA} 680 440 0 0 0.2 0.2 {}
+T {5 uA, two PMOS units} 680 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=MN2
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1000 370 0 0 {name=l28 lab=nbias_ca}
 C {lab_pin.sym} 960 400 0 0 {name=l29 lab=nbias_ca}
 C {lab_pin.sym} 1000 430 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1000 400 0 0 {name=l31 lab=vss}
-T {unit diode} 940 440 0 0 0.2 0.2 {}
+T {OTA bias unit (W 2 L 1) diode} 940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 400 0 0 {name=MP3
 W=10
 L=4
@@ -235,7 +235,7 @@ C {lab_pin.sym} 480 770 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 480 800 0 0 {name=l68 lab=vdd}
 T {unit diode} 420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MP6
-W=7.5
+W=15
 L=4
 nf=1
 mult=1
@@ -252,9 +252,9 @@ C {lab_pin.sym} 740 830 0 0 {name=l71 lab=nbias_ld}
 C {lab_pin.sym} 700 800 0 0 {name=l72 lab=pbias_ca}
 C {lab_pin.sym} 740 770 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 740 800 0 0 {name=l74 lab=vdd}
-T {1.9 uA} 680 840 0 0 0.2 0.2 {}
+T {3.8 uA, two PMOS units of W 7.5} 680 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=MN6
-W=1
+W=2
 L=1
 nf=1
 mult=1
@@ -271,7 +271,7 @@ C {lab_pin.sym} 1000 770 0 0 {name=l77 lab=nbias_ld}
 C {lab_pin.sym} 960 800 0 0 {name=l78 lab=nbias_ld}
 C {lab_pin.sym} 1000 830 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1000 800 0 0 {name=l80 lab=vss}
-T {unit diode} 940 840 0 0 0.2 0.2 {}
+T {OTA bias unit (W 2 L 1) diode} 940 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 800 0 0 {name=MP7
 W=7.5
 L=4

@@ -62,10 +62,10 @@ C {lab_pin.sym} 480 230 0 0 {name=l10 lab=tail}
 C {lab_pin.sym} 480 200 0 0 {name=l11 lab=vss}
 T {gm 0.49 mS at 25 uA, L 0.75 for gain} 420 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=M3
-W=1
+W=2
 L=1
 nf=1
-mult=20
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -79,7 +79,7 @@ C {lab_pin.sym} 740 170 0 0 {name=l14 lab=tail}
 C {lab_pin.sym} 700 200 0 0 {name=l15 lab=nbias}
 C {lab_pin.sym} 740 230 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 740 200 0 0 {name=l17 lab=vss}
-T {20 bias units (W 1 L 1), 50 uA} 680 240 0 0 0.2 0.2 {}
+T {10 bias units (W 2 L 1), 50 uA} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=M4
 W=10
 L=4
@@ -195,10 +195,10 @@ C {lab_pin.sym} 220 430 0 0 {name=l52 lab=sinkp}
 C {lab_pin.sym} 220 400 0 0 {name=l53 lab=vss}
 T {L 1 for gain, vdsat 0.2 V at ss_hot} 160 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=M10
-W=1
+W=2
 L=1
 nf=1
-mult=12
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -212,12 +212,12 @@ C {lab_pin.sym} 480 370 0 0 {name=l56 lab=sinkm}
 C {lab_pin.sym} 440 400 0 0 {name=l57 lab=cmfb}
 C {lab_pin.sym} 480 430 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 480 400 0 0 {name=l59 lab=vss}
-T {12 bias units, 30 uA when cmfb = nbias} 420 440 0 0 0.2 0.2 {}
+T {6 bias units (W 2 L 1), 30 uA when cmfb = nbias} 420 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=M11
-W=1
+W=2
 L=1
 nf=1
-mult=12
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -231,7 +231,7 @@ C {lab_pin.sym} 740 370 0 0 {name=l62 lab=sinkp}
 C {lab_pin.sym} 700 400 0 0 {name=l63 lab=cmfb}
 C {lab_pin.sym} 740 430 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 740 400 0 0 {name=l65 lab=vss}
-T {12 bias units, 30 uA when cmfb = nbias} 680 440 0 0 0.2 0.2 {}
+T {6 bias units (W 2 L 1), 30 uA when cmfb = nbias} 680 440 0 0 0.2 0.2 {}
 T {dummies at the ends of the pair row} 200 730 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 800 0 0 {name=MD1
 W=6
@@ -302,7 +302,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1570 0 0 {name=l85 lab=outp}
-C {lab_pin.sym} 180 1600 0 0 {name=l86 lab=cmfb_rfsh}
+C {lab_pin.sym} 180 1600 0 0 {name=l86 lab=late_p}
 C {lab_pin.sym} 220 1630 0 0 {name=l87 lab=storep}
 C {lab_pin.sym} 220 1600 0 0 {name=l88 lab=vss}
 T {min L, settles 150 fF in a few ns} 160 1640 0 0 0.2 0.2 {}
@@ -321,7 +321,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 480 1630 0 0 {name=l91 lab=storep}
-C {lab_pin.sym} 440 1600 0 0 {name=l92 lab=cmfb_rfsh_b}
+C {lab_pin.sym} 440 1600 0 0 {name=l92 lab=late_b_p}
 C {lab_pin.sym} 480 1570 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 480 1600 0 0 {name=l94 lab=vdd}
 T {twice the nfet W} 420 1640 0 0 0.2 0.2 {}
@@ -340,7 +340,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1570 0 0 {name=l97 lab=vcm}
-C {lab_pin.sym} 700 1600 0 0 {name=l98 lab=cmfb_rfsh_b}
+C {lab_pin.sym} 700 1600 0 0 {name=l98 lab=late_b_p}
 C {lab_pin.sym} 740 1630 0 0 {name=l99 lab=storep}
 C {lab_pin.sym} 740 1600 0 0 {name=l100 lab=vss}
 T {min L, settles 150 fF in a few ns} 680 1640 0 0 0.2 0.2 {}
@@ -359,13 +359,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 1630 0 0 {name=l103 lab=storep}
-C {lab_pin.sym} 960 1600 0 0 {name=l104 lab=cmfb_rfsh}
+C {lab_pin.sym} 960 1600 0 0 {name=l104 lab=late_p}
 C {lab_pin.sym} 1000 1570 0 0 {name=l105 lab=vcm}
 C {lab_pin.sym} 1000 1600 0 0 {name=l106 lab=vdd}
 T {twice the nfet W} 940 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1600 0 0 {name=MCp
-W=2
-L=0.15
+W=0.84
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,10 +381,10 @@ C {lab_pin.sym} 1260 1570 0 0 {name=l109 lab=cmfb}
 C {lab_pin.sym} 1220 1600 0 0 {name=l110 lab=cmfb_rfsh}
 C {lab_pin.sym} 1260 1630 0 0 {name=l111 lab=holdp}
 C {lab_pin.sym} 1260 1600 0 0 {name=l112 lab=vss}
-T {cmfb sits near 0.7 V, nfet alone} 1200 1640 0 0 0.2 0.2 {}
+T {cmfb near 0.7 V, nfet alone, small charge} 1200 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=MBp
-W=2
-L=0.15
+W=0.84
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,8 +402,8 @@ C {lab_pin.sym} 1520 1630 0 0 {name=l117 lab=holdp}
 C {lab_pin.sym} 1520 1600 0 0 {name=l118 lab=vss}
 T {as MCp and MCm} 1460 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1600 0 0 {name=MDCp
-W=1.0
-L=0.15
+W=0.42
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,8 +421,8 @@ C {lab_pin.sym} 1780 1630 0 0 {name=l123 lab=cmfb}
 C {lab_pin.sym} 1780 1600 0 0 {name=l124 lab=vss}
 T {half-size dummy of MCp} 1720 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1600 0 0 {name=MDBp
-W=1.0
-L=0.15
+W=0.42
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -454,7 +454,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 1770 0 0 {name=l133 lab=outm}
-C {lab_pin.sym} 180 1800 0 0 {name=l134 lab=cmfb_rfsh}
+C {lab_pin.sym} 180 1800 0 0 {name=l134 lab=late_m}
 C {lab_pin.sym} 220 1830 0 0 {name=l135 lab=storem}
 C {lab_pin.sym} 220 1800 0 0 {name=l136 lab=vss}
 T {min L, settles 150 fF in a few ns} 160 1840 0 0 0.2 0.2 {}
@@ -473,7 +473,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 480 1830 0 0 {name=l139 lab=storem}
-C {lab_pin.sym} 440 1800 0 0 {name=l140 lab=cmfb_rfsh_b}
+C {lab_pin.sym} 440 1800 0 0 {name=l140 lab=late_b_m}
 C {lab_pin.sym} 480 1770 0 0 {name=l141 lab=outm}
 C {lab_pin.sym} 480 1800 0 0 {name=l142 lab=vdd}
 T {twice the nfet W} 420 1840 0 0 0.2 0.2 {}
@@ -492,7 +492,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 1770 0 0 {name=l145 lab=vcm}
-C {lab_pin.sym} 700 1800 0 0 {name=l146 lab=cmfb_rfsh_b}
+C {lab_pin.sym} 700 1800 0 0 {name=l146 lab=late_b_m}
 C {lab_pin.sym} 740 1830 0 0 {name=l147 lab=storem}
 C {lab_pin.sym} 740 1800 0 0 {name=l148 lab=vss}
 T {min L, settles 150 fF in a few ns} 680 1840 0 0 0.2 0.2 {}
@@ -511,13 +511,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1000 1830 0 0 {name=l151 lab=storem}
-C {lab_pin.sym} 960 1800 0 0 {name=l152 lab=cmfb_rfsh}
+C {lab_pin.sym} 960 1800 0 0 {name=l152 lab=late_m}
 C {lab_pin.sym} 1000 1770 0 0 {name=l153 lab=vcm}
 C {lab_pin.sym} 1000 1800 0 0 {name=l154 lab=vdd}
 T {twice the nfet W} 940 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1800 0 0 {name=MCm
-W=2
-L=0.15
+W=0.84
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -533,10 +533,10 @@ C {lab_pin.sym} 1260 1770 0 0 {name=l157 lab=cmfb}
 C {lab_pin.sym} 1220 1800 0 0 {name=l158 lab=cmfb_rfsh}
 C {lab_pin.sym} 1260 1830 0 0 {name=l159 lab=holdm}
 C {lab_pin.sym} 1260 1800 0 0 {name=l160 lab=vss}
-T {cmfb sits near 0.7 V, nfet alone} 1200 1840 0 0 0.2 0.2 {}
+T {cmfb near 0.7 V, nfet alone, small charge} 1200 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=MBm
-W=2
-L=0.15
+W=0.84
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -554,8 +554,8 @@ C {lab_pin.sym} 1520 1830 0 0 {name=l165 lab=holdm}
 C {lab_pin.sym} 1520 1800 0 0 {name=l166 lab=vss}
 T {as MCp and MCm} 1460 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 1800 0 0 {name=MDCm
-W=1.0
-L=0.15
+W=0.42
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -573,8 +573,8 @@ C {lab_pin.sym} 1780 1830 0 0 {name=l171 lab=cmfb}
 C {lab_pin.sym} 1780 1800 0 0 {name=l172 lab=vss}
 T {half-size dummy of MCm} 1720 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1800 0 0 {name=MDBm
-W=1.0
-L=0.15
+W=0.42
+L=0.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -591,3 +591,149 @@ C {lab_pin.sym} 2000 1800 0 0 {name=l176 lab=cmfb_rfsh}
 C {lab_pin.sym} 2040 1830 0 0 {name=l177 lab=holdm}
 C {lab_pin.sym} 2040 1800 0 0 {name=l178 lab=vss}
 T {half-size dummy of MBm} 1980 1840 0 0 0.2 0.2 {}
+T {refresh delay for bottom-plate order} 200 1930 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=MIApn
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1970 0 0 {name=l900 lab=late_b_p}
+C {lab_pin.sym} 180 2000 0 0 {name=l901 lab=cmfb_rfsh}
+C {lab_pin.sym} 220 2030 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 220 2000 0 0 {name=l903 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 2000 0 0 {name=MIApp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 480 2030 0 0 {name=l904 lab=late_b_p}
+C {lab_pin.sym} 440 2000 0 0 {name=l905 lab=cmfb_rfsh}
+C {lab_pin.sym} 480 1970 0 0 {name=l906 lab=vdd}
+C {lab_pin.sym} 480 2000 0 0 {name=l907 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=MIBpn
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 1970 0 0 {name=l908 lab=late_p}
+C {lab_pin.sym} 700 2000 0 0 {name=l909 lab=late_b_p}
+C {lab_pin.sym} 740 2030 0 0 {name=l910 lab=vss}
+C {lab_pin.sym} 740 2000 0 0 {name=l911 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 980 2000 0 0 {name=MIBpp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 2030 0 0 {name=l912 lab=late_p}
+C {lab_pin.sym} 960 2000 0 0 {name=l913 lab=late_b_p}
+C {lab_pin.sym} 1000 1970 0 0 {name=l914 lab=vdd}
+C {lab_pin.sym} 1000 2000 0 0 {name=l915 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2000 0 0 {name=MIAmn
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 1970 0 0 {name=l916 lab=late_b_m}
+C {lab_pin.sym} 1220 2000 0 0 {name=l917 lab=cmfb_rfsh}
+C {lab_pin.sym} 1260 2030 0 0 {name=l918 lab=vss}
+C {lab_pin.sym} 1260 2000 0 0 {name=l919 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 2000 0 0 {name=MIAmp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 2030 0 0 {name=l920 lab=late_b_m}
+C {lab_pin.sym} 1480 2000 0 0 {name=l921 lab=cmfb_rfsh}
+C {lab_pin.sym} 1520 1970 0 0 {name=l922 lab=vdd}
+C {lab_pin.sym} 1520 2000 0 0 {name=l923 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2000 0 0 {name=MIBmn
+W=0.65
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 1970 0 0 {name=l924 lab=late_m}
+C {lab_pin.sym} 1740 2000 0 0 {name=l925 lab=late_b_m}
+C {lab_pin.sym} 1780 2030 0 0 {name=l926 lab=vss}
+C {lab_pin.sym} 1780 2000 0 0 {name=l927 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2020 2000 0 0 {name=MIBmp
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2040 2030 0 0 {name=l928 lab=late_m}
+C {lab_pin.sym} 2000 2000 0 0 {name=l929 lab=late_b_m}
+C {lab_pin.sym} 2040 1970 0 0 {name=l930 lab=vdd}
+C {lab_pin.sym} 2040 2000 0 0 {name=l931 lab=vdd}
+T {sky130_fd_sc_hd inverter sizes; the top-plate switches open about 1 ns after the cmfb-side ones} 200 2040 0 0 0.2 0.2 {}
