@@ -262,70 +262,77 @@ the fix follow the symptom.
 
 1.22 Output common mode below vcm on the drawn core
    The ``cmfb`` bench now takes its error against vcm, with one charge
-   amplifier and no twin. On the extracted core (``signoff sim
-   signoff/titanratesense.toml cmfb --corner CORNER --samples 0``) the
-   output common mode five periods after the step lies -28.8 mV (tt),
-   -38.4 mV (ss_cold), -24.5 mV (ss_hot), -31.5 mV (ff_cold) and -17.7 mV
-   (ff_hot) from vcm, and it falls below vcm by 27.1 to 39.6 mV on its way.
-   Both CM rows miss.
+   amplifier and no twin, over the sixth period after the step outside the
+   refresh window (start 30 to start 20), where the amplifiers are in use.
+   On the extracted core of revision 7ffe4b7 (``signoff sim
+   signoff/titanratesense.toml cmfb --corner CORNER --samples 0``) the output
+   common mode lay 19 to 40 mV below vcm: error 33.4 mV (tt), 39.9 mV
+   (ss_cold), 27.5 mV (ss_hot), 39.5 mV (ff_cold) and 27.7 mV (ff_hot), with
+   the excursion below vcm as large. Both CM rows missed.
 
    The SC CMFB settles with the sinks' gate (cmfb) where their current
-   balances the fold, and stores nbias against vcm on Cs, so the output
-   lands at vcm plus (cmfb - nbias), less the charge that the refresh
-   switches leave on Cc. Two causes were found. The drawn sinks are one
-   W 12 finger each, while the schematic and the nbias diode of the bias
-   tree use W 1 units. The wide finger carries more current per width at
-   the same gate voltage, so cmfb lies 13.6, 25.6, 12.8 and 12.1 mV below
-   nbias at tt, ss_cold, ss_hot and ff_cold (0.3 mV above at ff_hot), against
-   2 to 4 mV with the schematic's units. The rest, 5 to 18 mV, is charge from
-   the refresh transmission gates (NMOS W 2 and PMOS W 4 L 0.35) and the
-   hold switches (NMOS W 2 with W 1 dummies): the PMOS halves alone hold
-   about 6 fC of channel charge and open before the cmfb-side switch.
+   balances the fold, and stores nbias against vcm on Cs, so the output lands
+   at vcm plus (cmfb - nbias), less the charge that the refresh switches leave
+   on Cc. Two causes were found. The drawn sinks were one W 12 finger each,
+   while the schematic and the nbias diode used W 1 units; the wide finger
+   carries more current per width at the same gate voltage, so cmfb lay
+   12 to 26 mV below nbias (0.3 mV above at ff_hot), against 2 to 4 mV with
+   the schematic's units. The rest came from the refresh switches. The
+   top-plate transmission gates (MR, MI) opened on the same edge as the
+   cmfb-side switch MC, so part of their channel charge, about 6 fC in the
+   W 4 L 0.35 PMOS halves, reached Cc through MC before it opened. Each
+   refresh end then kicked the common mode by 5 to 16 mV.
 
-   Three changes were run at the five corners on the schematic path, with
-   the extracted ``chargeamp`` and ``ota_fc`` of the ``cmfb`` run folders
-   replaced by their schematics in copies of the run decks (a throwaway
-   script outside the repository). Settled error against vcm, then the
-   excursion below vcm:
+   Attempts, each run at the five corners, first on the schematic path (the
+   extracted ``chargeamp`` and ``ota_fc`` of the ``cmfb`` run folders replaced
+   by their schematics in copies of the run decks, a throwaway script outside
+   the repository), then drawn. Worst error against vcm and excursion below
+   vcm, in mV:
 
    .. list-table::
       :header-rows: 1
-      :widths: 40 12 12 12 12 12
+      :widths: 52 12 12 12 12
 
-      * - Design (schematic path)
+      * - Design
         - tt
         - ss_cold
-        - ss_hot
         - ff_cold
         - ff_hot
-      * - 1. Sinks as twelve W 1 units, present switches
-        - -5.2 / 6.7
-        - 0.5 / 0
-        - -1.9 / 2.4
-        - -8.6 / 12.1
-        - -11.2 / 19.2
-      * - 2. As 1, PMOS halves of the refresh gates W 0.84 (from 4)
-        - 1.4 / 2.3
-        - 0.8 / 0
-        - 0.9 / 0.8
-        - 9.5 / 0.3
-        - 8.2 / 2.5
-      * - 3. As 1, every refresh gate NMOS W 0.42 and PMOS W 0.42, hold
-          switches W 0.84 with W 0.42 dummies
-        - 2.0 / 0
-        - 4.1 / 0
-        - 2.8 / 0
-        - 3.3 / 0
-        - 2.1 / 0.8
+      * - 1. Bias units W 2 in the tail, the sinks and the nbias diodes,
+          PMOS halves of the refresh gates W 1.75 (from 4) (schematic)
+        - 2.6 / 4.4
+        - 1.6 / 4.2
+        - 9.0 / 1.6
+        - 6.5 / 3.5
+      * - 2. Bias units W 2, every refresh switch smaller (top-plate NMOS
+          and PMOS W 0.42, MC and MB W 0.84, dummies W 0.42) (schematic)
+        - 2.5 / 1.6
+        - 2.1 / 1.4
+        - 6.7 / 0.1
+        - 6.6 / 1.2
+      * - 3. Bias units W 2, top-plate switches on the refresh delayed by two
+          inverters a side, MC and MB W 0.84 L 0.2 with W 0.42 L 0.2
+          dummies (schematic)
+        - 0.9 / 2.0
+        - 2.0 / 1.6
+        - 1.1 / 2.2
+        - 2.2 / 3.2
+      * - 3, drawn and extracted (revision ef3e692)
+        - 1.7 / 1.7
+        - 1.8 / 0.6
+        - 3.3 / 3.3
+        - 4.5 / 4.5
 
-   The third design meets both rows at every corner on the schematic, with
-   0.9 mV of room at ss_cold. It is not yet drawn: the sinks must become
-   twelve W 1 fingers each (rotated, about 2.6 x 16.6 um in place of the
-   W 12 finger) and the refresh row must be redrawn at the smaller widths,
-   and the core signed off again. Until then ``cm_settling`` and
-   ``cm_ringing`` stand in ``signoff/pending`` with the extracted figures
-   above. The drawn sinks also break the comment in the OTA's layout script,
-   which held that the unit's narrow-width current does not matter there.
+   Without the bottom-plate order no switch sizing held the fast corners,
+   because the top-plate charge reached Cc whatever its size. The third
+   design is drawn: the tail is ten W 2 fingers and each sink six, the unit
+   of the nbias diodes in the bias tree (W 2, fed by two PMOS units), and a
+   pair of single-finger inverters on each side of the CMFB row delays the
+   top-plate phases by about 1 ns. At ss_hot the error is 1.1 mV. The fast
+   corners keep the least room (4.5 mV of 5 at ff_hot), where the hold-side
+   switches' channel charge is largest. The drawn OTA gains 16 MOSFETs in
+   the channel (eight a cell) and its DC gain at ss_hot moves from 63.8 to
+   63.3 dB.
 
 2. Benches and simulation
 =========================
