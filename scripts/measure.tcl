@@ -480,3 +480,65 @@ proc measure::post {figures_proc record} {
         puts [format "%s = %.6g" $name $value]
     }
 }
+
+# ------------------------------------------------------------------------------
+# comparator threshold on a ramp
+# ------------------------------------------------------------------------------
+
+# Decisions of a clocked comparator: its input level a margin before each
+# rising clock edge, and its output 0.4 of the shortest edge spacing after
+# that edge. Clock and output are judged against half the supply, and an
+# output between 20% and 80% of the supply is an error.
+proc measure::clocked_decisions {times clock input output supply margin} {
+    set threshold [expr {$supply / 2.0}]
+    set rises [measure::crossings $times $clock $threshold rise]
+    if {[llength $rises] < 2} {
+        error "measure: [llength $rises] comparator clock edges, at least 2 needed"
+    }
+    set spacing Inf
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        set spacing [expr {min($spacing, $later - $earlier)}]
+    }
+    set levels {}
+    set bits {}
+    foreach rise $rises {
+        lappend levels [measure::sample $times $input [expr {$rise - $margin}]]
+        set level [measure::sample $times $output [expr {$rise + 0.4 * $spacing}]]
+        if {abs($level - $threshold) < 0.3 * $supply} {
+            error "measure: comparator output [format %.3g $level] V at [format %.4g $rise] s is undecided"
+        }
+        lappend bits [expr {$level > $threshold ? 1 : 0}]
+    }
+    return [list $levels $bits]
+}
+
+# Threshold of a comparator on a rising ramp: half way between the input
+# levels of the last decision 0 and the first decision 1. The decisions must
+# change exactly once, from 0 to 1, and the level must rise across it.
+proc measure::ramp_threshold {levels bits} {
+    if {[llength $levels] != [llength $bits] || [llength $bits] < 2} {
+        error "measure: [llength $levels] levels and [llength $bits] decisions on the ramp"
+    }
+    set changes {}
+    for {set index 1} {$index < [llength $bits]} {incr index} {
+        if {[lindex $bits $index] != [lindex $bits [expr {$index - 1}]]} {
+            lappend changes $index
+        }
+    }
+    if {[llength $changes] == 0} {
+        error "measure: the comparator never flips over the ramp (every decision [lindex $bits 0])"
+    }
+    if {[llength $changes] > 1} {
+        error "measure: the comparator flips [llength $changes] times over the ramp ([join $bits {}])"
+    }
+    set first [lindex $changes 0]
+    if {[lindex $bits $first] != 1} {
+        error "measure: the comparator flips from 1 to 0 on a rising ramp"
+    }
+    set below [lindex $levels [expr {$first - 1}]]
+    set above [lindex $levels $first]
+    if {!($above > $below)} {
+        error "measure: the ramp level does not rise across the flip ($below to $above)"
+    }
+    return [expr {($below + $above) / 2.0}]
+}

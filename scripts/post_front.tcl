@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # post_front.tcl  lead coefficients and offset from the front bench
 # ------------------------------------------------------------------------------
-# Reads front.dat (columns time sense x ca lead sa). Period starts are the
-# rising edges of sense (start of clock 0), and the first null period of the
-# clamp sequence follows the settling ones.
+# Reads front.dat (columns time sense x ca lead sa twin_clk twin_q twin_sa).
+# Period starts are the rising edges of sense (start of clock 0), and the
+# first null period of the clamp sequence follows the settling ones. The twin
+# columns are the clock, output and StrongARM input of the second comparator.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -15,6 +16,9 @@ proc front_figures {path supply} {
     set ca    [measure::column $table ca]
     set lead  [measure::column $table lead]
     set sa    [measure::column $table sa]
+    set twin_clock [measure::column $table twin_clk]
+    set twin_q     [measure::column $table twin_q]
+    set twin_sa    [measure::column $table twin_sa]
 
     # periods, the first rise of sense being period 0
     set starts [measure::crossings $times $sense [expr {$supply / 2.0}] rise]
@@ -73,12 +77,21 @@ proc front_figures {path supply} {
         error "front: preamplifier gain $gain is not positive"
     }
 
+    # StrongARM threshold from the second comparator's ramp. A decision is 1
+    # when the StrongARM input exceeds the threshold, so a threshold t acts as
+    # an input of -t added to the StrongARM input. strongarm_mv is that input
+    # referred to the comparator input, as each bank's offset carries it.
+    lassign [measure::clocked_decisions $times $twin_clock $twin_sa $twin_q $supply $margin] levels bits
+    set threshold [measure::ramp_threshold $levels $bits]
+    set strongarm [expr {-1000.0 * $threshold / $gain}]
+
     # offset at the comparator input: the StrongARM input in the null periods
-    # through the preamplifier gain, named by the bank that each period dumps
+    # less the threshold, through the preamplifier gain, named by the bank
+    # that each period dumps
     set offsets {}
     foreach index {0 1} level [dict get $input levels] {
         set dumped [measure::sampled_bank [expr {$first + $index - 1}]]
-        dict set offsets $dumped [expr {1000.0 * $level / $gain}]
+        dict set offsets $dumped [expr {1000.0 * $level / $gain + $strongarm}]
     }
 
     # each previous tap is named by the bank that sampled its step
@@ -96,6 +109,7 @@ proc front_figures {path supply} {
         bank_half_mv [expr {([dict get $offsets a] - [dict get $offsets b]) / 2.0}] \
         offset_bank_a_mv [dict get $offsets a] \
         offset_bank_b_mv [dict get $offsets b] \
+        strongarm_mv $strongarm \
         ca_null_mv [expr {500.0 * [::tcl::mathop::+ {*}[dict get [measure::bank_nulls $s] levels]]}] \
         preamp_gain $gain]
 }

@@ -191,6 +191,16 @@ check model_parameter_offset_b {dict get $parameters OFFSET_B} -0.0015 1e-12
 check model_parameter_b1_b {dict get $parameters B1_B} -1.02
 check model_parameter_noise {dict get $parameters NOISE} 0.0025 1e-12
 check model_parameter_force {dict get $parameters F_EXTERNAL} [expr {60e-9 * 1.8 * 1.8 / 16}] 1e-15
+
+# The model takes each bank's offset as the front bench gives it, StrongARM
+# threshold included. The record has banks at -3.78957 and -0.69346 mV before
+# the threshold, which adds 2.5 mV to both.
+set front [front_figures [file join $model_cases front_threshold.dat] 1.62]
+set parameters [model::parameters 1.62 {gain_db 60} {settle_ns 433.3333333} {vn_mv 2.5} $front]
+check model_front_strongarm {dict get $front strongarm_mv} 2.5 1e-6
+check model_front_offset_a  {dict get $parameters OFFSET_A} -0.00128957 1e-8
+check model_front_offset_b  {dict get $parameters OFFSET_B} 0.00180654 1e-8
+
 check_error model_parameter_settling_zero {
     model::parameters 1.8 {gain_db 60} {settle_ns 0} {vn_mv 2} \
         {b0 2 b1_bank_a -1 b1_bank_b -1 offset_bank_a_mv 0 offset_bank_b_mv 0}

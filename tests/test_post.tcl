@@ -15,8 +15,54 @@ set period [expr {32 * $clock}]
 # dump each bank (odd periods dump bank a), 2 mV for both unless given. A shift
 # of 1 puts one more settling period in front, so the sequence starts in an
 # even period. ca_null is added to every after-sample of the charge amplifier.
+# The second comparator's ramp follows the periods (twin_rows). twin is its
+# StrongARM threshold and the centre of its ramp, or "none" for a record
+# without the twin columns.
 
-proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0} {ca_null 0}} {
+# Ramp of the second comparator: 50 decisions 0.5 mV apart at the StrongARM
+# input, from 12.25 mV below centre to 12.25 mV above. Each decision is 1 when
+# its level exceeds threshold, and held holds the other columns of the record.
+# A threshold on the 0.5 mV grid of the centre is found exactly.
+proc twin_rows {start supply threshold centre held} {
+    global clock
+    set rows {}
+    set previous 0
+    for {set index 0} {$index < 50} {incr index} {
+        set time [expr {$start + $index * $clock}]
+        set level [expr {$centre - 0.01225 + 0.0005 * $index}]
+        set bit [expr {$level > $threshold ? 1 : 0}]
+        set before [expr {$previous * $supply}]
+        set after [expr {$bit * $supply}]
+        foreach {offset clk q sa} [list \
+                -3e-9 0 $before $level \
+                0 0 $before $level \
+                1e-9 $supply $before [expr {$level - 0.01}] \
+                4e-9 $supply $after [expr {$level + 0.01}] \
+                [expr {$clock / 2}] $supply $after $level \
+                [expr {$clock / 2 + 1e-9}] 0 $after $level] {
+            lappend rows [concat [expr {$time + $offset}] $held $clk $q $sa]
+        }
+        set previous $bit
+    }
+    lappend rows [concat [expr {$start + 50 * $clock}] $held 0 [expr {$previous * $supply}] $level]
+    return $rows
+}
+
+proc write_front {path supply rows twin} {
+    set names {time sense x ca lead sa}
+    if {$twin eq "none"} {
+        write_table $path $names $rows
+        return
+    }
+    lassign $twin threshold centre
+    set held [lrange [lindex $rows end] 1 end]
+    set start [expr {[lindex [lindex $rows end] 0] + 20e-9}]
+    set rows [lmap row $rows {concat $row 0 0 [expr {$centre - 0.01225}]}]
+    write_table $path [concat $names twin_clk twin_q twin_sa] \
+        [concat $rows [twin_rows $start $supply $threshold $centre $held]]
+}
+
+proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0} {ca_null 0} {twin {0.0 0.0}}} {
     global clock period
     set b0 {2.02 1.97}
     set b1 {-0.99 -1.016}
@@ -52,7 +98,7 @@ proc front_record {path supply {swap 0} {late 0} {levels {0.002 0.002}} {shift 0
             lappend rows [list [expr {$start + $offset}] $sense $x $ca $lead $sa]
         }
     }
-    write_table $path {time sense x ca lead sa} $rows
+    write_front $path $supply $rows $twin
 }
 
 set supply 1.8
@@ -77,6 +123,59 @@ front_record [scratch front_late.dat] $supply 0 1
 check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*no single 0 0 X 0 0 X 0 sequence*"
 
 # ------------------------------------------------------------------------------
+# StrongARM threshold
+# ------------------------------------------------------------------------------
+# A decision is 1 when the StrongARM input exceeds the threshold, so a
+# threshold of +2.5 mV there, through the gain of 12, acts as -0.208333 mV at
+# the comparator input. The 1.5 mV offset of the plain record becomes
+# 1.291667 mV, and a threshold of -2.5 mV makes it 1.708333 mV.
+
+set plain [front_figures [scratch front.dat] $supply]
+check front_strongarm_none {dict get $::plain strongarm_mv} 0.0 1e-9
+
+foreach {name threshold strongarm offset} {
+    positive  0.0025 -0.2083333 1.2916667
+    negative -0.0025  0.2083333 1.7083333
+} {
+    front_record [scratch front_$name.dat] $supply 0 0 {0.002 0.002} 0 0 [list $threshold 0.0]
+    set figures [front_figures [scratch front_$name.dat] $supply]
+    check front_${name}_strongarm {dict get $::figures strongarm_mv} $strongarm 1e-6
+    check front_${name}_offset    {dict get $::figures offset_mv} $offset 1e-6
+    check front_${name}_bank_a    {dict get $::figures offset_bank_a_mv} $offset 1e-6
+    check front_${name}_bank_b    {dict get $::figures offset_bank_b_mv} $offset 1e-6
+    check front_${name}_shift     {expr {[dict get $::figures offset_bank_a_mv] - [dict get $::plain offset_bank_a_mv]}} \
+        $strongarm 1e-6
+    check front_${name}_bank_half {dict get $::figures bank_half_mv} 0.0 1e-6
+    check front_${name}_b1        {dict get $::figures b1} -1.016 1e-6
+    check front_${name}_gain      {dict get $::figures preamp_gain} 12.0 1e-6
+}
+
+# A threshold beyond the ramp never flips the decision, and a record without
+# the second comparator has no twin columns.
+front_record [scratch front_beyond.dat] $supply 0 0 {0.002 0.002} 0 0 {0.02 0.0}
+check_error front_strongarm_beyond {front_figures [scratch front_beyond.dat] $supply} "*never flips*"
+front_record [scratch front_no_twin.dat] $supply 0 0 {0.002 0.002} 0 0 none
+check_error front_strongarm_missing {front_figures [scratch front_no_twin.dat] $supply} "*no column 'twin_clk'*"
+
+# Decisions and threshold of short hand-made ramps: levels -2 to +0.5 mV in
+# 0.5 mV steps, first decision 1 at -0.5 mV.
+proc twin_case {name} {
+    set table [measure::read_table [file join $::cases $name]]
+    lassign [measure::clocked_decisions [measure::column $table time] [measure::column $table twin_clk] \
+        [measure::column $table twin_sa] [measure::column $table twin_q] 1.8 2e-9] levels bits
+    return [measure::ramp_threshold $levels $bits]
+}
+check twin_ramp {twin_case twin_ramp.dat} -0.00075 1e-12
+check_error twin_never     {twin_case twin_never.dat} "*never flips*"
+check_error twin_twice     {twin_case twin_twice.dat} "*flips 3 times*"
+check_error twin_falling   {twin_case twin_falling.dat} "*from 1 to 0*"
+check_error twin_undecided {twin_case twin_undecided.dat} "*undecided*"
+check_error twin_garbled   {twin_case twin_garbled.dat} "*not a number*"
+check_error twin_no_clock  {twin_case twin_no_clock.dat} "*0 comparator clock edges*"
+check_error twin_level_falls {measure::ramp_threshold {0.001 0.0005 0.0} {0 1 1}} "*does not rise*"
+check_error twin_lengths     {measure::ramp_threshold {0.001 0.002} {0 1 1}} "*2 levels and 3 decisions*"
+
+# ------------------------------------------------------------------------------
 # front record with unequal banks
 # ------------------------------------------------------------------------------
 # The clamp sequence starts after settle periods, so it starts in bank a when
@@ -87,7 +186,7 @@ check_error front_clamp_late {front_figures [scratch front_late.dat] $supply} "*
 # so the bank offsets at the comparator input are the lead null levels less
 # 0.5 mV: -3.78957 mV where bank a is dumped and -0.69346 mV where bank b is.
 
-proc bank_front_record {path supply settle banks {cubic 0.0}} {
+proc bank_front_record {path supply settle banks {cubic 0.0} {twin {0.0 0.0}}} {
     global clock period
     set count [expr {$settle + 8}]
     set previous [dict get $banks b cds]
@@ -113,7 +212,7 @@ proc bank_front_record {path supply settle banks {cubic 0.0}} {
         }
         set previous $signal
     }
-    write_table $path {time sense x ca lead sa} $rows
+    write_front $path $supply $rows $twin
 }
 
 set banks {
@@ -134,6 +233,23 @@ foreach {order settle} {a_first 4 b_first 5} {
     check front_${order}_bank_a    {dict get $::figures offset_bank_a_mv} -3.78957 1e-5
     check front_${order}_bank_b    {dict get $::figures offset_bank_b_mv} -0.69346 1e-5
     check front_${order}_ca_null   {dict get $::figures ca_null_mv} -2.8 1e-6
+}
+
+# The threshold moves both banks alike. -30 mV at the StrongARM input adds
+# 2.5 mV, which leaves bank b the worse (-1.28957 and 1.80654 mV), and +6 mV
+# takes 0.5 mV, which leaves bank a the worse (-4.28957 and -1.19346 mV).
+foreach {order settle} {a_first 4 b_first 5} {
+    foreach {name threshold worst bank_a bank_b} {
+        low  -0.030  1.80654 -1.28957  1.80654
+        high  0.006 -4.28957 -4.28957 -1.19346
+    } {
+        bank_front_record [scratch front_${order}_$name.dat] 1.62 $settle $banks 0.0 [list $threshold $threshold]
+        set figures [front_figures [scratch front_${order}_$name.dat] 1.62]
+        check front_${order}_${name}_offset    {dict get $::figures offset_mv} $worst 1e-5
+        check front_${order}_${name}_bank_a    {dict get $::figures offset_bank_a_mv} $bank_a 1e-5
+        check front_${order}_${name}_bank_b    {dict get $::figures offset_bank_b_mv} $bank_b 1e-5
+        check front_${order}_${name}_bank_half {dict get $::figures bank_half_mv} -1.548055 1e-6
+    }
 }
 
 # A preamplifier that compresses by 19.6% at the 70 mV step and 4.9% at its
