@@ -94,7 +94,8 @@ rtwin_clk_b  twin_clk_b_s  twin_clk_b  1k
 * The input steps to -0.8 mV one clock after the zero phase and climbs by
 * 32.7 uV in each decision, about 0.5 mV at the StrongARM input, to +0.8 mV in
 * the last. The climb integrates the clock, so the input holds still while the
-* comparator resets and decides, however far apart the decisions are.
+* comparator resets and decides, however far apart the decisions are. The
+* integrator is 1 F, with 1 TOhm only to give its node a DC path.
 .param twin_range = 0.8m
 .param twin_step  = {2 * twin_range / 49}
 gtwin_climb  vss        twin_climb twin_clk_s vss {twin_step / (vdd * clock / 2)}

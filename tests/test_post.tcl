@@ -22,7 +22,8 @@ set period [expr {32 * $clock}]
 # Ramp of the second comparator: 50 decisions 0.5 mV apart at the StrongARM
 # input, from 12.25 mV below centre to 12.25 mV above. Each decision is 1 when
 # its level exceeds threshold, and held holds the other columns of the record.
-# A threshold on the 0.5 mV grid of the centre is found exactly.
+# The input kicks by 10 mV while the comparator decides, which must not be
+# read. A threshold on the 0.5 mV grid of the centre is found exactly.
 proc twin_rows {start supply threshold centre held} {
     global clock
     set rows {}
