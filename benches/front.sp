@@ -69,8 +69,8 @@ vtwin_supply twin_vdd   vss {vdd}
 etwin_vcm    twin_vcm   vss xchannel.xtop.vcm       vss 1
 etwin_nbias  twin_nbias vss xchannel.xtop.nbias_cmp vss 1
 
-* Its decisions fall on clocks 0, 1, 2, 9 and 18 of periods 1 to 10, 50 in
-* all, because both edges of those clocks already carry phase edges of the
+* Its decisions fall on clocks 0 and 9 of periods 1 to 10, 20 in all,
+* because both edges of those clocks already carry phase edges of the
 * channel. A decision on a quiet clock was seen to cost about 80 time points
 * against about 55 on these.
 .param twin_phase = {first + 25n}
@@ -80,10 +80,7 @@ etwin_nbias  twin_nbias vss xchannel.xtop.nbias_cmp vss 1
 vtwin_zero   twin_zero_s   vss pwl (0 {vdd} {twin_zero} {vdd} {twin_zero + 1n} 0)
 vtwin_zero_b twin_zero_b_s vss pwl (0 0 {twin_zero} 0 {twin_zero + 1n} {vdd})
 vtwin_clk0   twin_clk0  vss       pulse (0 {vdd} {twin_phase + period}            1n 1n {clock/2 - 1n} {period} 10)
-vtwin_clk1   twin_clk1  twin_clk0 pulse (0 {vdd} {twin_phase + period + clock}    1n 1n {clock/2 - 1n} {period} 10)
-vtwin_clk2   twin_clk2  twin_clk1 pulse (0 {vdd} {twin_phase + period + 2*clock}  1n 1n {clock/2 - 1n} {period} 10)
-vtwin_clk9   twin_clk9  twin_clk2 pulse (0 {vdd} {twin_phase + period + 9*clock}  1n 1n {clock/2 - 1n} {period} 10)
-vtwin_clk18  twin_clk_s twin_clk9 pulse (0 {vdd} {twin_phase + period + 18*clock} 1n 1n {clock/2 - 1n} {period} 10)
+vtwin_clk9   twin_clk_s twin_clk0 pulse (0 {vdd} {twin_phase + period + 9*clock}  1n 1n {clock/2 - 1n} {period} 10)
 btwin_clk_b  twin_clk_b_s  vss v = {vdd} - v(twin_clk_s)
 rtwin_zero   twin_zero_s   twin_zero   1k
 rtwin_zero_b twin_zero_b_s twin_zero_b 1k
@@ -92,12 +89,12 @@ rtwin_clk_b  twin_clk_b_s  twin_clk_b  1k
 
 * ramp input through 1 kOhm
 * The input steps to -0.8 mV one clock after the zero phase and climbs by
-* 32.7 uV in each decision, about 0.5 mV at the StrongARM input, to +0.8 mV in
-* the last. The climb integrates the clock, so the input holds still while the
+* 84 uV in each decision, about 1.3 mV at the StrongARM input or 0.08 mV at
+* the comparator input, to +0.8 mV in the last. The climb integrates the clock, so the input holds still while the
 * comparator resets and decides, however far apart the decisions are. The
 * integrator is 1 F, with 1 TOhm only to give its node a DC path.
 .param twin_range = 0.8m
-.param twin_step  = {2 * twin_range / 49}
+.param twin_step  = {2 * twin_range / 19}
 gtwin_climb  vss        twin_climb twin_clk_s vss {twin_step / (vdd * clock / 2)}
 ctwin_climb  twin_climb vss        1
 rtwin_climb  twin_climb vss        1T
