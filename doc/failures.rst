@@ -485,6 +485,19 @@ the fix follow the symptom.
    signoff starts them, which follows the rows, so the five model runs
    start last.
 
+2.17 Lead previous tap of bank a moves with the time steps
+   Adding the threshold comparator to ``front`` moved b1 of bank a at tt from
+   -1.0028 to -1.0046, though that comparator has its own supply, vcm and
+   bias and no path back into the channel. A run with only pulse sources
+   driving resistors added, and no comparator, gave -1.0061. The lead output
+   after the dump of period 7 (bank a, the echo of the first step) settles
+   0.12 mV differently between time-step sequences, while every other period
+   agrees within 4 uV. At a relative tolerance of 1e-3, b1 of bank a
+   therefore carries about 0.003 of numerical spread, and single mismatch
+   samples move by up to 0.06 mV in offset. Not fixed. Over 80 mismatch
+   samples the whole CI run of revision 85ecfed held b1 from -1.016 to
+   -0.993 against -1.02 to -0.98, so the spread uses part of a small margin.
+
 3. Sequencer
 ============
 
@@ -618,6 +631,17 @@ schematic.
    none. The lead's CL now carries the same 2.4 fF as an estimated wire load
    until the lead is drawn, and the sign-off run gives b0 = 1.999 to 2.002 and
    b1 = -1.001 to -1.004.
+
+4.10 Small guard rings and the core's vss landing
+   The refresh-delay inverters of the OTA are single fingers in guard rings
+   of about 1.6 x 2 um. With via strips over 90% of each side, as on the
+   larger rings, the strips met at the corners (mcon spacing and metal 1
+   spacing in Magic and KLayout). Their strips now cover 60%. The drawn core
+   reaches the OTA's vss on metal 1 at y = -8 um from its outer edge, where
+   the old W 12 sinks had their ring. With the sinks moved down as six W 2
+   fingers, the OTA's vss joined the core's only through the substrate, which
+   the LVS check of the core reported. A metal 1 strap from the sink ring up
+   to y = -7.8 um at the old x restores the landing.
 
 5. Model
 ========
