@@ -192,7 +192,8 @@ module phase_seq (
 
   // The stators are shorted on the edge that ends feedback, so the driven
   // stator never floats at vdd into hold and the force lasts exactly 8
-  // clocks. The AND gate's delay keeps the short after the drivers turn off.
+  // clocks. The electrode driver holds the short off until the gates of its
+  // stator drivers read off.
   assign st_short      = rise_st_short  & fall_st_short;
   assign smp_bef_a     = rise_smp_bef_a & fall_smp_bef;
   assign smp_bef_b     = rise_smp_bef_b & fall_smp_bef;

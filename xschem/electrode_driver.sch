@@ -29,7 +29,7 @@ C {devices/ipin.sym} -300 720 0 0 {name=p19 lab=st_vcm_b}
 C {devices/iopin.sym} -300 760 0 0 {name=p20 lab=vcm}
 C {devices/iopin.sym} -300 800 0 0 {name=p21 lab=vdd}
 C {devices/iopin.sym} -300 840 0 0 {name=p22 lab=vss}
-T {rotor_hi and rotor_lo_b are not used inside the cell.
+T {rotor_hi, rotor_lo_b and st_short_b are not used inside the cell.
 They are kept so that the pin list matches the other phases.} -300 920 0 0 0.2 0.2 {layer=8}
 T {feedback gating, stator_p} 0 -110 0 0 0.4 0.4 {}
 T {------------------------------------------------------------} 0 -85 0 0 0.3 0.3 {}
@@ -215,14 +215,14 @@ T {hold switches} 0 1490 0 0 0.4 0.4 {}
 T {------------------------------------------------------------} 0 1515 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M31 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l121 sig_type=std_logic lab=stator_p}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l122 sig_type=std_logic lab=st_short}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l122 sig_type=std_logic lab=short_on}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l123 sig_type=std_logic lab=stator_n}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {standard VT, because an LVT switch
 leaks microamperes at ff_hot} 45 1635 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M32 L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 0 {name=l125 sig_type=std_logic lab=stator_p}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l126 sig_type=std_logic lab=st_short_b}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l126 sig_type=std_logic lab=short_on_b}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l127 sig_type=std_logic lab=stator_n}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1600 0 0 {name=M33 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -283,3 +283,82 @@ C {devices/capa.sym} 1500 2000 0 0 {name=Cw6 value=5f m=1}
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l163 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {vcm from the bias tree} 1545 2035 0 0 0.2 0.2 {layer=8}
+T {short gating} 0 2290 0 0 0.4 0.4 {}
+T {------------------------------------------------------------} 0 2315 0 0 0.3 0.3 {}
+T {The short turns on only when the gates of all four stator drivers read off,
+so vdd never reaches vss through both stators at the end of feedback.} 0 2340 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=M39 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l166 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l167 sig_type=std_logic lab=nor_dn_mid}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l168 sig_type=std_logic lab=vdd}
+T {pull-downs off, stacked twice the width} 45 2535 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2500 0 0 {name=M40 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2470 0 0 {name=l169 sig_type=std_logic lab=nor_dn_mid}
+C {devices/lab_pin.sym} 280 2500 0 0 {name=l170 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 320 2530 0 0 {name=l171 sig_type=std_logic lab=dn_off}
+C {devices/lab_pin.sym} 320 2500 0 0 {name=l172 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=M41 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2470 0 0 {name=l173 sig_type=std_logic lab=dn_off}
+C {devices/lab_pin.sym} 580 2500 0 0 {name=l174 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 620 2530 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2500 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2500 0 0 {name=M42 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2470 0 0 {name=l177 sig_type=std_logic lab=dn_off}
+C {devices/lab_pin.sym} 880 2500 0 0 {name=l178 sig_type=std_logic lab=dn_n}
+C {devices/lab_pin.sym} 920 2530 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 2500 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=M43 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 0 {name=l181 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l182 sig_type=std_logic lab=st_short}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l183 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 20 2900 0 0 {name=l184 sig_type=std_logic lab=vdd}
+T {short phase and every driver off} 45 2935 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2900 0 0 {name=M44 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2870 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 2900 0 0 {name=l186 sig_type=std_logic lab=up_p_b}
+C {devices/lab_pin.sym} 320 2930 0 0 {name=l187 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 320 2900 0 0 {name=l188 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2900 0 0 {name=M45 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2870 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l190 sig_type=std_logic lab=up_n_b}
+C {devices/lab_pin.sym} 620 2930 0 0 {name=l191 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 620 2900 0 0 {name=l192 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2900 0 0 {name=M46 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2870 0 0 {name=l193 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 2900 0 0 {name=l194 sig_type=std_logic lab=dn_off}
+C {devices/lab_pin.sym} 920 2930 0 0 {name=l195 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 920 2900 0 0 {name=l196 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2900 0 0 {name=M47 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2870 0 0 {name=l197 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=l198 sig_type=std_logic lab=st_short}
+C {devices/lab_pin.sym} 1220 2930 0 0 {name=l199 sig_type=std_logic lab=short_stack_1}
+C {devices/lab_pin.sym} 1220 2900 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {weak stack of four, so the output falls only
+once every input is near vdd} 1245 2935 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=M48 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2870 0 0 {name=l201 sig_type=std_logic lab=short_stack_1}
+C {devices/lab_pin.sym} 1480 2900 0 0 {name=l202 sig_type=std_logic lab=dn_off}
+C {devices/lab_pin.sym} 1520 2930 0 0 {name=l203 sig_type=std_logic lab=short_stack_2}
+C {devices/lab_pin.sym} 1520 2900 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2900 0 0 {name=M49 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2870 0 0 {name=l205 sig_type=std_logic lab=short_stack_2}
+C {devices/lab_pin.sym} 1780 2900 0 0 {name=l206 sig_type=std_logic lab=up_p_b}
+C {devices/lab_pin.sym} 1820 2930 0 0 {name=l207 sig_type=std_logic lab=short_stack_3}
+C {devices/lab_pin.sym} 1820 2900 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2900 0 0 {name=M50 L=0.5 W=0.42 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2870 0 0 {name=l209 sig_type=std_logic lab=short_stack_3}
+C {devices/lab_pin.sym} 2080 2900 0 0 {name=l210 sig_type=std_logic lab=up_n_b}
+C {devices/lab_pin.sym} 2120 2930 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 2900 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=M51 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 0 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l214 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 20 3330 0 0 {name=l215 sig_type=std_logic lab=short_on}
+C {devices/lab_pin.sym} 20 3300 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {gate of the short NMOS} 45 3335 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3300 0 0 {name=M52 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3270 0 0 {name=l217 sig_type=std_logic lab=short_on}
+C {devices/lab_pin.sym} 280 3300 0 0 {name=l218 sig_type=std_logic lab=short_on_b}
+C {devices/lab_pin.sym} 320 3330 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 3300 0 0 {name=l220 sig_type=std_logic lab=vss}
