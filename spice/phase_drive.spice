@@ -98,4 +98,54 @@ xbuffer_st_short      st_short_in      st_short      st_short_b      vdd vss pha
 xbuffer_st_vcm        st_vcm_in        st_vcm        st_vcm_b        vdd vss phase_buffer
 xbuffer_cmfb_rfsh     cmfb_rfsh_in     cmfb_rfsh     cmfb_rfsh_b     vdd vss phase_buffer
 
+* route loads
+* Estimated, about 0.2 fF per um of minimum-width metal in a bus of phases.
+* The sequencer and its buffers are placed in a column with the lead, the
+* comparator and the electrode driver beside the long side of the drawn core
+* (164.8 x 230.4 um). A phase runs the core's height (230 um, 46 fF) to the
+* charge amplifier's switch rows above and below its array, and half of it
+* (115 um, 23 fF) to a block of the column. cmfb_rfsh reaches both OTAs.
+cwire_ca_rst           ca_rst           vss 46f
+cwire_ca_rst_b         ca_rst_b         vss 46f
+cwire_smp_bef_a        smp_bef_a        vss 46f
+cwire_smp_bef_a_b      smp_bef_a_b      vss 46f
+cwire_smp_bef_b        smp_bef_b        vss 46f
+cwire_smp_bef_b_b      smp_bef_b_b      vss 46f
+cwire_smp_aft_a        smp_aft_a        vss 46f
+cwire_smp_aft_a_b      smp_aft_a_b      vss 46f
+cwire_smp_aft_b        smp_aft_b        vss 46f
+cwire_smp_aft_b_b      smp_aft_b_b      vss 46f
+cwire_smp_bef_a_bot    smp_bef_a_bot    vss 46f
+cwire_smp_bef_a_bot_b  smp_bef_a_bot_b  vss 46f
+cwire_smp_bef_b_bot    smp_bef_b_bot    vss 46f
+cwire_smp_bef_b_bot_b  smp_bef_b_bot_b  vss 46f
+cwire_smp_aft_a_bot    smp_aft_a_bot    vss 46f
+cwire_smp_aft_a_bot_b  smp_aft_a_bot_b  vss 46f
+cwire_smp_aft_b_bot    smp_aft_b_bot    vss 46f
+cwire_smp_aft_b_bot_b  smp_aft_b_bot_b  vss 46f
+cwire_dump_a           dump_a           vss 46f
+cwire_dump_a_b         dump_a_b         vss 46f
+cwire_dump_b           dump_b           vss 46f
+cwire_dump_b_b         dump_b_b         vss 46f
+cwire_cmfb_rfsh        cmfb_rfsh        vss 69f
+cwire_cmfb_rfsh_b      cmfb_rfsh_b      vss 69f
+cwire_lead_rst         lead_rst         vss 23f
+cwire_lead_rst_b       lead_rst_b       vss 23f
+cwire_zero             zero             vss 23f
+cwire_zero_b           zero_b           vss 23f
+cwire_cmp_clk          cmp_clk          vss 23f
+cwire_cmp_clk_b        cmp_clk_b        vss 23f
+cwire_sense            sense            vss 23f
+cwire_sense_b          sense_b          vss 23f
+cwire_fb               fb               vss 23f
+cwire_fb_b             fb_b             vss 23f
+cwire_rotor_lo         rotor_lo         vss 23f
+cwire_rotor_lo_b       rotor_lo_b       vss 23f
+cwire_rotor_hi         rotor_hi         vss 23f
+cwire_rotor_hi_b       rotor_hi_b       vss 23f
+cwire_st_short         st_short         vss 23f
+cwire_st_short_b       st_short_b       vss 23f
+cwire_st_vcm           st_vcm           vss 23f
+cwire_st_vcm_b         st_vcm_b         vss 23f
+
 .ends sequencer
