@@ -13,7 +13,8 @@ The master clock runs at 15 MHz and a sampling period is 32 clocks
 (468.75 kHz). ``phase_seq`` produces every phase as a register output, or as
 the AND of a rising-edge and a falling-edge register where a phase turns on
 at one clock edge and off at the other. Kit inverters give each phase its
-complement (``NAME_b``). "Start k" is the rising edge that begins clock k and
+complement (``NAME_b``), and each of the two nets carries an estimated route
+load of 23 to 69 fF to the blocks it reaches. "Start k" is the rising edge that begins clock k and
 "mid k" the falling edge in its middle.
 
 The following table gives the phases as built. A phase is high while its
@@ -114,10 +115,45 @@ The comparator's offset storage ends at mid 31, while the lead still sits in
 reset and nothing switches on the charge-amplifier side, so the stored level
 is the settled lead reset output.
 
-The stators are shorted on the edge that ends feedback. The AND gate of the
-short phase adds one cell delay, which keeps the short after the drivers are
-off, and the driven stator never floats at vdd into hold, so the force lasts
-exactly 8 clocks.
+The stators are shorted on the edge that ends feedback, so the driven stator
+never floats at vdd into hold and the force lasts 8 clocks. The phase alone
+cannot order the short after the stator drivers, because ``st_short_b``
+reaches the short's PMOS through one inverter while the pull-downs turn off
+two stages and the pull-ups three stages after ``fb``. The electrode driver
+therefore closes the short only when the gates of all four stator drivers
+read off. A NOR of the two pull-down gates and a four-input NAND of
+``st_short``, both pull-up gates and that NOR drive the short's gates. The
+NAND has a narrow and long NMOS stack, so it switches only once every input
+is near vdd, because a pull-up gate at half supply still leaves its PMOS
+conducting.
+
+The gap that ``seqcheck`` prints as ``gap_fb_short_ns`` runs from the last
+active stator driver gate crossing half supply toward off to the first short
+gate crossing it toward on, taken as the smaller of one period of each
+feedback polarity. The following table gives it at each corner, from
+``signoff sim signoff/titanratesense.toml seqcheck --corner CORNER --samples
+0`` at revision eaf19b0, on the schematics with the estimated route loads.
+The same bench with the short's gates taken straight from ``st_short`` and
+``st_short_b`` (the driver of revision 666fbd2, without route loads) read
+-0.28 ns at tt and -0.44 ns at ss_cold, an overlap in which vdd reached vss
+through a pull-up, both stators and a pull-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Corner
+     - Gap
+   * - tt
+     - 0.452 ns
+   * - ss_cold
+     - 0.488 ns
+   * - ss_hot
+     - 0.801 ns
+   * - ff_cold
+     - 0.274 ns
+   * - ff_hot
+     - 0.446 ns
 
 The charge amplifier returns to reset when feedback starts. During feedback
 the off sense switches leak the driven stator into its inputs (about 8 uA at
