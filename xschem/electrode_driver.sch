@@ -313,7 +313,8 @@ C {devices/lab_pin.sym} 20 2870 0 0 {name=l181 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2900 0 0 {name=l182 sig_type=std_logic lab=st_short}
 C {devices/lab_pin.sym} 20 2930 0 0 {name=l183 sig_type=std_logic lab=short_on_b}
 C {devices/lab_pin.sym} 20 2900 0 0 {name=l184 sig_type=std_logic lab=vdd}
-T {short phase and every driver off} 45 2935 0 0 0.2 0.2 {layer=8}
+T {short phase and every driver off, unit width
+for a load of two gates} 45 2935 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2900 0 0 {name=M44 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2870 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 2900 0 0 {name=l186 sig_type=std_logic lab=up_p_b}
@@ -356,7 +357,7 @@ C {devices/lab_pin.sym} 20 3270 0 0 {name=l213 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l214 sig_type=std_logic lab=short_on_b}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l215 sig_type=std_logic lab=short_on}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {gate of the short NMOS} 45 3335 0 0 0.2 0.2 {layer=8}
+T {gate of the short NMOS, unit width for one gate} 45 3335 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 300 3300 0 0 {name=M52 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 3270 0 0 {name=l217 sig_type=std_logic lab=short_on}
 C {devices/lab_pin.sym} 280 3300 0 0 {name=l218 sig_type=std_logic lab=short_on_b}
