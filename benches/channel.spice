@@ -5,6 +5,12 @@
 * the analog top, and the latched decision returns to the sequencer.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Newton tolerances of 0.1 nA and 10 uV take 40% fewer iterations than the
+* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. The
+* relative tolerance stays at 1e-3 in front, because 2e-3 moved b1 of single
+* mismatch runs by up to 0.025 and their offset by up to 0.8 mV.
+.option klu abstol=1e-10 vntol=1e-5
 .include $ROOT/spice/phase_drive.spice
 .include $ROOT/spice/chargeamp.spice
 .include $ROOT/spice/lead.spice

@@ -118,11 +118,6 @@ ctwin_qb twin_qb vss 15f
 * ------------------------------------------------------------------------------
 * run and record
 * ------------------------------------------------------------------------------
-* Newton tolerances of 0.1 nA and 10 uV take 40% fewer iterations than the
-* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. The
-* relative tolerance stays at 1e-3, because 2e-3 moved b1 of single mismatch
-* runs by up to 0.025 and their offset by up to 0.8 mV.
-.option klu abstol=1e-10 vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

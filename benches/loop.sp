@@ -42,11 +42,9 @@ xchannel vdd vss iref rst_n rotor stator_p stator_n dout dout_valid channel
 * ------------------------------------------------------------------------------
 * 96 periods follow the first full one at 2.03 us, and the run stops 0.5 us
 * after the 96th decision is registered (205.5 us).
-* Newton tolerances of 0.1 nA and 10 uV take 40% fewer iterations than the
-* kit defaults, and moved the lead taps by 0.0007 and the offset by 2 uV. A
-* relative tolerance of 2e-3 takes 21% fewer again, with the same 96
-* decisions at tt.
-.option klu abstol=1e-10 vntol=1e-5 reltol=2e-3
+* A relative tolerance of 2e-3 takes a fifth fewer iterations than 1e-3,
+* with the same 96 decisions at tt.
+.option reltol=2e-3
 .control
 set num_threads=1
 set wr_singlescale
