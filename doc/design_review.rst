@@ -334,6 +334,55 @@ and what that cover has shown.
      - Fix
      - Covered by
      - Shown so far
+   * - 26
+     - The ``cmfb`` bench took its error against an undisturbed twin, so it
+       read 0.20 to 0.24 mV while the settled output common mode lay 18 to
+       40 mV below vcm.
+     - high
+     - Error and excursion taken against vcm, outside the refresh window.
+       Sinks and tail drawn in the W 2 unit of the nbias diodes, top-plate
+       refresh switches opened after the cmfb-side ones (two inverters a
+       side), smaller hold-side switches (*titanratesense design failures*,
+       1.22).
+     - ``cm_settling``, ``cm_ringing``
+     - Extracted core, ``signoff sim ... cmfb`` at the five corners of
+       revision ef3e692: error 1.1 to 4.5 mV, excursion below vcm 0.6 to
+       4.5 mV (worst ff_hot), against 27.5 to 39.9 mV before
+   * - 27
+     - ``offset_mv`` left out the StrongARM's own threshold referred through
+       the preamplifier.
+     - medium
+     - A second comparator in ``front`` stores a zero input and sees a
+       staircase ramp; its threshold, referred through the preamplifier
+       gain, is added to each bank's offset (``strongarm_mv``).
+     - ``offset``, ``offset_sigma``, the model's offsets
+     - ``strongarm_mv`` sigma 0.136 mV (ss_cold) and 0.158 mV (ss_hot) over
+       40 samples each before the CMFB fix; ``offset_sigma`` then 1.536 and
+       1.380 mV, and 1.032 and 1.132 mV with it (``signoff sim ... front
+       --corner ss_cold,ss_hot --samples 40``, revision bae9dbf, before the
+       route loads)
+   * - 28
+     - The stator short closed on the edge on which feedback ended, so a
+       pull-up, both stators and a pull-down conducted for a gate delay
+       every period.
+     - low
+     - The electrode driver closes the short only when all four stator
+       driver gates read off (a NOR, a weak four-input NAND and an
+       inverter); ``seqcheck`` prints ``gap_fb_short_ns`` and the row
+       ``short_after_feedback`` holds it at 0.1 ns or more.
+     - ``seqcheck``
+     - Gap 0.27 ns (ff_cold) to 0.80 ns (ss_hot), against -0.23 to -0.44 ns
+       before, on the schematic driver
+   * - 29
+     - The phase nets carried no route capacitance to the lead, the
+       comparator and the driver.
+     - low
+     - 0.2 fF/um on every phase and complement at the phase buffers: 46 fF
+       to the core, 23 fF to the lead, comparator and driver, 69 fF on
+       ``cmfb_rfsh``.
+     - ``seqcheck``, ``loop``
+     - Loop at tt 47 of 64 (0.734) against 46 (0.719); 15 % more time
+       points in the loop
    * - 30
      - The MIM mismatch that the kit's continuous models draw, 0.47 % um
        from the kit's CBCM data (``sw_mm_cmim``), is a sixth of the 2.8 % um
