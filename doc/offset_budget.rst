@@ -936,8 +936,36 @@ The following table gives the measured sigmas.
      - 1.51
      - 1.33
      - 0.47
+   * - As above, output common mode held at vcm: OTA tail and sinks in the
+       W 2 unit of the nbias diodes, top-plate refresh switches delayed,
+       smaller hold-side switches (*titanratesense design failures*, 1.22);
+       StrongARM threshold added to the offset
+     - 1.03
+     - 1.13
+     - not read
+   * - As above, route loads on the phase nets and the stator short gated
+       by the stator drivers
+     - 1.29
+     - 1.28
+     - 0.56
 
-The last row is the present design. Its 40 samples at each corner ran with
+The fourth redesign was not aimed at the offset. It holds the charge
+amplifier's output common mode at vcm, 18 to 40 mV above where it had
+settled, and with it the charge amplifier's null output fell from 1.35 to
+0.88 mV sigma at ss_cold and from 0.63 to 0.52 mV at ss_hot. Its runs
+(``signoff sim signoff/titanratesense.toml front --corner ss_cold,ss_hot
+--samples 40``, extracted core, revisions bae9dbf and 3a695d0) include the
+StrongARM's own threshold through the second comparator of ``front``, whose
+referred sigma is 0.21 mV at ss_cold and 0.25 mV at ss_hot. In the last
+row, the present design, the sigma of ``offset_mv`` is 1.29 mV at ss_cold
+and 1.28 mV at ss_hot, and the row of 1.5 mV is met at both. Over the same
+80 runs the offset lies from -2.32 to 2.66 mV, b0 from 1.995 to 2.002 and b1
+from -1.004 to -0.998. The route loads slow the phase edges and cost about
+0.2 mV of the sigma at each corner, which has not been traced to a term.
+
+The paragraphs below describe the design of the third redesign.
+
+The third redesign's 40 samples at each corner ran with
 ``signoff sim signoff/titanratesense.toml front --corner ss_cold,ss_hot
 --samples 40 -j 3`` on the extracted core with a schematic lead, comparator
 and electrode driver, beside other runs on the 8 cores; the row above ran
