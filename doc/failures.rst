@@ -334,6 +334,23 @@ the fix follow the symptom.
    the channel (eight a cell) and its DC gain at ss_hot moves from 63.8 to
    63.3 dB.
 
+1.23 Two loop mismatch samples below the density window
+   After the common-mode fix (1.22), the route loads on the phase nets and
+   the gated stator short, the ten ``density_mismatch`` samples at ss_hot
+   (``signoff sim signoff/titanratesense.toml loop --corner ss_hot --samples
+   10``, revision 3a695d0) gave 46, 47, 46, 45, 44, 46, 48, 44, 46 and 47 ones
+   of 64: samples 5 and 8 lie at 0.6875 against the window's 0.70. The
+   nominal loop gives 47 at ss_hot, 0.734 to 0.719 at the other corners, and
+   the whole CI run of revision 85ecfed gave 45 to 48 over the same ten
+   seeds of the older netlist. The counts do not follow the ``front``
+   offsets of the same samples (sample 5: 0.29 and 1.37 mV in the two banks,
+   sample 7, at 48, 1.74 and 0.42 mV), so one count of the 64 turns on more
+   than the static offset. With the ideal loop's own error leaving one to two
+   counts of room on the low side (design review of the architecture,
+   finding 22), a set of ten samples misses with a probability that the
+   40-sample record must measure again. Not fixed. The row stands in
+   ``signoff/pending``.
+
 2. Benches and simulation
 =========================
 
