@@ -61,7 +61,10 @@ The following table lists the crossed corners.
 2. Run
 ======
 
-Every figure in this document comes from ``make crossed`` on this revision:
+Every figure in this document comes from ``make crossed`` on the design of
+revision 8e5adb8, after the third offset redesign and before the common-mode
+fix of *titanratesense design failures*, 1.22, which has not been run at the
+crossed corners:
 the charge-amplifier core and both OTAs extracted from their layouts, every
 other cell a schematic with estimated wire loads, as in the sign-off run.
 Nothing comes from the model. The target runs ``signoff sim`` with the

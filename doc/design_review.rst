@@ -360,7 +360,8 @@ and what that cover has shown.
        40 samples each before the CMFB fix; ``offset_sigma`` then 1.536 and
        1.380 mV, and 1.032 and 1.132 mV with it (``signoff sim ... front
        --corner ss_cold,ss_hot --samples 40``, revision bae9dbf, before the
-       route loads)
+       route loads); 1.285 and 1.281 mV in the whole CI run of revision
+       71b31d7, with referred threshold sigmas of 0.21 and 0.25 mV
    * - 28
      - The stator short closed on the edge on which feedback ended, so a
        pull-up, both stators and a pull-down conducted for a gate delay
@@ -393,10 +394,11 @@ and what that cover has shown.
        sensitivity line.
      - ``offset_sigma``, the sensitivity line of *titanratesense offset
        budget*, section 3.1
-     - ``offset_sigma`` 1.512 mV at ss_cold, missed, and 1.326 mV at ss_hot
-       (whole CI run of revision 85ecfed, extracted core); at 2.8 % um it
-       would be about 1.74 and 1.57 mV, computed from the budget's MIM
-       terms and not simulated
+     - ``offset_sigma`` 1.285 mV at ss_cold and 1.281 mV at ss_hot, met
+       (whole CI run of revision 71b31d7, extracted core); for the design of
+       revision 85ecfed (1.512 and 1.326 mV) the 2.8 % um line gives about
+       1.74 and 1.57 mV, computed from the budget's MIM terms and not
+       simulated
    * - 31
      - signoff starts the runs in the order of the rows, so the twenty
        longest runs (``loop`` and ``model``) started after the 85 ``front``
@@ -404,6 +406,7 @@ and what that cover has shown.
      - medium
      - The locked rows list the longest benches first.
      - CI's own time
-     - not yet shown: no whole CI run has been timed with the new order; the
-       last timed one, of revision 7c9ecb4, took 57.5 minutes with the
-       ``model`` runs last (*titanratesense datasheet*, section 9.4)
+     - The whole CI run of revision 71b31d7, with the new order, took 19.9
+       minutes on a clean clone, against 57.5 minutes for revision 7c9ecb4
+       with the ``model`` runs last; most of the gain is the faster machine
+       (*titanratesense datasheet*, section 9.4)

@@ -110,7 +110,7 @@ the same window (the last 64 of the first 96 decisions), and prints
 ``model_agreement``. The model runs without comparator noise here, because
 ngspice's devices are silent in transient and the transistor loop carries no
 noise either. The following table gives the figures of the sign-off run
-inside the whole ``.ci/run`` of revision 85ecfed, on the extracted core.
+inside the whole ``.ci/run`` of revision 71b31d7, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -121,31 +121,31 @@ inside the whole ``.ci/run`` of revision 85ecfed, on the extracted core.
      - Model
      - ``density_error``
    * - tt
-     - 0.71875 (46 of 64)
+     - 0.734375 (47 of 64)
      - 0.734375 (47)
-     - 0.015625
+     - 0
    * - ss_cold
      - 0.734375 (47)
      - 0.734375 (47)
      - 0
    * - ss_hot
-     - 0.71875 (46)
      - 0.734375 (47)
-     - 0.015625
+     - 0.734375 (47)
+     - 0
    * - ff_cold
      - 0.71875 (46)
      - 0.734375 (47)
      - 0.015625
    * - ff_hot
      - 0.71875 (46)
-     - 0.734375 (47)
-     - 0.015625
+     - 0.71875 (46)
+     - 0
 
 The row's limit is 0.04, and every corner is within one count of 64. The
-same run gave ``noise_margin_db`` from -13.5 to -11.4 dB over the five
-corners (-11.4 dB at tt). At each corner the bench's ``front`` deck took 123
-to 164 CPU seconds and its ``loop`` deck 587 to 742, run side by side, and
-the model's runs and Verilator build about 40 s more.
+same run gave ``noise_margin_db`` from -14.1 to -10.5 dB over the five
+corners (-13.0 dB at tt). In the whole CI run of revision 85ecfed, before
+the common-mode fix, the model gave 47 of 64 at every corner and the
+transistor loop 46 at four of them.
 
 The model follows the transistor loop's displacement at each decision to
 within about 0.2 nm over the first 13 periods at tt, and the two bitstreams

@@ -32,59 +32,58 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 The following table gives each row of the specification with its worst
 figure and the corner of that figure. Every figure comes from the sign-off
-run inside the whole `.ci/run` of revision 85ecfed, on a clean clone, at the
-five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and
-105 C) and ff_cold and ff_hot (1.98 V, -40 C and 105 C). The charge-amplifier
-core and both OTAs were simulated from their extracted layouts (capacitance
-only), the other cells as schematics with estimated wire loads, and the model
-rows come from the real-number model. The run ended SIGNOFF OPEN with only
-`offset_sigma` failing. The datasheet gives every row at every corner, the
-planted faults and the time of every whole CI run.
+run inside the whole `.ci/run` of revision 71b31d7, on a clean clone with an
+empty HOME, at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and 105 C).
+The charge-amplifier core and both OTAs were simulated from their extracted
+layouts (capacitance only), the other cells as schematics with estimated
+wire loads, and the model rows come from the real-number model. The run
+exited 0 in 19.9 minutes and ended SIGNOFF OPEN with only `density_mismatch`
+failing, the one row in `signoff/pending`. The datasheet gives every row at
+every corner, the planted faults and the time of every whole CI run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| `ota_gain` | 60 dB min | 63.8 dB | ss_hot |
-| `ota_gain_high_common_mode` | 60 dB min | 63.9 dB | ss_hot |
+| `ota_gain` | 60 dB min | 63.3 dB | ss_hot |
+| `ota_gain_high_common_mode` | 60 dB min | 63.4 dB | ss_hot |
 | `chargeamp_phase_margin` | 55 deg min | 99.2 deg | ff_hot |
 | `lead_phase_margin` | 55 deg min | 86.6 deg | ff_hot |
-| `cm_settling` | 5 mV max | 0.24 mV, against a twin | ss_hot |
-| `cm_ringing` | 5 mV max | 0 mV | every corner |
-| `chargeamp_settling` | 250 ns max | 192.5 ns | ss_hot |
-| `lead_current_tap` | 1.96 to 2.04 | 2.002 | ff_cold |
-| `lead_previous_tap` | -1.02 to -0.98 | -1.005 | ff_hot |
-| `lead_previous_tap_bank_a` | -1.02 to -0.98 | -1.005 | ff_hot |
-| `lead_previous_tap_bank_b` | -1.02 to -0.98 | -1.004 | tt |
-| `lead_current_tap_mismatch` | 1.96 to 2.04 | 1.987 | ss_hot |
-| `lead_previous_tap_mismatch` | -1.02 to -0.98 | -1.016 | ss_hot |
-| `offset` | -20 to 20 mV | -3.86 mV | ss_cold |
-| `offset_sigma` | 1.5 mV max | 1.512 mV, missed | ss_cold |
-| `noise` (stretch) | 1.2 mV rms max | 2.35 mV rms, missed | tt at 105 C |
-| `density_typical` | 0.70 to 0.80 | 0.719 | tt |
-| `density` | 0.70 to 0.80 | 0.719 | tt, ss_hot, ff_cold, ff_hot |
-| `density_mismatch` | 0.70 to 0.80 | 0.703 | ss_hot |
-| `power` | 0.75 mW max | 0.493 mW | tt |
-| `model_agreement` | 0.04 max | 0.0156 | tt, ss_hot, ff_cold, ff_hot |
-| `model_quantization_noise` (stretch) | 0 dB min | -11.4 dB, missed | tt |
+| `cm_settling` | 5 mV max | 4.48 mV | ff_hot |
+| `cm_ringing` | 5 mV max | 4.48 mV | ff_hot |
+| `chargeamp_settling` | 250 ns max | 191.7 ns | ss_hot |
+| `lead_current_tap` | 1.96 to 2.04 | 1.998 | ss_cold |
+| `lead_previous_tap` | -1.02 to -0.98 | -0.996 | ff_cold |
+| `lead_previous_tap_bank_a` | -1.02 to -0.98 | -1.003 | tt |
+| `lead_previous_tap_bank_b` | -1.02 to -0.98 | -0.996 | ff_cold |
+| `lead_current_tap_mismatch` | 1.96 to 2.04 | 1.995 | ss_hot |
+| `lead_previous_tap_mismatch` | -1.02 to -0.98 | -1.004 | ss_hot |
+| `offset` | -20 to 20 mV | 2.66 mV | ss_cold |
+| `offset_sigma` | 1.5 mV max | 1.285 mV | ss_cold |
+| `short_after_feedback` | 0.1 ns min | 0.274 ns | ff_cold |
+| `noise` (stretch) | 1.2 mV rms max | 2.32 mV rms, missed | tt at 105 C |
+| `density_typical` | 0.70 to 0.80 | 0.734 | tt |
+| `density` | 0.70 to 0.80 | 0.719 | ff_cold, ff_hot |
+| `density_mismatch` | 0.70 to 0.80 | 0.6875 in 2 of 10 samples, missed | ss_hot |
+| `power` | 0.75 mW max | 0.504 mW | tt |
+| `model_agreement` | 0.04 max | 0.0156 | ff_cold, ff_hot |
+| `model_quantization_noise` (stretch) | 0 dB min | -13.0 dB, missed | tt |
 | `sequencer_bench` | 0 max | 0 | no corner |
 | `sequencer_reset` | 0 max | 0 | no corner |
 | `sequencer_routing` | 0 max | 0 | no corner |
 | `sequencer_setup` | 0 ns min | 9.359 ns | slow |
 | `sequencer_hold` | 0 ns min | 0.246 ns | fast |
 
-`cm_settling` was taken against an undisturbed twin of the amplifier, not
-against vcm as the row asks. In the whole CI run of revision be06ed6, whose
-circuits and benches equal those of 85ecfed, the settled output common mode
-lay 18 to 40 mV below vcm (`cmfb.cm_offset_mv`), so the figure above does
-not show the row met (*titanratesense design failures*, 1.6).
-
-`offset_sigma` is missed at ss_cold and stands in `signoff/pending`. Its
-budget and the three redesigns are given in *titanratesense offset budget*.
-The two stretch rows are printed unmet.
+`density_mismatch` misses in two of its ten samples at ss_hot, which give 44
+ones of 64 where the window starts at 45 (*titanratesense design failures*,
+1.23). The other eight lie from 45 to 48, and the nominal loop gives 46 to
+47 of 64 at the five corners. The two stretch rows are printed unmet.
 
 The drawn core's own configuration (`signoff/chargeamp.toml`) ended SIGNOFF
-PASS in the same run, with no DRC violation, an LVS match, and 63.8 dB of
-`ota_gain` and 192.2 ns of `chargeamp_settling` at worst (ss_hot) on the
+PASS in the same run, with no DRC violation, an LVS match, and 63.3 dB of
+`ota_gain` and 191.7 ns of `chargeamp_settling` at worst (ss_hot) on the
 extracted cells.
+
+RELEASE_PLACEHOLDER
 
 ## Set-up
 
@@ -101,9 +100,9 @@ loads):
     make test
 
 Run one nominal closed loop, or one nominal `front` run, at the typical
-corner. Both targets pass `--samples 0`, so no mismatch samples are run. The
-`loop` run at tt took 671 CPU seconds in the whole CI run of revision
-7c9ecb4:
+corner. Both targets pass `--samples 0`, so no mismatch samples are run. In
+the whole CI run of revision 71b31d7 the `loop` run at tt took 254 CPU
+seconds and the `front` run 39 CPU seconds:
 
     make loop-tt
     make front-tt
