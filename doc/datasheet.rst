@@ -603,6 +603,13 @@ runs at the same corner and compares its density with the transistor loop.
 The logic bench and the flow script are command benches that no corner
 bears on.
 
+The release bars were run with ``signoff run --release`` on both
+configurations in the clean clone of the whole CI run of revision 71b31d7.
+The drawn core's configuration ended SIGNOFF PASS. The channel's ended
+SIGNOFF FAIL, because ``density_mismatch`` is open (section 10) and not out
+of reach, and no other row or check failed. This revision is therefore not
+release 1.0 of the sense channel.
+
 9.2 Planted faults
 ------------------
 

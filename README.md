@@ -83,7 +83,11 @@ PASS in the same run, with no DRC violation, an LVS match, and 63.3 dB of
 `ota_gain` and 191.7 ns of `chargeamp_settling` at worst (ss_hot) on the
 extracted cells.
 
-RELEASE_PLACEHOLDER
+`signoff run --release` on both configurations, in the clean clone of that
+run, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and
+SIGNOFF FAIL for the channel (`signoff/titanratesense.toml`), held by
+`density_mismatch` alone, which is open and not out of reach. No release of
+the sense channel is cut at this revision.
 
 ## Set-up
 
