@@ -328,7 +328,8 @@ the fix follow the symptom.
    design is drawn: the tail is ten W 2 fingers and each sink six, the unit
    of the nbias diodes in the bias tree (W 2, fed by two PMOS units), and a
    pair of single-finger inverters on each side of the CMFB row delays the
-   top-plate phases by about 1 ns. At ss_hot the error is 1.1 mV. The fast
+   top-plate phases by 0.35 to 0.38 ns at tt (half supply to half supply, on
+the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fast
    corners keep the least room (4.5 mV of 5 at ff_hot), where the hold-side
    switches' channel charge is largest. The drawn OTA gains 16 MOSFETs in
    the channel (eight a cell) and its DC gain at ss_hot moves from 63.8 to

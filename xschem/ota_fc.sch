@@ -736,4 +736,4 @@ C {lab_pin.sym} 2040 2030 0 0 {name=l928 lab=late_m}
 C {lab_pin.sym} 2000 2000 0 0 {name=l929 lab=late_b_m}
 C {lab_pin.sym} 2040 1970 0 0 {name=l930 lab=vdd}
 C {lab_pin.sym} 2040 2000 0 0 {name=l931 lab=vdd}
-T {kit inverter sizes, so the top-plate switches open about 1 ns after the cmfb-side ones} 200 2040 0 0 0.2 0.2 {}
+T {kit inverter sizes, so the top-plate switches open about 0.4 ns after the cmfb-side ones at tt} 200 2040 0 0 0.2 0.2 {}
