@@ -644,10 +644,10 @@ four faults, all of which were caught in the whole CI run of revision
 ----------------------
 
 Runs too long for CI are make targets whose results are written into their
-own documents, misses included. Of 40 loop samples at ss_hot on the design
-before the common-mode fix, 39 meet the density window and one gives 44 of
-64 (*titanratesense loop mismatch record*), and that record has not been
-run on the present design. The model's offset sweep at 1.62 V keeps the 96-period density in
+own documents, misses included. Of 40 loop samples at ss_hot on the present
+design, 38 meet the density window and two give 44 of 64 (*titanratesense
+loop mismatch record*), against 39 of 40 before the common-mode fix. The
+model's offset sweep at 1.62 V keeps the 96-period density in
 the window from -1.75 to +6.0 mV, which puts 87.6 % (at the ss_cold sigma)
 and 90.7 % (at the ss_hot sigma) of parts inside (*titanratesense loop
 model*, section 4). The crossed corners and the offset budget have documents
@@ -767,13 +767,14 @@ the sign-off configuration.
        the window's 0.70, and the other eight 45 to 48, after the
        common-mode fix, the route loads and the gated stator short
        (*titanratesense design failures*, 1.23). The counts do not follow the
-       offsets of the same samples. The 40-sample loop record has not been
-       run on the present design. The row stands in the pending list.
+       offsets of the same samples. The 40-sample loop record misses in the
+       same two samples and meets the other 38. The row stands in the
+       pending list.
    * - Loop yield at 1.62 V
      - In the whole CI run of revision 71b31d7, 8 of the 10 loop samples at
-       ss_hot lie in the density window. The 40-sample record, on the design
-       before the common-mode fix, had 39 of 40 (*titanratesense loop
-       mismatch record*). The model's offset sweep keeps the 96-period
+       ss_hot lie in the density window, and 38 of 40 in the 40-sample
+       record of the present design (*titanratesense loop mismatch
+       record*), against 39 of 40 before the common-mode fix. The model's offset sweep keeps the 96-period
        density in the window from -1.75 to +6.0 mV of added offset
        (*titanratesense loop model*, section 4), which at the offset sigmas
        of the present design, 1.285 mV (ss_cold) and 1.281 mV (ss_hot) with

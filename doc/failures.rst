@@ -348,8 +348,12 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    sample 7, at 48, 1.74 and 0.42 mV), so one count of the 64 turns on more
    than the static offset. With the ideal loop's own error leaving one to two
    counts of room on the low side (design review of the architecture,
-   finding 22), a set of ten samples misses with a probability that the
-   40-sample record must measure again. Not fixed. The row stands in
+   finding 22), one count decides. The 40-sample record on the present
+   design (``make loop-mismatch``, revision 3a1301f, *titanratesense loop
+   mismatch record*) gives 44 ones in 2 samples (5 and 8), 45 in 4, 46 in
+   17, 47 in 4 and 48 in 13, so about one sample in twenty misses and a set
+   of ten holds a miss about four times in ten; the record of the earlier
+   design had 1 of 40 below. Not fixed. The row stands in
    ``signoff/pending``.
 
 2. Benches and simulation

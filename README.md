@@ -76,7 +76,9 @@ every corner, the planted faults and the time of every whole CI run.
 `density_mismatch` misses in two of its ten samples at ss_hot, which give 44
 ones of 64 where the window starts at 45 (*titanratesense design failures*,
 1.23). The other eight lie from 45 to 48, and the nominal loop gives 46 to
-47 of 64 at the five corners. The two stretch rows are printed unmet.
+47 of 64 at the five corners. Over 40 samples (`make loop-mismatch`) the
+same two miss and 38 meet the window. The two stretch rows are printed
+unmet.
 
 The drawn core's own configuration (`signoff/chargeamp.toml`) ended SIGNOFF
 PASS in the same run, with no DRC violation, an LVS match, and 63.3 dB of
