@@ -356,6 +356,27 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    design had 1 of 40 below. Not fixed. The row stands in
    ``signoff/pending``.
 
+1.24 Stator short overlapping the end of feedback
+   ``st_short`` rose on the edge on which ``fb`` fell, and the short's PMOS
+   gate is one inverter from the phase bridge while the stator pull-downs
+   turn off two stages and the pull-ups three stages after ``fb``. With the
+   real driver in ``seqcheck`` the short's first gate crossed half supply
+   0.23 to 0.44 ns before the last stator driver gate was off (-0.28 ns at
+   tt, -0.61 ns at tt with the route loads of 1.25), so every period vdd
+   reached vss through a pull-up, both stators and a pull-down. The driver
+   now closes the short only when all four driver gates read off (a NOR of
+   the pull-down gates, a four-input NAND with a weak NMOS stack, and an
+   inverter). The gap is 0.27 ns (ff_cold) to 0.80 ns (ss_hot) on the
+   schematic, held by ``short_after_feedback`` at 0.1 ns or more
+   (*titanratesense phase timing*).
+
+1.25 Phase nets without route load
+   The schematics had no wire capacitance between the phase buffers and the
+   blocks, so every phase edge was faster than drawn wires allow. Every phase
+   and complement now carries an estimated 23, 46 or 69 fF at the buffers.
+   At tt this moved b1 of ``front`` from -1.0038 to -1.0023 and the loop
+   from 46 to 47 ones of 64, and added about 15 % to the loop's time points.
+
 2. Benches and simulation
 =========================
 
@@ -664,6 +685,21 @@ schematic.
    fingers, the OTA's vss joined the core's only through the substrate, which
    the LVS check of the core reported. A metal 1 strap from the sink ring up
    to y = -7.8 um at the old x restores the landing.
+
+4.11 Kit inverters flattened into the OTA
+   The refresh-delay inverters were first placed as sky130_fd_sc_hd cells
+   (a tap cell and two ``inv_1``) and flattened with the OTA. The flat cell
+   lost the standard-cell marker that Magic writes only for the cells' own
+   boundaries, so the devices read back from GDS as ordinary transistors and
+   Magic reported 36 diffusion contacts 0.05 um from a gate against 0.055 um
+   (licon.11). The delay now uses single-finger devices from the kit's
+   generators in guard rings (4.10).
+
+4.12 CMFB riser on the tail's centre drain
+   With the tail as ten W 2 fingers, its centre column at x = 0 became a
+   drain with a via stack, and the metal 2 riser of cmfb ran over it at the
+   same x. LVS found cmfb joined to the tail net. The riser now runs at
+   x = 0.645, over a gate, and the cmfb port label moved with it.
 
 5. Model
 ========
