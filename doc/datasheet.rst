@@ -396,7 +396,7 @@ images of each other outside the input pair.
 Both drawn cells are signed off in their own configuration of kind analog,
 ``signoff/chargeamp.toml``, which includes the locked limits of the drawn
 core. The following table gives its DRC and LVS results from ``signoff run
-signoff/chargeamp.toml --only drc,lvs`` on revision 71b31d7. The sizes are
+signoff/chargeamp.toml`` in the whole CI run of revision 71b31d7. The sizes are
 the bounding boxes of the top cells over every layer, as the layout scripts
 print them, and the wiring capacitances are summed from the netlists of
 ``signoff extract signoff/chargeamp.toml`` of the same revision (capacitance
