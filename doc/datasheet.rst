@@ -735,6 +735,13 @@ machine.
      - 144 (ngspice analysis alone)
      - 38.8
      - 4.2
+   * - 88f1a07
+     - same netlists and benches as 71b31d7, documents changed, nothing else
+       on the machine; every figure equal to that run
+     - 21.5
+     - not recorded
+     - 40.5
+     - 4.8
 
 Every run is within the 120-minute limit. The run of revision 71b31d7, on a
 clean clone with an empty HOME, exited 0 in 1,192 s, of which the channel's

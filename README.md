@@ -85,6 +85,12 @@ PASS in the same run, with no DRC violation, an LVS match, and 63.3 dB of
 `ota_gain` and 191.7 ns of `chargeamp_settling` at worst (ss_hot) on the
 extracted cells.
 
+A second whole `.ci/run`, on a clean clone of revision 88f1a07 (which differs
+from 71b31d7 in documents and a schematic text line only, with the same
+netlists), exited 0 in 21.5 minutes with every figure of its `values.csv`
+equal to the run above; there `loop` at tt took 287 CPU seconds and `front`
+40 CPU seconds.
+
 `signoff run --release` on both configurations, in the clean clone of that
 run, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and
 SIGNOFF FAIL for the channel (`signoff/titanratesense.toml`), held by
