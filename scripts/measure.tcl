@@ -99,6 +99,19 @@ proc measure::crossings {times values threshold direction} {
     return $result
 }
 
+# Index of the period holding time t: the last start at or before it.
+proc measure::period_index {starts t} {
+    if {[llength $starts] == 0 || $t < [lindex $starts 0]} {
+        error "measure: time $t lies before the first period"
+    }
+    set index 0
+    foreach start $starts {
+        if {$start > $t} break
+        incr index
+    }
+    return [expr {$index - 1}]
+}
+
 # Value at time t, interpolated linearly; t must lie inside the record.
 proc measure::sample {times values t} {
     set count [llength $times]

@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts post_front.tcl]
 source [file join $root scripts post_loop.tcl]
+source [file join $root scripts post_cm_channel.tcl]
 
 set passed 0
 set failed 0
