@@ -9,6 +9,7 @@ charge amplifier output common-mode step and SC CMFB recovery
 .param ts    = {32*tclk}
 .param edge  = 1n
 .param tstep = {30*tclk + 10n}
+.param ramp  = 20n
 
 * ------------------------------------------------------------------------------
 * supply, bias and phases
@@ -17,7 +18,7 @@ charge amplifier output common-mode step and SC CMFB recovery
 * while cmfb_rfsh runs from start 20 to start 30 of every period.
 Vdd     vdd     0  {vdd}
 Iref    vdd  iref  10u
-Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vdd 0 bias_tree
+Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vcm_electrode vdd 0 bias_tree
 
 Vrf     s_rf    0  pulse(0 {vdd} {20*tclk} {edge} {edge} {10*tclk - edge} {ts})
 Vrfb    s_rfb   0  pulse({vdd} 0 {20*tclk} {edge} {edge} {10*tclk - edge} {ts})
@@ -31,12 +32,15 @@ Rhi     s_hi    hi      1k
 * ------------------------------------------------------------------------------
 * stepped charge amplifier
 * ------------------------------------------------------------------------------
-* A -1 V step through 20 fF onto cmfb lifts the output common mode by about
+* A -1 V step through 77 fF onto cmfb lifts the output common mode by about
 * 200 mV once the CM loop has pulled cmfb back. The injection capacitor is
-* MIM so that the step tracks Cc over the corners.
-Vinj    s_inj   0  pwl(0 0 {tstep} 0 {tstep + edge} -1)
+* MIM so that the step tracks Cc over the corners. The step ramps over
+* 20 ns, because a 1 ns edge couples straight across Cc and pulls both
+* outputs 28 mV below vcm (ss_cold) before the CM loop can act, which the
+* excursion below would read as overshoot.
+Vinj    s_inj   0  pwl(0 0 {tstep} 0 {tstep + ramp} -1)
 Rinj    s_inj   inj     1k
-XCinj   inj     cmfb_s  sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+XCinj   inj     cmfb_s  sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 
 Xcas    cap_s cam_s outp_s outm_s sump_s sumn_s cmfb_s vcm hi lo
 +       hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi rfsh rfsh_b nbias_ca pbias_ca ncas_ca pcas_ca vdd 0 chargeamp
@@ -63,9 +67,9 @@ tran 1n 14.2u 0 2n
 
 * The step lands at 2010 ns, 10 ns after a refresh ends. The common mode is
 * judged from the end of each refresh (start 30 + 10 ns) to the start of the
-* next (start 20), where both amplifiers are in use. Inside the refresh
-* window the CMFB capacitors are being switched while the charge amplifier
-* sits in reset and nothing samples its output.
+* next (start 20), outside the refresh window. Both amplifiers stay in reset
+* here, so this bench shows the CM loop alone; cm_channel judges the common
+* mode where the amplifiers are in use.
 let cm = 1e3*(0.5*(v(outp_s) + v(outm_s)) - v(vcm))
 let bias = 1e3*(v(cmfb_s) - v(nbias_ca))
 let period = 2133.333n

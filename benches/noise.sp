@@ -15,7 +15,7 @@ noise at the comparator input from .noise plus kT/C terms
 * ------------------------------------------------------------------------------
 Vdd     vdd     0     {vdd}
 Iref    vdd     iref  10u
-Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vdd 0 bias_tree
+Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vcm_electrode vdd 0 bias_tree
 
 Vlo     lo_src  0     0
 Vhi     hi_src  0     {vdd}

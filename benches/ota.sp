@@ -8,7 +8,7 @@ ota_fc open-loop DC gain with the charge amplifier load
 * ------------------------------------------------------------------------------
 Vdd     vdd  0     {vdd}
 Iref    vdd  iref  10u
-Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vdd 0 bias_tree
+Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vcm_electrode vdd 0 bias_tree
 
 * CMFB held idle
 Vrfsh   rfsh_src   0  0

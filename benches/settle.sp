@@ -21,7 +21,7 @@ Vdd     vdd     0  {vdd}
 Vddca   vdd_ca  0  {vdd}
 Vddld   vdd_ld  0  {vdd}
 Iref    vdd  iref  10u
-Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vdd 0 bias_tree
+Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vcm_electrode vdd 0 bias_tree
 
 * ------------------------------------------------------------------------------
 * phases of period 0, 1 ns edges through 1 kOhm

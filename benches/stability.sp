@@ -9,7 +9,7 @@ charge amplifier and lead loop gain in the signal phase
 * ------------------------------------------------------------------------------
 Vdd     vdd   0     {vdd}
 Iref    vdd   iref  10u
-Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vdd 0 bias_tree
+Xbias   iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld nbias_cmp vcm_electrode vdd 0 bias_tree
 
 Vlo     lo_src  0  0
 Vhi     hi_src  0  {vdd}
@@ -216,7 +216,9 @@ Lcmlr   flr   cmfb_lr 1e9
 .nodeset v(vcm)={0.53*vdd} v(iref)=0.73
 + v(nbias_ca)=0.73 v(pbias_ca)={vdd-0.67} v(ncas_ca)=1.21 v(pcas_ca)={vdd-1.07}
 + v(nbias_ld)=0.71 v(pbias_ld)={vdd-0.64} v(ncas_ld)=1.12 v(pcas_ld)={vdd-1.0}
-+ v(nbias_cmp)=0.73
++ v(nbias_cmp)=0.73 v(vcm_electrode)={0.55*vdd}
++ v(xbias.nbias_ca_tail)=0.4 v(xbias.ncas_ca_unit)=0.4 v(xbias.nbias_ld_tail)=0.35
++ v(xbias.nbias_ca_feed)={vdd-0.3} v(xbias.ncas_ca_feed)={vdd-0.3} v(xbias.nbias_ld_feed)={vdd-0.3}
 + v(outp)={0.53*vdd} v(outm)={0.53*vdd} v(routp)={0.53*vdd} v(routm)={0.53*vdd}
 + v(r_outp)={0.53*vdd} v(r_outm)={0.53*vdd} v(l_outp)={0.53*vdd} v(l_outm)={0.53*vdd}
 + v(ld_outp)={0.53*vdd} v(ld_outm)={0.53*vdd}

@@ -263,7 +263,9 @@ the fix follow the symptom.
 1.22 Output common mode below vcm on the drawn core
    The ``cmfb`` bench now takes its error against vcm, with one charge
    amplifier and no twin, over the sixth period after the step outside the
-   refresh window (start 30 to start 20), where the amplifiers are in use.
+   refresh window (start 30 to start 20). Both amplifiers sit in reset there
+   with static phases, so the bench judges the CM loop alone and not the
+   common mode where the amplifiers are in use, which 1.26 takes up.
    On the extracted core of revision 7ffe4b7 (``signoff sim
    signoff/titanratesense.toml cmfb --corner CORNER --samples 0``) the output
    common mode lay 19 to 40 mV below vcm: error 33.4 mV (tt), 39.9 mV
@@ -353,8 +355,11 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    mismatch record*) gives 44 ones in 2 samples (5 and 8), 45 in 4, 46 in
    17, 47 in 4 and 48 in 13, so about one sample in twenty misses and a set
    of ten holds a miss about four times in ten; the record of the earlier
-   design had 1 of 40 below. Not fixed. The row stands in
-   ``signoff/pending``.
+   design had 1 of 40 below. After the common-mode fix of 1.26 the ten
+   samples give 46, 45, 45, 45, 47, 47, 48, 46, 46 and 47 ones (``signoff run
+   signoff/titanratesense.toml`` in the work tree of that fix), so the row
+   is met with three samples at 45, one count inside the window, and it
+   left ``signoff/pending``. The 40-sample record was not run again.
 
 1.24 Stator short overlapping the end of feedback
    ``st_short`` rose on the edge on which ``fb`` fell, and the short's PMOS
@@ -376,6 +381,136 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    and complement now carries an estimated 23, 46 or 69 fF at the buffers.
    At tt this moved b1 of ``front`` from -1.0038 to -1.0023 and the loop
    from 46 to 47 ones of 64, and added about 15 % to the loop's time points.
+
+1.26 Output common mode off vcm where it is sampled
+   The ``cm_channel`` bench runs the whole channel under its co-simulated
+   sequencer with the mass held at null, puts 10 fC of each sign onto both
+   CMFB nodes at mid 30, and reads each common mode against vcm where the
+   next stage takes the output (mid 1 and start 9 for the charge amplifier,
+   start 9 for the lead) in the fifth and sixth periods after each step. On
+   the extracted core of revision e80ec85 (``signoff sim
+   signoff/titanratesense.toml cm_channel --corner CORNER --samples 0``) it
+   read 18.5 (tt), 13.8 (ss_cold), 14.2 (ss_hot), 23.0 (ff_cold) and
+   26.4 mV (ff_hot) on the charge amplifier and 11.3, 7.3, 16.5, 11.4 and
+   15.6 mV on the lead, against 5 mV. The ``cmfb`` bench gave 1.7 to 4.5 mV
+   on the same design, because it has no electrodes, no rotor step and no
+   phases but the refresh.
+
+   Three causes were found. The electrodes went to vcm itself, so the rotor's
+   0.42 pC pulled vcm down by 14 mV (tt) to 20 mV (ff_hot) at start 19, one
+   clock before the refresh stored it, and at ff_hot the rotor at vdd leaked
+   through the off hold switches and lifted vcm by 17 mV during CDS. The
+   rotor step lifts the amplifier inputs by about 0.2 V, the tail then draws
+   more current through its output conductance, and the sinks' gate must fall
+   by 1.7 mV (DC, extracted OTA at tt), which cmfb, floating on Cc of 50 fF
+   against about 150 fF of sink gates, reached only with the output 6 to
+   8 mV lower. Last, the SC CMFB leaves the output at vcm plus (cmfb - nbias),
+   and the nbias unit ran at other drain voltages than the tail, the sinks
+   and the fold sources, so cmfb - nbias spread from -0.8 (ff_hot) to
+   +5.4 mV (ss_cold) at DC. The lead's nbias feed mirrored the charge
+   amplifier's PMOS reference through a W 0.75 NMOS against W 1, and its
+   spread reached -4.2 (ss_hot) to +8.8 mV (ff_cold).
+
+   Attempts, on copies of the ``cm_channel`` run decks of revision e80ec85
+   with the extracted netlists edited (a throwaway script outside the
+   repository), then drawn. Worst charge-amplifier and lead figures in mV:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 12 12 12 12 12
+
+      * - Design
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - 1. Electrodes held on a divider of their own
+        - 6.7 / 0.8
+        - not run
+        - not run
+        - not run
+        - not run
+      * - 2. As 1, Cc and Cs three times larger
+        - 1.9 / 2.9
+        - 4.0 / 2.3
+        - not run
+        - not run
+        - 4.7 / 3.0
+      * - 3. As 1, Cc and Cs four times larger
+        - 2.2 / 3.1
+        - 4.3 / 2.6
+        - not run
+        - not run
+        - 4.0 / 3.1
+      * - 4. As 2, Cs across Cc between refreshes and off in the refresh
+        - 2.3 / 3.4
+        - 5.3 / 3.7
+        - not run
+        - not run
+        - 4.2 / 2.7
+      * - 5. As 2, cmfb also on the tail gates
+        - 5.2 / 1.1
+        - 3.7 / 0.6
+        - not run
+        - not run
+        - 7.6 / 1.4
+      * - 6. As 2, nbias diodes of both OTAs under an input-pair replica
+          with its gate at vcm
+        - 8.5 / 2.5
+        - 10.2 / 6.6
+        - not run
+        - not run
+        - 7.9 / 0.9
+      * - 7. As 3, nbias diodes of both OTAs under an input-pair replica
+          with its gate at vcm + 0.05 vdd, the charge amplifier's feed
+          cascoded like the folds
+        - 1.7 / 3.0
+        - 3.0 / 2.7
+        - 3.9 / 4.9
+        - 3.4 / 8.6
+        - 2.8 / 2.9
+      * - 8. As 7, the lead fed from its own PMOS reference, cascoded, with
+          a replica at vcm
+        - 1.7 / 0.5
+        - 3.0 / 1.4
+        - 3.9 / 1.5
+        - 3.5 / 2.3
+        - 2.9 / 1.8
+      * - 9. As 8, the sinks' cascode bias from an nbias unit fed its own
+          current
+        - 2.7 / 0.4
+        - 2.9 / 1.4
+        - 2.0 / 1.5
+        - 2.7 / 2.4
+        - 2.8 / 1.9
+      * - 9, drawn, inputs down between Cs and Cc
+        - 4.1 / 0.5
+        - 4.0 / 1.3
+        - 3.1 / 1.5
+        - 4.7 / 2.4
+        - 4.7 / 1.9
+      * - 9, drawn, inputs on metal 5 over Cs
+        - 3.4 / 0.4
+        - 3.4 / 2.0
+        - 2.5 / 2.2
+        - 3.9 / 1.4
+        - 3.8 / 0.9
+
+   Attempt 5 raised the rotor shift, attempt 4 moved the static error the
+   wrong way at ss_cold, and attempt 6 left the fold sources and their feed
+   at different drain voltages, about 5 mV of cmfb at every corner. The first drawn design coupled each input to
+   cmfb by 1.66 fF, which at the 0.2 V rotor rise cost about 1.5 mV, so the
+   inputs now cross the capacitor row on metal 5 over Cs (0.08 fF). The fix
+   is design 9, drawn: the electrodes hold at ``vcm_electrode``, a divider of
+   10.6 kOhm units (8.5 uA) with 7 pF; Cc is 190 fF and Cs 590 fF; each
+   nbias diode sits under an input-pair replica, at vcm + 0.05 vdd (half the
+   rotor rise) for the charge amplifier and at vcm for the lead; both nbias
+   feeds and the charge amplifier's ``ncas`` feed are cascoded at the fold
+   density, and ``ncas_ca`` stands on an nbias unit, so the sinks sit at the
+   diode's drain voltage. The rotor step still moves the charge amplifier's
+   common mode by about 3.2 mV between its two samples, which is what is
+   left of the 5 mV.
 
 2. Benches and simulation
 =========================
@@ -540,6 +675,14 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    samples move by up to 0.06 mV in offset. Not fixed. Over 80 mismatch
    samples the whole CI run of revision 85ecfed held b1 from -1.016 to
    -0.993 against -1.02 to -0.98, so the spread uses part of a small margin.
+
+2.18 Injection edge read as overshoot in ``cmfb``
+   With Cc at 190 fF the 1 ns injection edge of ``cmfb`` coupled straight
+   across Cc and pulled both outputs 28 mV below vcm (ss_cold, schematic)
+   before the CM loop could act, and the bench read that as an excursion
+   past the target: ``cm_ringing`` 6.4 to 27.7 mV at the five corners. The
+   injection now ramps over 20 ns, which gave 1.7 mV at ss_cold, and its
+   capacitor is 77 fF so that the step stays about 200 mV.
 
 3. Sequencer
 ============

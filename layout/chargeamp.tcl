@@ -394,21 +394,31 @@ foreach dir {1 -1} {
 # mirror images outside it. The route then goes out to the side of the OTA
 # before it turns down, because a down leg near the first one shields part of
 # its fringe field: at 1.9 um the two legs left cap 0.18 fF above cam to vss
-# in the extracted core. Above the OTA's CMFB capacitors it turns in, and
-# goes down past them to the reset gate and Cf.
+# in the extracted core. Above the OTA's CMFB capacitors it turns in and
+# crosses them on metal 5 over the centre of Cs, then goes on down to the
+# reset gate and Cf. Keep the leg away from the cmfb track and the Cc strips,
+# because cmfb floats between refreshes: a leg on metal 4 between Cs and Cc
+# took 1.66 fF to cmfb.
 set input_end  8.6
 set input_out  20.0
+set input_over 7.2
 set input_down 10.5
 set input_jog  -27.5
+set input_via  [expr {$ota_bottom - 1.0}]
 set land [region_y 1 $land_y]
 foreach side {-1 1} tag {m p} input {inp inm} {
     lassign [dict get $ota_spot $input] layer port_x port_y
     set x  [expr {$side * $input_end}]
+    set xo [expr {$side * $input_over}]
+    set xd [expr {$side * $input_down}]
     set xc [expr {$side * $column(c3)}]
     stack $x $port_y m2 m4
     route m4 0.4 $x $port_y $x 0 [expr {$side * $input_out}] 0 \
-        [expr {$side * $input_out}] $input_jog [expr {$side * $input_down}] $input_jog \
-        [expr {$side * $input_down}] $land $xc $land
+        [expr {$side * $input_out}] $input_jog $xo $input_jog
+    contact via4 $xo $input_jog
+    route m5 1.6 $xo $input_jog $xo $input_via
+    contact via4 $xo $input_via
+    route m4 0.4 $xo $input_via $xd $input_via $xd $land $xc $land
 
     # reset gate over the Cf column
     set x [expr {$side * ($column(c3) + 0.5 * $slice)}]

@@ -56,7 +56,8 @@ set hold_track   -30.4
 set nbias_track  -31.2
 set cmfb_track   -32.0
 
-set cap_y -37.5
+# top edge of the MIM layer, 1.45 um below the cmfb track (rule 1.34 um)
+set cap_top -33.6
 
 # ------------------------------------------------------------------------------
 # input pair M1 M2
@@ -223,6 +224,12 @@ foreach side {-1 1} name {M8 M9} sink {M10 M11} {
     # ncas up to a line above the pair
     contact via1 $x [expr {$cascode_y + [pad_y 8 n]}]
     vwire m2 $x [expr {$cascode_y + [pad_y 8 n]}] $ncas_y
+
+    # The chargeamp runs its inputs down over the sinks on metal 4, and this
+    # vss plate keeps their fringe field off the cmfb gates.
+    rect m3 [expr {$side * ($sink_x - 4.2)}] [expr {$sink_y - 1.9}] \
+        [expr {$side * ($output_x - 0.6)}] [expr {$sink_y + 1.9}]
+    stack [expr {$side * 20.0}] [expr {$sink_y - 1.63}] m1 m3
 
     # cmfb on the gate contacts, down to the cmfb line
     set ends [lsort -real [list [finger $xs $sink_nf 1 0] [finger $xs $sink_nf 1 [expr {$sink_nf - 1}]]]]
@@ -545,33 +552,48 @@ foreach side {-1 1} tag {m p} orient {h 0} {
 # ------------------------------------------------------------------------------
 # CMFB capacitors
 # ------------------------------------------------------------------------------
-# Cc (C1, C2) 4.8 um square and Cs (C3, C4) 8.5 um square, mirrored with the
-# switches. The generator's bottom plate is the whole metal 3 block, and its
-# top plate the metal 4 over the MIM layer.
-device XC1 sky130_fd_pr__cap_mim_m3_1  4.0 $cap_y {w 4.8 l 4.8} h
-device XC3 sky130_fd_pr__cap_mim_m3_1 14.5 $cap_y {w 8.5 l 8.5} h
-device XC2 sky130_fd_pr__cap_mim_m3_1 -4.0 $cap_y {w 4.8 l 4.8}
-device XC4 sky130_fd_pr__cap_mim_m3_1 -14.5 $cap_y {w 8.5 l 8.5}
+# Cs (C3, C4) of W 12.8 L 22.6 beside the axis and Cc (C1, C2) of W 6.4 L 14.4
+# at the edges, all hanging from cap_top. The generator's bottom plate is the
+# whole metal 3 block with a strip to the east, its top plate the metal 4 over
+# the MIM layer, and its origin 0.73 um from the MIM centre. Extraction reads
+# W along x and L along y, and the generator draws w along x, so Cs, turned
+# to put its strip below, is drawn with w and l swapped.
+# The chargeamp brings outp and outm down on metal 4 over the Cc top plates
+# of the same nets, so the Cc strips face the axis. Its inputs cross the
+# tracks and Cs on metal 5 over the Cs centre, where a wide store riser
+# shields them from the cmfb track.
+set cs_x      7.2
+set cs_y      [expr {$cap_top - 11.3}]
+set cc_x      19.9
+set cc_y      [expr {$cap_top - 7.2}]
+set cmfb_drop 15.5
+set hold_via  -33.0
+set store_x   $cs_x
+set store_w   2.6
 
-foreach side {-1 1} {
-    # Cc bottom plate to cmfb
-    vwire m3 [expr {$side * 1.4}] [expr {$cap_y + 2.6}] $cmfb_track
+foreach side {-1 1} cc {XC2 XC1} cs {XC4 XC3} orient {0 h} {
+    device $cs sky130_fd_pr__cap_mim_m3_1 [expr {$side * $cs_x}] [expr {$cs_y - 0.73}] {w 22.6 l 12.8} 90
+    device $cc sky130_fd_pr__cap_mim_m3_1 [expr {$side * ($cc_x - 0.73)}] $cc_y {w 6.4 l 14.4} $orient
 
-    # Cc top plate to the output track, clear of the MIM layer by 1.34 um
-    hwire m4 $cap_y [expr {$side * 6.7}] [expr {$side * 8.86}] 0.5
-    contact via3 [expr {$side * 8.7}] $cap_y
-    vwire m3 [expr {$side * 8.7}] $cap_y $out_track
+    # Cc bottom plate to the cmfb track, drawn out to the strip
+    hwire m3 $cmfb_track [expr {$side * 4.8}] [expr {$side * ($cmfb_drop + 0.15)}]
+    vwire m3 [expr {$side * $cmfb_drop}] $cap_top $cmfb_track
 
-    # Cs bottom plate to the hold track, under the cmfb track
-    contact via2 [expr {$side * 3.1}] $hold_track
-    vwire m2 [expr {$side * 3.1}] -33.3 $hold_track 0.2
-    hwire m2 -33.3 [expr {$side * 3.1}] [expr {$side * 10.1}]
-    vwire m2 [expr {$side * 10.1}] -34.0 -33.3
-    contact via2 [expr {$side * 10.1}] -34.0
+    # Cc top plate to the output track
+    vwire m4 [expr {$side * $cc_x}] [expr {$cap_top - 0.5}] $out_track 0.5
+    contact via3 [expr {$side * $cc_x}] $out_track
+
+    # Cs bottom plate up to the hold track on metal 2, under the cmfb track
+    set x [expr {$side * 3.1}]
+    vwire m2 $x $hold_via $hold_track 0.2
+    contact via2 $x $hold_via
+    # As wide as the via landing: a step of 0.04 um there leaves a notch
+    # against the plate that fails the metal 3 and MIM spacing rules.
+    vwire m3 $x $cap_top $hold_via 0.38
 
     # Cs top plate to the store track
-    vwire m4 [expr {$side * 12.0}] -33.6 $store_track 0.5
-    contact via3 [expr {$side * 12.0}] $store_track
+    vwire m4 [expr {$side * $store_x}] [expr {$cap_top - 0.5}] $store_track $store_w
+    contact via3 [expr {$side * $store_x}] $store_track
 }
 
 # ------------------------------------------------------------------------------

@@ -17,14 +17,17 @@
 * bias and common mode
 * ------------------------------------------------------------------------------
 Xbias iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_ld
-+ nbias_cmp vdd vss bias_tree
++ nbias_cmp vcm_electrode vdd vss bias_tree
 
 * ------------------------------------------------------------------------------
 * electrodes
 * ------------------------------------------------------------------------------
+* The electrodes are held at a level of their own. On vcm, the rotor's charge
+* at the start of hold pulled vcm down by 14 to 20 mV one clock before the
+* CMFB refresh, which then stored the dip.
 Xdriver rotor stator_p stator_n cap cam q qb sense sense_b fb fb_b
 + rotor_hi rotor_hi_b rotor_lo rotor_lo_b st_short st_short_b st_vcm st_vcm_b
-+ vcm vdd vss electrode_driver
++ vcm_electrode vdd vss electrode_driver
 
 * ------------------------------------------------------------------------------
 * charge amplifier with CDS banks and lead taps

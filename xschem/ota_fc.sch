@@ -271,22 +271,22 @@ C {lab_pin.sym} 480 830 0 0 {name=l312 lab=tail}
 C {lab_pin.sym} 480 800 0 0 {name=l313 lab=vss}
 T {share the tail columns, gates on the tail} 160 840 0 0 0.2 0.2 {}
 T {switched-capacitor CMFB} 200 1330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=C1 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l69 lab=outp}
 C {lab_pin.sym} 200 1430 0 0 {name=l70 lab=cmfb}
-T {Cc 50 fF} 160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1400 0 0 {name=C2 model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
+T {Cc 190 fF: the pair is about 0.7 of the cmfb node, so cmfb follows the output closely between refreshes} 160 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 1370 0 0 {name=l73 lab=outm}
 C {lab_pin.sym} 460 1430 0 0 {name=l74 lab=cmfb}
-T {Cc 50 fF} 420 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1400 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {Cc 190 fF} 420 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1400 0 0 {name=C3 model=cap_mim_m3_1 W=12.8 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 0 {name=l77 lab=storep}
 C {lab_pin.sym} 720 1430 0 0 {name=l78 lab=holdp}
-T {Cs 150 fF corrects 0.75 of the CM error per refresh} 680 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1400 0 0 {name=C4 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {Cs 590 fF, three times Cc, corrects 0.7 of the CM error per refresh} 680 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1400 0 0 {name=C4 model=cap_mim_m3_1 W=12.8 L=22.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 1370 0 0 {name=l81 lab=storem}
 C {lab_pin.sym} 980 1430 0 0 {name=l82 lab=holdm}
-T {Cs 150 fF} 940 1440 0 0 0.2 0.2 {}
+T {Cs 590 fF} 940 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MRpn
 W=2
 L=0.15
