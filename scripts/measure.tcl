@@ -99,6 +99,18 @@ proc measure::crossings {times values threshold direction} {
     return $result
 }
 
+# Period starts, the rising edges of sense at half the supply, and the clock
+# that their mean spacing gives (32 clocks a period). At least needed starts
+# must be found; bench names the caller in the error.
+proc measure::period_starts {times sense supply needed bench} {
+    set starts [measure::crossings $times $sense [expr {$supply / 2.0}] rise]
+    if {[llength $starts] < $needed} {
+        error "$bench: [llength $starts] period starts, $needed needed"
+    }
+    set period [expr {([lindex $starts end] - [lindex $starts 0]) / ([llength $starts] - 1.0)}]
+    return [list $starts [expr {$period / 32.0}]]
+}
+
 # Index of the period holding time t: the last start at or before it.
 proc measure::period_index {starts t} {
     if {[llength $starts] == 0 || $t < [lindex $starts 0]} {

@@ -19,12 +19,7 @@ proc cm_channel_figures {path supply} {
     set lead   [measure::column $table lead_cm]
 
     # periods
-    set starts [measure::crossings $times $sense [expr {$supply / 2.0}] rise]
-    if {[llength $starts] < 8} {
-        error "cm_channel: [llength $starts] period starts, 8 needed"
-    }
-    set period [expr {([lindex $starts end] - [lindex $starts 0]) / ([llength $starts] - 1.0)}]
-    set clock  [expr {$period / 32.0}]
+    lassign [measure::period_starts $times $sense $supply 8 cm_channel] starts clock
     set margin [expr {0.03 * $clock}]
 
     # one charge step of each sign, 1 V through the injection capacitors

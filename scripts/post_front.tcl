@@ -21,12 +21,7 @@ proc front_figures {path supply} {
     set twin_sa    [measure::column $table twin_sa]
 
     # periods, the first rise of sense being period 0
-    set starts [measure::crossings $times $sense [expr {$supply / 2.0}] rise]
-    if {[llength $starts] < 9} {
-        error "front: [llength $starts] period starts, 9 needed"
-    }
-    set period [expr {([lindex $starts end] - [lindex $starts 0]) / ([llength $starts] - 1.0)}]
-    set clock [expr {$period / 32.0}]
+    lassign [measure::period_starts $times $sense $supply 9 front] starts clock
     set margin [expr {0.03 * $clock}]
 
     # the clamp sequence 0 0 X 0 0 X 0 follows the settling periods

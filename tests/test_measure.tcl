@@ -166,3 +166,10 @@ check cosim_clean {measure::cosim_in_step [file join $::cases cosim_clean.log]} 
 check_error cosim_behind {measure::cosim_in_step [file join $::cases cosim_behind.log]} "*behind vtime' 1 times*"
 check_error cosim_reversal {measure::cosim_in_step [file join $::cases cosim_reversal.log]} "*time reversal' 2 times*"
 check_error cosim_no_log {measure::cosim_in_step [file join $::cases no_such.log]} "*no simulator log*"
+
+# period starts: three rises of sense 3.2 us apart, so the clock is 100 ns
+set times {0 1e-9 1.6e-6 1.601e-6 3.2e-6 3.201e-6 4.8e-6 4.801e-6 6.4e-6 6.401e-6}
+set sense {0 1.8 1.8 0 0 1.8 1.8 0 0 1.8}
+check measure_period_clock {lindex [measure::period_starts $::times $::sense 1.8 3 test] 1} 1e-7 1e-15
+check measure_period_first {lindex [measure::period_starts $::times $::sense 1.8 3 test] 0 0} 0.5e-9 1e-15
+check_error measure_period_too_few {measure::period_starts $::times $::sense 1.8 4 test} "test: 3 period starts, 4 needed"
