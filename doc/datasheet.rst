@@ -57,7 +57,7 @@ comparator as well as the electrode driver.
                             | sky130_fd_sc_hd |--> dout, dout_valid
                             +-----------------+
 
-   iref --> bias_tree --> OTA and preamplifier biases, vcm
+   iref --> bias_tree --> OTA and preamplifier biases, vcm, electrode hold level
 
 3. Pins
 =======
@@ -85,7 +85,8 @@ table gives its pins in the order of the subcircuit.
      - reference current of 10 uA into the pin, mirrored by ``bias_tree``
    * - ``rotor``
      - output
-     - rotor electrode, at vss or vdd in sense and feedback, at vcm in hold
+     - rotor electrode, at vss or vdd in sense and feedback, at the
+       electrode hold level in hold
    * - ``stator_p``, ``stator_n``
      - analog
      - stator electrodes, on the charge-amplifier inputs while ``sense`` is
@@ -131,7 +132,7 @@ table gives its pins in the order of the subcircuit.
      - stators shorted together
    * - ``st_vcm``, ``st_vcm_b``
      - input
-     - stators and rotor at vcm
+     - stators and rotor at the electrode hold level (0.55 vdd, apart from vcm)
    * - ``cmfb_rfsh``, ``cmfb_rfsh_b``
      - input
      - switched-capacitor CMFB refresh of both OTAs
@@ -206,7 +207,7 @@ section 1, and the reasons for the edges in its section 2.
      - one stator at vdd, rotor and other stator at vss, exactly 8 clocks
    * - 18 to 31
      - hold
-     - stators shorted, then all electrodes at vcm, both amplifiers in
+     - stators shorted, then all electrodes at the hold level, both amplifiers in
        reset, CMFB refresh, preamplifier offset storage to mid 31
 
 The sequencer's reset holds both banks at the reset output. With ``rst_n``
@@ -264,8 +265,8 @@ from the ``values.csv`` of a sign-off run, named in the table's title.
 
 .. include:: datasheet_table.rst
 
-6. Offset and noise
-===================
+6. Offset, noise and common mode
+================================
 
 6.1 Offset
 ----------
@@ -291,7 +292,7 @@ design of revision 85ecfed would rise from 1.512 to 1.74 mV at ss_cold and
 from 1.326 to 1.57 mV at ss_hot, as computed from the budget's MIM terms and
 not simulated.
 
-The budget ran on the design before the redesigns. Four redesigns
+The budget ran on the design before the redesigns. Five redesigns
 followed it (section 7), and the following table gives the sigma of
 ``offset_mv`` over 40 fixed-seed mismatch runs at each step, as that section
 records it. The first two redesigns ran with the extracted OTA in a
@@ -325,21 +326,25 @@ schematic core, and the rest on the extracted core.
    * - Output common mode held at vcm, StrongARM threshold added
      - 1.03
      - 1.13
-   * - Route loads on the phases, gated stator short (present design)
+   * - Route loads on the phases, gated stator short
      - 1.29
      - 1.28
+   * - Common mode held near vcm where sampled (present design)
+     - 1.14
+     - 1.35
 
-The whole CI run of revision 71b31d7 gives the present design 1.285 mV at
-ss_cold and 1.281 mV at ss_hot against 1.5 mV, and its 80 samples lie from
--2.32 to 2.66 mV against the 20 mV limit. The offset includes the
+The whole CI run of revision 545a11f gives the present design 1.139 mV at
+ss_cold and 1.349 mV at ss_hot against 1.5 mV, and its 80 samples lie from
+-2.52 to 2.54 mV against the 20 mV limit. The offset includes the
 StrongARM's own threshold, which a second comparator in ``front`` measures
-under the same mismatch sample (0.21 and 0.25 mV sigma, referred). The
+under the same mismatch sample (0.16 and 0.21 mV sigma, referred). The
 fourth redesign was the common-mode fix of *titanratesense design failures*,
 1.22, which was not aimed at the offset: with the output common mode at vcm
 the charge amplifier's null output fell from 1.35 to 0.88 mV sigma at
-ss_cold. Without mismatch the offset is -0.07 to -0.12 mV at the five
-corners, the systematic offset of the drawn core, within its 0.2 mV
-budget.
+ss_cold. The fifth, the common-mode fix of 1.26, was not aimed at it either,
+and moved the sigma by -0.15 mV at ss_cold and +0.07 mV at ss_hot. Without
+mismatch the offset is -0.07 to -0.13 mV at the five corners, the
+systematic offset of the drawn core, within its 0.2 mV budget.
 
 6.2 Noise
 ---------
@@ -348,7 +353,7 @@ The noise row is a stretch row and an estimate, because ngspice has no
 periodic noise analysis. The ``noise`` bench holds each amplifier in the
 configuration it has when its output is sampled, integrates its ``.noise``
 from the CDS high-pass corner, and adds the kT/C terms that CDS does not
-cancel. The whole CI run of revision 71b31d7 gives 2.32 mV rms at tt, 1.8 V
+cancel. The whole CI run of revision 545a11f gives 2.21 mV rms at tt, 1.8 V
 and 105 C on the extracted core, against 1.2 mV, so the row is missed.
 The charge amplifier dominates because it sees about 450 fF at each input
 against Cf of 80 fF, a noise gain of about 7 (*titanratesense design
@@ -356,6 +361,80 @@ failures*, 1.12). In an earlier run on the extracted core the
 charge-amplifier term was 2.10 mV and the kT/C terms 0.92 mV of a 2.37 mV
 total. At the crossed corners the estimate is 1.65 to 2.63 mV
 (*titanratesense crossed corners*, section 4.1).
+
+6.3 Output common mode
+----------------------
+
+Each OTA holds its output common mode with a switched-capacitor CMFB: Cc
+(190 fF a side) couples the outputs to the sinks' gate ``cmfb``, and in the
+refresh (start 20 to start 30) Cs (590 fF a side), charged to vcm against
+nbias in the rest of the period, is placed across Cc. The output then
+settles at vcm plus the difference between cmfb and nbias. To hold that
+difference near zero at every corner, every nbias unit runs at the drain
+voltage of the devices it sets. Each nbias diode stands under a replica of
+the input pair at the pair's current density, with its gate at vcm + 0.05
+vdd for the charge amplifier (half the rotor's lift of its inputs) and at
+vcm for the lead. Both nbias feeds and the charge amplifier's ``ncas`` feed
+pass through cascodes at the fold density, the lead is fed from its own PMOS
+reference, and ``ncas_ca`` stands on an nbias unit fed its own current, so
+the sinks sit at the diode's drain voltage. The electrodes hold at
+``vcm_electrode``, a divider of their own with 7 pF, so that the rotor's
+charge at the start of hold does not reach vcm.
+
+The common mode is judged where the next stage takes each output. The
+``cm_channel`` bench runs the whole channel under the co-simulated sequencer
+with the mass held at null, puts 10 fC of each sign onto both CMFB nodes at
+mid 30, and reads each output against vcm just before mid 1 and start 9
+(charge amplifier) and start 9 (lead) in the fifth and sixth periods after
+each step. The ``cmfb`` bench steps the CMFB node of the charge amplifier
+alone, with both amplifiers in reset. The following table gives both, from
+the whole CI run of revision 545a11f on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 11 11
+
+   * - Row (mV)
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``cm_settling_chargeamp``
+     - 5 max
+     - 3.40
+     - 3.44
+     - 2.55
+     - 3.91
+     - 3.75
+   * - ``cm_settling_lead``
+     - 5 max
+     - 0.41
+     - 1.97
+     - 2.17
+     - 1.36
+     - 0.90
+   * - ``cm_settling``
+     - 5 max
+     - 0.93
+     - 0.17
+     - 0.95
+     - 1.89
+     - 1.64
+   * - ``cm_ringing``
+     - 5 max
+     - 0.93
+     - 0.80
+     - 0.00
+     - 1.89
+     - 1.64
+
+The rotor step lifts the charge amplifier's inputs by 0.2 V, and the tail
+then draws more current through its output conductance, so the charge
+amplifier's common mode falls by about 3.2 mV between its before-sample and
+its after-sample. That step is most of ``cm_settling_chargeamp``
+(*titanratesense design failures*, 1.26).
 
 7. Layout
 =========
@@ -378,7 +457,11 @@ tree, because the CMFB stores nbias as the sinks' gate level. The fold
 sources and the cascodes are a few wide fingers. Below the tail, the CMFB
 row holds the hold-side and top-plate refresh switches of both sides, and
 beside it on each side two single-finger inverters delay the top-plate
-phases so that the cmfb-side switches open first.
+phases so that the cmfb-side switches open first. The CMFB capacitors hang
+below that row, Cs (590 fF) beside the axis and Cc (190 fF) at the edges,
+and the core brings the amplifier inputs across them on metal 5 over Cs,
+away from the floating cmfb net (0.08 fF each, *titanratesense design
+failures*, 1.26).
 
 The core places the OTA as a subcell. Cf, the ``2C`` tap and the eight bank
 units form one array of two rows under the OTA, the m side on the left. The
@@ -396,7 +479,7 @@ images of each other outside the input pair.
 Both drawn cells are signed off in their own configuration of kind analog,
 ``signoff/chargeamp.toml``, which includes the locked limits of the drawn
 core. The following table gives its DRC and LVS results from ``signoff run
-signoff/chargeamp.toml`` in the whole CI run of revision 71b31d7. The sizes are
+signoff/chargeamp.toml`` in the whole CI run of revision 545a11f. The sizes are
 the bounding boxes of the top cells over every layer, as the layout scripts
 print them, and the wiring capacitances are summed from the netlists of
 ``signoff extract signoff/chargeamp.toml`` of the same revision (capacitance
@@ -410,8 +493,8 @@ only).
      - ``ota_fc``
      - ``chargeamp``
    * - Size
-     - 46.95 x 121.25 um (0.0057 mm2)
-     - 164.8 x 230.4 um (0.0380 mm2)
+     - 46.95 x 137.16 um (0.0064 mm2)
+     - 164.8 x 246.3 um (0.0406 mm2)
    * - DRC (kit's KLayout deck and Magic)
      - no violation
      - no violation
@@ -422,20 +505,25 @@ only).
      - 68 MOSFETs, 4 MIM capacitors
      - 136 MOSFETs, 18 MIM capacitors, 28 shorted dummy units
    * - Wiring capacitance, whole cell
-     - 732 fF
-     - 1958 fF
+     - 803 fF
+     - 2052 fF
    * - Wiring capacitance, inputs (inp and inm, cap and cam)
      - 7.44 and 7.22 fF
-     - 29.63 and 29.41 fF
+     - 37.42 and 37.20 fF
    * - Of which to vss
      - 2.349 and 2.351 fF
-     - 14.50 and 14.54 fF
+     - 17.02 and 17.06 fF
+   * - Of which to cmfb
+     - none extracted
+     - 0.077 and 0.078 fF
 
 The 0.22 fF by which each first input exceeds the second is to the OTA's
-tail, which follows the input common mode. ``tgate_sample`` matches its
+tail, which follows the input common mode. In the core each input also
+carries 7.04 fF to the top plate of a Cs, which it crosses on metal 5 and
+which sits on vcm between refreshes. ``tgate_sample`` matches its
 schematic too (2 devices). The rows of the configuration are given in the
 following table, on the extracted cells, from ``signoff run
-signoff/chargeamp.toml`` in the whole CI run of revision 71b31d7, which
+signoff/chargeamp.toml`` in the whole CI run of revision 545a11f, which
 ended SIGNOFF PASS.
 
 .. list-table::
@@ -451,33 +539,35 @@ ended SIGNOFF PASS.
      - ff_hot
    * - ``ota_gain`` (dB)
      - 60 min
-     - 69.7
-     - 69.1
-     - 63.3
-     - 70.8
-     - 69.5
+     - 69.9
+     - 69.3
+     - 63.5
+     - 71.3
+     - 69.4
    * - ``chargeamp_settling`` (ns)
      - 250 max
-     - 161.5
-     - 161.7
-     - 191.5
-     - 133.4
-     - 166.2
+     - 178.1
+     - 172.9
+     - 210.2
+     - 148.1
+     - 186.3
 
 The lead that loads the ``settle`` bench has the drawn switch, because the
 lead's reset switches are ``tgate_sample`` as well. Its output load of
 0.98 pF, which holds its reset margin (*titanratesense design failures*,
 1.20), lengthens the settling at ss_hot from 176.0 ns with 0.74 pF
 (``signoff sim signoff/chargeamp.toml settle --corner ss_hot``, before the
-common-mode fix) to 192.2 ns, and 191.5 ns with the fix.
+common-mode fix) to 192.2 ns, 191.5 ns with the fix of *titanratesense
+design failures*, 1.22, and 210.2 ns with the CMFB capacitors of 1.26,
+which add 140 fF to each output.
 
 The models configuration takes the extracted ``chargeamp`` (``parasitics =
 "c"``) in place of the schematic that the benches include, and the extracted
 ``ota_fc`` for the lead's OTA. The lead is not drawn, so its CL carries the
 2.4 fF that the top-plate contact of a drawn 250 fF unit adds (as extracted
 on the core's units), which keeps b0 and b1 at the centre of their limits.
-Without mismatch, ``front`` in the whole CI run of revision 71b31d7 gives an
-offset of -0.07 to -0.12 mV at the five corners, the systematic offset of
+Without mismatch, ``front`` in the whole CI run of revision 545a11f gives an
+offset of -0.07 to -0.13 mV at the five corners, the systematic offset of
 the drawn core, within its 0.2 mV budget.
 
 7.3 Sequencer
@@ -498,15 +588,16 @@ The pictures below are made by ``make layout-png``
 .. figure:: chargeamp_layout.png
    :width: 60%
 
-   ``chargeamp``, drawn layout of revision 1361563. The OTA is placed at the
+   ``chargeamp``, drawn layout of revision 545a11f. The OTA is placed at the
    top, the MIM array of Cf, the ``2C`` tap and the eight bank units below
    it, with the switches in rows above and below the array.
 
 .. figure:: ota_fc_layout.png
    :width: 30%
 
-   ``ota_fc``, drawn layout of revision 1361563, mirrored about a vertical
-   axis, with the input pair in one common-centroid row.
+   ``ota_fc``, drawn layout of revision 545a11f, mirrored about a vertical
+   axis, with the input pair in one common-centroid row and the CMFB
+   capacitors at the bottom.
 
 8. Typical curves
 =================
@@ -514,8 +605,8 @@ The pictures below are made by ``make layout-png``
 The curves below are made by ``make plots`` (``scripts/plot_loop.tcl``,
 ``scripts/plot_offset.tcl`` and ``scripts/plot_ota.tcl``) and ``make
 plot-model`` (``scripts/plot_model.tcl``), through gnuplot, each from the run
-that its caption names. They all come from revisions before the common-mode fix of
-*titanratesense design failures*, 1.22. They were not drawn again after it,
+that its caption names. They all come from revisions before the common-mode fixes of
+*titanratesense design failures*, 1.22 and 1.26. They were not drawn again after them,
 because gnuplot is not installed on the machine of the last whole CI run.
 
 8.1 Loop at typical
@@ -604,11 +695,10 @@ The logic bench and the flow script are command benches that no corner
 bears on.
 
 The release bars were run with ``signoff run --release`` on both
-configurations in the clean clone of the whole CI run of revision 71b31d7.
-The drawn core's configuration ended SIGNOFF PASS. The channel's ended
-SIGNOFF FAIL, because ``density_mismatch`` is open (section 10) and not out
-of reach, and no other row or check failed. This revision is therefore not
-release 1.0 of the sense channel.
+configurations in the clean clone of the whole CI run of revision 545a11f,
+and both ended SIGNOFF PASS, with nothing open. The two stretch rows are
+printed unmet and gate nothing (section 10). No release tag has been
+made.
 
 9.2 Planted faults
 ------------------
@@ -616,7 +706,7 @@ release 1.0 of the sense channel.
 Each planted fault is a patch that the sign-off run applies to a copy of the
 tree, and the check named must then fail. The following table gives the
 four faults, all of which were caught in the whole CI run of revision
-71b31d7.
+545a11f.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +734,10 @@ four faults, all of which were caught in the whole CI run of revision
 ----------------------
 
 Runs too long for CI are make targets whose results are written into their
-own documents, misses included. Of 40 loop samples at ss_hot on the present
-design, 38 meet the density window and two give 44 of 64 (*titanratesense
-loop mismatch record*), against 39 of 40 before the common-mode fix. The
+own documents, misses included. Of 40 loop samples at ss_hot on the design
+before the common-mode fix of *titanratesense design failures*, 1.26, 38
+meet the density window and two give 44 of 64 (*titanratesense loop
+mismatch record*). The record was not run again on the present design. The
 model's offset sweep at 1.62 V keeps the 96-period density in
 the window from -1.75 to +6.0 mV, which puts 87.6 % (at the ss_cold sigma)
 and 90.7 % (at the ss_hot sigma) of parts inside (*titanratesense loop
@@ -742,11 +833,27 @@ machine.
      - not recorded
      - 40.5
      - 4.8
+   * - 545a11f
+     - common-mode fix of *titanratesense design failures*, 1.26, with the
+       ``cm_channel`` bench (five more channel runs), nothing else on the
+       machine
+     - 27.2
+     - 189 (ngspice analysis alone)
+     - 48.9
+     - 6.9
 
-Every run is within the 120-minute limit. The run of revision 71b31d7, on a
+Every run is within the 120-minute limit. The run of revision 545a11f, on a
+clean clone with an empty HOME, exited 0 in 1,629 s, of which the channel's
+specification check took 1,424 s and its three faults 163 s. Its 120
+ngspice runs took 189 CPU minutes of analysis, with ``front`` at 38.2 to
+59.3 CPU s (median 45.5 s over 85 runs), ``loop`` at 253 to 420 CPU s
+(median 278 s over 15 runs) and ``cm_channel`` at 44 to 52 CPU s, within
+the budgets of 60 CPU s and 8 CPU minutes for one run at tt; the model
+bench's own ``front`` runs took 114 to 152 CPU s. Its ``loop`` at tt took
+75,760 time points against 75,818 in the run of revision 71b31d7, so the
+longer CPU time is the machine's. The run of revision 71b31d7, on a
 clean clone with an empty HOME, exited 0 in 1,192 s, of which the channel's
-specification check took 1,044 s and its three faults 122 s, and it is the
-only run within 40 minutes and the specification's aim of 30 minutes. Its
+specification check took 1,044 s and its three faults 122 s. Its
 125 ngspice runs took 144 CPU minutes of analysis, with ``front`` at 34.5 to
 49.7 CPU s (median 38.8 s over 85 runs) and ``loop`` at 200 to 268 CPU s
 (median 204 s over 15 runs), within the budgets of 60 CPU s and 8 CPU
@@ -760,8 +867,8 @@ same decks about 2.5 times faster than in the runs of 85ecfed and 7c9ecb4.
 ================
 
 The following table lists what the sign-off runs and the recorded runs
-leave unmet. Every binding row that is missed stands in the pending list of
-the sign-off configuration.
+leave unmet or met with little room. No binding row is missed, and the
+pending list of the sign-off configuration is empty.
 
 .. list-table::
    :header-rows: 1
@@ -770,30 +877,31 @@ the sign-off configuration.
    * - Item
      - State
    * - ``density_mismatch``
-     - Two of the ten loop samples at ss_hot give 44 of 64 (0.6875) against
-       the window's 0.70, and the other eight 45 to 48, after the
-       common-mode fix, the route loads and the gated stator short
-       (*titanratesense design failures*, 1.23). The counts do not follow the
-       offsets of the same samples. The 40-sample loop record misses in the
-       same two samples and meets the other 38. The row stands in the
-       pending list.
+     - Met, with no count to spare: three of the ten loop samples at ss_hot
+       give 45 of 64 (0.703), the lowest count inside the window, and the
+       others 46 to 48 (*titanratesense design failures*, 1.23).
    * - Loop yield at 1.62 V
-     - In the whole CI run of revision 71b31d7, 8 of the 10 loop samples at
-       ss_hot lie in the density window, and 38 of 40 in the 40-sample
-       record of the present design (*titanratesense loop mismatch
-       record*), against 39 of 40 before the common-mode fix. The model's offset sweep keeps the 96-period
-       density in the window from -1.75 to +6.0 mV of added offset
-       (*titanratesense loop model*, section 4), which at the offset sigmas
-       of the present design, 1.285 mV (ss_cold) and 1.281 mV (ss_hot) with
-       the StrongARM threshold included, puts 91.3 % and 91.4 % of parts
-       inside, computed from that window and not simulated.
+     - In the whole CI run of revision 545a11f all 10 loop samples at ss_hot
+       lie in the density window. The 40-sample record (*titanratesense loop
+       mismatch record*) was made before the common-mode fix of
+       *titanratesense design failures*, 1.26, and gave 38 of 40. The
+       model's offset sweep keeps the 96-period density in the window from
+       -1.75 to +6.0 mV of added offset (*titanratesense loop model*,
+       section 4), which at the offset sigmas of the present design,
+       1.139 mV (ss_cold) and 1.349 mV (ss_hot) with the StrongARM threshold
+       included, puts 93.8 % and 90.3 % of parts inside, computed from that
+       window and not simulated.
+   * - ``cm_settling_chargeamp``
+     - Met with 1.1 mV of room at ff_cold, because the rotor step moves the
+       charge amplifier's common mode by about 3.2 mV between its two
+       samples (section 6.3).
    * - ``noise`` (stretch)
-     - 2.32 mV rms at tt and 105 C against 1.2 mV, an estimate from
-       ``.noise`` plus kT/C (section 6.2).
+     - 2.21 mV rms at tt and 105 C against 1.2 mV in the whole CI run of
+       revision 545a11f, an estimate from ``.noise`` plus kT/C (section 6.2).
    * - ``model_quantization_noise`` (stretch)
      - In the model the electronic noise lies 13.0 dB below the
        quantization noise within 100 Hz of 16.2 kHz at tt in the whole CI
-       run of revision 71b31d7, so the row is missed (*titanratesense loop
+       run of revision 545a11f, so the row is missed (*titanratesense loop
        model*, section 4).
    * - Model
      - The model lumps the electronic noise into one draw a decision at the

@@ -345,9 +345,10 @@ and what that cover has shown.
        side), smaller hold-side switches (*titanratesense design failures*,
        1.22).
      - ``cm_settling``, ``cm_ringing``
-     - Extracted core, ``signoff sim ... cmfb`` at the five corners of
-       revision ef3e692: error 1.1 to 4.5 mV, excursion below vcm 0.6 to
-       4.5 mV (worst ff_hot), against 27.5 to 39.9 mV before
+     - Extracted core, whole CI run of revision 545a11f: error 0.17 to
+       1.89 mV, excursion below vcm 0 to 1.89 mV (worst ff_cold), against
+       27.5 to 39.9 mV before; this bench holds the amplifiers in reset
+       (finding 32)
    * - 27
      - ``offset_mv`` left out the StrongARM's own threshold referred through
        the preamplifier.
@@ -410,3 +411,11 @@ and what that cover has shown.
        minutes on a clean clone, against 57.5 minutes for revision 7c9ecb4
        with the ``model`` runs last; most of the gain is the faster machine
        (*titanratesense datasheet*, section 9.4)
+   * - 32
+     - ``cmfb`` held both amplifiers in reset, so the sampled common mode
+       lay 7 to 26 mV off vcm unseen.
+     - high
+     - Own electrode hold level, larger CMFB capacitors, Vds-matched nbias
+       units (*titanratesense design failures*, 1.26).
+     - ``cm_settling_chargeamp``, ``cm_settling_lead``
+     - Met, 3.91 mV worst

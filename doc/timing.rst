@@ -87,7 +87,7 @@ switch is closed.
    * - ``st_vcm``
      - start 19
      - mid 31
-     - stators and rotor at vcm
+     - stators and rotor at the electrode hold level, 0.55 vdd from a divider apart from vcm
    * - ``cmfb_rfsh``
      - start 20
      - start 30

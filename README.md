@@ -18,7 +18,7 @@ input offset storage, and a preamplifier with output offset storage in front of
 the StrongARM stores the lead and comparator offsets during hold.
 
 ```
- iref ──► bias_tree ──► biases, vcm
+ iref ──► bias_tree ──► biases, vcm, electrode hold level
  rotor ◄── electrode_driver ◄──────────────── q, phases ◄──────────────────┐
  stator_p/n ◄─► electrode_driver ─► chargeamp ─► lead ─► comparator ─► q ───┘
                 (sense, feedback,    (OTA, Cf,    (OTA, Cos,  (preamplifier with
@@ -32,40 +32,42 @@ the StrongARM stores the lead and comparator offsets during hold.
 
 The following table gives each row of the specification with its worst
 figure and the corner of that figure. Every figure comes from the sign-off
-run inside the whole `.ci/run` of revision 71b31d7, on a clean clone with an
+run inside the whole `.ci/run` of revision 545a11f, on a clean clone with an
 empty HOME, at the five locked corners: tt (1.8 V, 27 C), ss_cold and ss_hot
 (1.62 V, -40 C and 105 C) and ff_cold and ff_hot (1.98 V, -40 C and 105 C).
 The charge-amplifier core and both OTAs were simulated from their extracted
 layouts (capacitance only), the other cells as schematics with estimated
 wire loads, and the model rows come from the real-number model. The run
-exited 0 in 19.9 minutes and ended SIGNOFF OPEN with only `density_mismatch`
-failing, the one row in `signoff/pending`. The datasheet gives every row at
-every corner, the planted faults and the time of every whole CI run.
+exited 0 in 27.2 minutes, and both configurations ended SIGNOFF PASS with
+`signoff/pending` empty. The datasheet gives every row at every corner, the
+planted faults and the time of every whole CI run.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| `ota_gain` | 60 dB min | 63.3 dB | ss_hot |
-| `ota_gain_high_common_mode` | 60 dB min | 63.4 dB | ss_hot |
-| `chargeamp_phase_margin` | 55 deg min | 99.2 deg | ff_hot |
-| `lead_phase_margin` | 55 deg min | 86.6 deg | ff_hot |
-| `cm_settling` | 5 mV max | 4.48 mV | ff_hot |
-| `cm_ringing` | 5 mV max | 4.48 mV | ff_hot |
-| `chargeamp_settling` | 250 ns max | 191.7 ns | ss_hot |
-| `lead_current_tap` | 1.96 to 2.04 | 1.998 | ss_cold |
-| `lead_previous_tap` | -1.02 to -0.98 | -0.996 | ff_cold |
-| `lead_previous_tap_bank_a` | -1.02 to -0.98 | -1.003 | tt |
-| `lead_previous_tap_bank_b` | -1.02 to -0.98 | -0.996 | ff_cold |
+| `ota_gain` | 60 dB min | 63.5 dB | ss_hot |
+| `ota_gain_high_common_mode` | 60 dB min | 63.6 dB | ss_hot |
+| `chargeamp_phase_margin` | 55 deg min | 97.4 deg | ff_hot |
+| `lead_phase_margin` | 55 deg min | 87.0 deg | ff_hot |
+| `cm_settling` | 5 mV max | 1.89 mV | ff_cold |
+| `cm_ringing` | 5 mV max | 1.89 mV | ff_cold |
+| `cm_settling_chargeamp` | 5 mV max | 3.91 mV | ff_cold |
+| `cm_settling_lead` | 5 mV max | 2.17 mV | ss_hot |
+| `chargeamp_settling` | 250 ns max | 210.4 ns | ss_hot |
+| `lead_current_tap` | 1.96 to 2.04 | 1.997 | ss_hot |
+| `lead_previous_tap` | -1.02 to -0.98 | -1.004 | tt |
+| `lead_previous_tap_bank_a` | -1.02 to -0.98 | -1.004 | tt |
+| `lead_previous_tap_bank_b` | -1.02 to -0.98 | -1.002 | tt |
 | `lead_current_tap_mismatch` | 1.96 to 2.04 | 1.995 | ss_hot |
-| `lead_previous_tap_mismatch` | -1.02 to -0.98 | -1.004 | ss_hot |
-| `offset` | -20 to 20 mV | 2.66 mV | ss_cold |
-| `offset_sigma` | 1.5 mV max | 1.285 mV | ss_cold |
+| `lead_previous_tap_mismatch` | -1.02 to -0.98 | -1.003 | ss_hot |
+| `offset` | -20 to 20 mV | 2.54 mV | ss_hot |
+| `offset_sigma` | 1.5 mV max | 1.349 mV | ss_hot |
 | `short_after_feedback` | 0.1 ns min | 0.274 ns | ff_cold |
-| `noise` (stretch) | 1.2 mV rms max | 2.32 mV rms, missed | tt at 105 C |
+| `noise` (stretch) | 1.2 mV rms max | 2.21 mV rms, missed | tt at 105 C |
 | `density_typical` | 0.70 to 0.80 | 0.734 | tt |
 | `density` | 0.70 to 0.80 | 0.719 | ff_cold, ff_hot |
-| `density_mismatch` | 0.70 to 0.80 | 0.6875 in 2 of 10 samples, missed | ss_hot |
-| `power` | 0.75 mW max | 0.504 mW | tt |
-| `model_agreement` | 0.04 max | 0.0156 | ff_cold, ff_hot |
+| `density_mismatch` | 0.70 to 0.80 | 0.703 in 3 of 10 samples | ss_hot |
+| `power` | 0.75 mW max | 0.523 mW | tt |
+| `model_agreement` | 0.04 max | 0.0156 | ff_hot |
 | `model_quantization_noise` (stretch) | 0 dB min | -13.0 dB, missed | tt |
 | `sequencer_bench` | 0 max | 0 | no corner |
 | `sequencer_reset` | 0 max | 0 | no corner |
@@ -73,29 +75,31 @@ every corner, the planted faults and the time of every whole CI run.
 | `sequencer_setup` | 0 ns min | 9.359 ns | slow |
 | `sequencer_hold` | 0 ns min | 0.246 ns | fast |
 
-`density_mismatch` misses in two of its ten samples at ss_hot, which give 44
-ones of 64 where the window starts at 45 (*titanratesense design failures*,
-1.23). The other eight lie from 45 to 48, and the nominal loop gives 46 to
-47 of 64 at the five corners. Over 40 samples (`make loop-mismatch`) the
-same two miss and 38 meet the window. The two stretch rows are printed
-unmet.
+`cm_settling` and `cm_ringing` come from the `cmfb` bench, which holds both
+amplifiers in reset and steps the CMFB node alone. `cm_settling_chargeamp`
+and `cm_settling_lead` take the common mode where it is used, in the
+running channel with the sequencer, the electrode driver and the sense
+element (`cm_channel` bench): each output against vcm just before the next
+stage samples it (mid 1 and start 9 for the charge amplifier, start 9 for
+the lead), five and six periods after a 10 fC step of either sign on the
+CMFB nodes. The rotor step lifts the charge amplifier's inputs by 0.2 V and
+moves its common mode by about 3 mV between its two samples, which is most
+of the 3.91 mV (*titanratesense design failures*, 1.26).
+
+`density_mismatch` holds 45 to 48 ones of 64 over its ten samples at ss_hot,
+three of them at 45, the lowest count inside the window (*titanratesense
+design failures*, 1.23). The 40-sample loop record was made on the earlier
+design and was not run again. The two stretch rows are printed unmet.
 
 The drawn core's own configuration (`signoff/chargeamp.toml`) ended SIGNOFF
-PASS in the same run, with no DRC violation, an LVS match, and 63.3 dB of
-`ota_gain` and 191.7 ns of `chargeamp_settling` at worst (ss_hot) on the
+PASS in the same run, with no DRC violation, an LVS match, and 63.5 dB of
+`ota_gain` and 210.2 ns of `chargeamp_settling` at worst (ss_hot) on the
 extracted cells.
 
-A second whole `.ci/run`, on a clean clone of revision 88f1a07 (which differs
-from 71b31d7 in documents and a schematic text line only, with the same
-netlists), exited 0 in 21.5 minutes with every figure of its `values.csv`
-equal to the run above; there `loop` at tt took 287 CPU seconds and `front`
-40 CPU seconds.
-
 `signoff run --release` on both configurations, in the clean clone of that
-run, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and
-SIGNOFF FAIL for the channel (`signoff/titanratesense.toml`), held by
-`density_mismatch` alone, which is open and not out of reach. No release of
-the sense channel is cut at this revision.
+run, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and for
+the channel (`signoff/titanratesense.toml`); the two stretch rows are
+printed and gate nothing. No release tag has been made.
 
 ## Set-up
 
@@ -113,8 +117,8 @@ loads):
 
 Run one nominal closed loop, or one nominal `front` run, at the typical
 corner. Both targets pass `--samples 0`, so no mismatch samples are run. In
-the whole CI run of revision 71b31d7 the `loop` run at tt took 254 CPU
-seconds and the `front` run 39 CPU seconds:
+the whole CI run of revision 545a11f the `loop` run at tt took 415 CPU
+seconds and the `front` run 49 CPU seconds:
 
     make loop-tt
     make front-tt
