@@ -841,6 +841,14 @@ machine.
      - 189 (ngspice analysis alone)
      - 48.9
      - 6.9
+   * - d62f78d
+     - same netlists and benches as 545a11f, a shared measurement procedure
+       and documents changed, nothing else on the machine; every figure
+       equal to that run
+     - 22.9
+     - not recorded
+     - 42.1
+     - 4.8
 
 Every run is within the 120-minute limit. The run of revision 545a11f, on a
 clean clone with an empty HOME, exited 0 in 1,629 s, of which the channel's

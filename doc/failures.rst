@@ -396,11 +396,12 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    on the same design, because it has no electrodes, no rotor step and no
    phases but the refresh.
 
-   Three causes were found. The electrodes went to vcm itself, so the rotor's
-   0.42 pC pulled vcm down by 14 mV (tt) to 20 mV (ff_hot) at start 19, one
-   clock before the refresh stored it, and at ff_hot the rotor at vdd leaked
-   through the off hold switches and lifted vcm by 17 mV during CDS. The
-   rotor step lifts the amplifier inputs by about 0.2 V, the tail then draws
+   Three causes were found. The electrodes went to vcm itself, so the
+   rotor's charge pulled vcm down by 14 mV (tt) to 20 mV (ff_hot) at start
+   19, one clock before the refresh stored it, and at ff_hot vcm rose by
+   17 mV over CDS and feedback while the electrodes were driven, which
+   stopped once they were held apart from vcm. The rotor step lifts the
+   amplifier inputs by about 0.2 V, the tail then draws
    more current through its output conductance, and the sinks' gate must fall
    by 1.7 mV (DC, extracted OTA at tt), which cmfb, floating on Cc of 50 fF
    against about 150 fF of sink gates, reached only with the output 6 to

@@ -22,9 +22,9 @@ Xbias iref vcm nbias_ca pbias_ca ncas_ca pcas_ca nbias_ld pbias_ld ncas_ld pcas_
 * ------------------------------------------------------------------------------
 * electrodes
 * ------------------------------------------------------------------------------
-* The electrodes are held at a level of their own. On vcm, the rotor's charge
-* at the start of hold pulled vcm down by 14 to 20 mV one clock before the
-* CMFB refresh, which then stored the dip.
+* The electrodes hold at a level of their own, because on vcm the rotor's
+* charge at the start of hold pulls vcm down by 14 to 20 mV one clock before
+* the CMFB refresh stores it.
 Xdriver rotor stator_p stator_n cap cam q qb sense sense_b fb fb_b
 + rotor_hi rotor_hi_b rotor_lo rotor_lo_b st_short st_short_b st_vcm st_vcm_b
 + vcm_electrode vdd vss electrode_driver

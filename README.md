@@ -96,8 +96,13 @@ PASS in the same run, with no DRC violation, an LVS match, and 63.5 dB of
 `ota_gain` and 210.2 ns of `chargeamp_settling` at worst (ss_hot) on the
 extracted cells.
 
-`signoff run --release` on both configurations, in the clean clone of that
-run, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and for
+A second whole `.ci/run`, on a clean clone of revision d62f78d (which adds
+to 545a11f a shared measurement procedure and documents), exited 0 in 22.9
+minutes with 1095 tests passed and every figure of its `values.csv` equal to
+the run above; there `loop` at tt took 286 CPU seconds and `front` 42.
+
+`signoff run --release` on both configurations, in the clean clone of the
+run of 545a11f, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and for
 the channel (`signoff/titanratesense.toml`); the two stretch rows are
 printed and gate nothing. No release tag has been made.
 
