@@ -33,7 +33,7 @@ Rhi     s_hi    hi      1k
 * stepped charge amplifier
 * ------------------------------------------------------------------------------
 * A -1 V step through 77 fF onto cmfb lifts the output common mode by about
-* 200 mV once the CM loop has pulled cmfb back. The injection capacitor is
+* 180 mV once the CM loop has pulled cmfb back. The injection capacitor is
 * MIM so that the step tracks Cc over the corners. The step ramps over
 * 20 ns, because a 1 ns edge couples straight across Cc and pulls both
 * outputs 28 mV below vcm (ss_cold) before the CM loop can act, which the

@@ -433,7 +433,8 @@ the whole CI run of revision 545a11f on the extracted core.
 The rotor step lifts the charge amplifier's inputs by 0.2 V, and the tail
 then draws more current through its output conductance, so the charge
 amplifier's common mode falls by about 3.2 mV between its before-sample and
-its after-sample. That step is most of ``cm_settling_chargeamp``
+its after-sample (3.17 mV in the settled periods of ``cm_channel`` at tt in
+that run). That step is most of ``cm_settling_chargeamp``
 (*titanratesense design failures*, 1.26).
 
 7. Layout
@@ -460,7 +461,7 @@ beside it on each side two single-finger inverters delay the top-plate
 phases so that the cmfb-side switches open first. The CMFB capacitors hang
 below that row, Cs (590 fF) beside the axis and Cc (190 fF) at the edges,
 and the core brings the amplifier inputs across them on metal 5 over Cs,
-away from the floating cmfb net (0.08 fF each, *titanratesense design
+away from the floating cmfb net (0.08 fF each, extracted, *titanratesense design
 failures*, 1.26).
 
 The core places the OTA as a subcell. Cf, the ``2C`` tap and the eight bank
@@ -481,9 +482,8 @@ Both drawn cells are signed off in their own configuration of kind analog,
 core. The following table gives its DRC and LVS results from ``signoff run
 signoff/chargeamp.toml`` in the whole CI run of revision 545a11f. The sizes are
 the bounding boxes of the top cells over every layer, as the layout scripts
-print them, and the wiring capacitances are summed from the netlists of
-``signoff extract signoff/chargeamp.toml`` of the same revision (capacitance
-only).
+print them, and the wiring capacitances are summed from the extracted
+netlists of that sign-off run (capacitance only).
 
 .. list-table::
    :header-rows: 1

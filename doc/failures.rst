@@ -682,8 +682,21 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    across Cc and pulled both outputs 28 mV below vcm (ss_cold, schematic)
    before the CM loop could act, and the bench read that as an excursion
    past the target: ``cm_ringing`` 6.4 to 27.7 mV at the five corners. The
-   injection now ramps over 20 ns, which gave 1.7 mV at ss_cold, and its
-   capacitor is 77 fF so that the step stays about 200 mV.
+   injection now ramps over 20 ns, which gave 1.7 mV at ss_cold on the
+   schematic, and its capacitor is 77 fF, which keeps the step at 181 mV
+   (tt, whole CI run of revision 545a11f).
+
+2.19 Stability operating point with the new bias-tree nodes
+   After the common-mode fix of 1.26, ``stability`` at ss_cold gave no phase
+   margin in ``signoff run``: dynamic gmin, true gmin and source stepping
+   failed, and at the operating point of the transient fallback the charge
+   amplifier's loop gain never crossed 0 dB. The same deck converged when ngspice ran
+   it without the kit's initialisation (``ngbehavior=hsa``), which signoff
+   loads. The ``.nodeset`` had no start for the seven nodes that the bias
+   tree had gained (the replica and feed nodes and ``vcm_electrode``). With
+   starts for them, true gmin stepping finishes at ss_cold, and the other
+   four corners converge from the starts with no stepping (whole CI run of
+   revision d62f78d).
 
 3. Sequencer
 ============
