@@ -404,8 +404,8 @@ the extracted core in the ``cmfb`` bench). At ss_hot the error is 1.1 mV. The fa
    amplifier inputs by about 0.2 V, the tail then draws
    more current through its output conductance, and the sinks' gate must fall
    by 1.7 mV (DC, extracted OTA at tt), which cmfb, floating on Cc of 50 fF
-   against about 150 fF of sink gates, reached only with the output 6 to
-   8 mV lower. Last, the SC CMFB leaves the output at vcm plus (cmfb - nbias),
+   against about 150 fF of other capacitance (AC, extracted OTA at tt),
+   reached only with the output 6 to 8 mV lower. Last, the SC CMFB leaves the output at vcm plus (cmfb - nbias),
    and the nbias unit ran at other drain voltages than the tail, the sinks
    and the fold sources, so cmfb - nbias spread from -0.8 (ff_hot) to
    +5.4 mV (ss_cold) at DC. The lead's nbias feed mirrored the charge

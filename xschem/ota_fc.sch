@@ -274,7 +274,7 @@ T {switched-capacitor CMFB} 200 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l69 lab=outp}
 C {lab_pin.sym} 200 1430 0 0 {name=l70 lab=cmfb}
-T {Cc 190 fF: the pair is about 0.7 of the cmfb node, so cmfb follows the output closely between refreshes} 160 1440 0 0 0.2 0.2 {}
+T {Cc 190 fF, large beside the sink gates on cmfb, so the rotor step moves the output common mode by about 3 mV} 160 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.4 L=14.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 1370 0 0 {name=l73 lab=outm}
 C {lab_pin.sym} 460 1430 0 0 {name=l74 lab=cmfb}
