@@ -849,6 +849,14 @@ machine.
      - not recorded
      - 42.1
      - 4.8
+   * - 9fb6e01
+     - same netlists and benches as d62f78d, documents and comments
+       changed, nothing else on the machine; every figure equal to the run
+       of 545a11f
+     - 27.0
+     - not recorded
+     - 45.9
+     - 4.7
 
 Every run is within the 120-minute limit. The run of revision 545a11f, on a
 clean clone with an empty HOME, exited 0 in 1,629 s, of which the channel's

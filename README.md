@@ -99,7 +99,10 @@ extracted cells.
 A second whole `.ci/run`, on a clean clone of revision d62f78d (which adds
 to 545a11f a shared measurement procedure and documents), exited 0 in 22.9
 minutes with 1095 tests passed and every figure of its `values.csv` equal to
-the run above; there `loop` at tt took 286 CPU seconds and `front` 42.
+the run above; there `loop` at tt took 286 CPU seconds and `front` 42. A
+third, on a clean clone of revision 9fb6e01 (documents and comments only
+since d62f78d), exited 0 in 27.0 minutes with every figure equal again;
+`loop` at tt took 282 CPU seconds and `front` 46.
 
 `signoff run --release` on both configurations, in the clean clone of the
 run of 545a11f, gave SIGNOFF PASS for the drawn core (`signoff/chargeamp.toml`) and for
